@@ -1,0 +1,145 @@
+"""Settled DC shift of a signal under a continuous wave.
+
+With T = K/F (K periods of the wave at F), the baseline is the time-weighted mean of the signal
+over [T_ON - T, T_ON], the settled value its mean over the last T of the run, and
+``shift_signed_pct`` = 100 (settled - baseline) / baseline, ``shift_pct`` its magnitude. Dividing
+by the signed baseline makes the sign that of the change in magnitude, whatever the sign of the
+column: positive when the current grows. The run counts as settled when the means of its last two
+windows of length T agree within 0.1 % of |baseline|. Optionally ``ripple_mv`` is the peak-to-peak
+of a second column over the last window in mV, and ``ripple_ut`` half of it (the amplitude)
+divided by kT/q.
+
+    python3 -m cushion_bias.emi FILE --signal COL --on T_ON --freq F [--periods K]
+                                [--ripple COL2 --temp C]
+"""
+
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from . import wavefile, windows
+from .report import Figures, MeasurementError, Parser, run
+
+BOLTZMANN = 1.380649e-23         # J/K (exact, SI 2019)
+ELEMENTARY_CHARGE = 1.602176634e-19  # C (exact, SI 2019)
+ZERO_CELSIUS = 273.15            # K
+
+SETTLED_REL = 1e-3               # last two windows agree within 0.1 % of |baseline|
+MIN_SAMPLES_PER_PERIOD = 4       # each window holds at least this many samples per RF period
+
+
+@dataclass(frozen=True)
+class Shift:
+    baseline: float
+    settled: float
+    signed_pct: float
+
+    @property
+    def pct(self) -> float:
+        return abs(self.signed_pct)
+
+
+def thermal_voltage(celsius: float) -> float:
+    """kT/q in volts at ``celsius``."""
+    kelvin = celsius + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise MeasurementError(f"temperature {celsius:g} C is below absolute zero")
+    return BOLTZMANN * kelvin / ELEMENTARY_CHARGE
+
+
+def _check_samples(t: np.ndarray, t0: float, t1: float, periods: int, what: str) -> None:
+    need = MIN_SAMPLES_PER_PERIOD * periods
+    have = windows.samples(t, t0, t1)
+    if have < need:
+        raise MeasurementError(
+            f"too few samples in the {what} window [{t0:g}, {t1:g}] s: {have}, "
+            f"need {need} ({MIN_SAMPLES_PER_PERIOD} a period)")
+
+
+def end_window(t: np.ndarray, on: float, freq: float, periods: int) -> tuple[float, float]:
+    """The last window of ``periods`` RF periods, checked to lie after the wave starts."""
+    width = periods / freq
+    t_end = float(t[-1])
+    if t_end - 2 * width < on:
+        raise MeasurementError(
+            f"the run lasts {t_end - on:g} s after T_ON, less than two windows of "
+            f"{periods} periods ({2 * width:g} s)")
+    return t_end - width, t_end
+
+
+def shift(t: np.ndarray, y: np.ndarray, on: float, freq: float, periods: int = 100) -> Shift:
+    """Settled DC shift of ``y`` under a wave of ``freq`` that starts at ``on``."""
+    if not freq > 0:
+        raise MeasurementError(f"frequency must be positive, not {freq:g}")
+    if periods < 1:
+        raise MeasurementError(f"periods must be at least 1, not {periods}")
+    width = periods / freq
+    if not t[0] <= on - width:
+        raise MeasurementError(
+            f"the quiet window [{on - width:g}, {on:g}] s starts before the data ({t[0]:g} s)")
+    if on > t[-1]:
+        raise MeasurementError(f"T_ON {on:g} s is after the end of the data ({t[-1]:g} s)")
+    last0, last1 = end_window(t, on, freq, periods)
+    prev0 = last0 - width
+
+    _check_samples(t, on - width, on, periods, "quiet")
+    _check_samples(t, prev0, last0, periods, "second-to-last")
+    _check_samples(t, last0, last1, periods, "last")
+
+    baseline = windows.mean(t, y, on - width, on)
+    if baseline == 0:
+        raise MeasurementError("baseline is zero: no relative shift")
+    previous = windows.mean(t, y, prev0, last0)
+    settled = windows.mean(t, y, last0, last1)
+    if abs(settled - previous) > SETTLED_REL * abs(baseline):
+        raise MeasurementError(
+            f"not settled: the last two windows differ by "
+            f"{100 * abs(settled - previous) / abs(baseline):.3g} % of the baseline, "
+            f"more than {100 * SETTLED_REL:g} %")
+    return Shift(baseline, settled, 100 * (settled - baseline) / baseline)
+
+
+def ripple(t: np.ndarray, v: np.ndarray, on: float, freq: float, periods: int,
+           celsius: float) -> tuple[float, float]:
+    """(peak-to-peak in mV, amplitude in U_T) of ``v`` over the last window."""
+    t0, t1 = end_window(t, on, freq, periods)
+    _check_samples(t, t0, t1, periods, "last")
+    swing = windows.peak_to_peak(t, v, t0, t1)
+    return 1e3 * swing, (swing / 2) / thermal_voltage(celsius)
+
+
+def measure(argv: Sequence[str] | None = None) -> Figures:
+    parser = Parser(prog="python3 -m cushion_bias.emi",
+                    description="Settled DC shift of a signal under a continuous wave.")
+    parser.add_argument("file")
+    parser.add_argument("--signal", required=True, help="column, e.g. i(vload)")
+    parser.add_argument("--on", type=float, required=True, help="start of the wave in s")
+    parser.add_argument("--freq", type=float, required=True, help="wave frequency in Hz")
+    parser.add_argument("--periods", type=int, default=100, help="window in periods (100)")
+    parser.add_argument("--ripple", help="column whose ripple is printed, e.g. v(xdut.in)")
+    parser.add_argument("--temp", type=float, help="temperature in C, for ripple_ut")
+    args = parser.parse_args(argv)
+    if (args.ripple is None) != (args.temp is None):
+        raise MeasurementError("--ripple and --temp go together")
+
+    columns = [args.signal] + ([args.ripple] if args.ripple else [])
+    waves = wavefile.read(args.file, columns)
+    t = waves.scale
+    result = shift(t, waves[args.signal], args.on, args.freq, args.periods)
+    figures: Figures = [("shift_signed_pct", result.signed_pct), ("shift_pct", result.pct)]
+    if args.ripple:
+        mv, ut = ripple(t, waves[args.ripple], args.on, args.freq, args.periods, args.temp)
+        figures += [("ripple_mv", mv), ("ripple_ut", ut)]
+    return figures
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    return run(measure, "cushion_bias.emi", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
