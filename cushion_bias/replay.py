@@ -20,7 +20,7 @@ from pathlib import Path
 from typing import Sequence
 
 from .report import Figures, MeasurementError, Parser, run
-from .wavefile import is_number
+from .wavefile import is_number, read_text
 
 BITS = 5
 CODES = 1 << BITS
@@ -44,15 +44,7 @@ def _number(text: str, where: str) -> float:
 def read_table(path: str | Path) -> Table:
     """Read I_REF, I_OS and the 32-code table; fail on anything missing, repeated or garbled."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise MeasurementError(f"{path}: cannot read ({exc})") from None
-
-    if text.strip() and not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line has no end of line (file cut short?)")
+    text = read_text(path, MeasurementError)
 
     values: dict[str, float] = {}
     icorr: dict[int, float] = {}

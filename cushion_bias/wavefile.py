@@ -59,18 +59,23 @@ class Waves:
         return self.column(name)
 
 
-def read(path: str | Path, columns: tuple[str, ...] | list[str] = ()) -> Waves:
-    """Read a wrdata file; every name in ``columns`` must be in its header."""
-    path = Path(path)
+def read_text(path: Path, error: type[Exception]) -> str:
+    """The whole text file; ``error`` on a missing or unreadable file or a last line cut short."""
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise WaveFileError(f"{path}: no such file") from None
+        raise error(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as exc:
-        raise WaveFileError(f"{path}: cannot read ({exc})") from None
-
+        raise error(f"{path}: cannot read ({exc})") from None
     if text.strip() and not text.endswith("\n"):
-        raise WaveFileError(f"{path}: last line has no end of line (file cut short?)")
+        raise error(f"{path}: last line has no end of line (file cut short?)")
+    return text
+
+
+def read(path: str | Path, columns: tuple[str, ...] | list[str] = ()) -> Waves:
+    """Read a wrdata file; every name in ``columns`` must be in its header."""
+    path = Path(path)
+    text = read_text(path, WaveFileError)
 
     # (line number, fields) of every line that is not blank
     lines = [(number, line.split())
