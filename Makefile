@@ -1,0 +1,56 @@
+# cushion-bias: build and run targets. Simulations go through `signoff sim` (one bench at one
+# corner; it supplies the kit's models for the corner); `make signoff` runs the whole sign-off.
+
+CONFIG  := signoff/cushion_bias.toml
+CORNER  ?= typ
+AMP     ?= 50u
+FREQ    ?= 100meg
+SEEDS   ?= 40
+VVP     := build/rtl/cb_sar.vvp
+
+.PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout pex datasheet clean
+
+all: rtl
+
+# the search logic, compiled for ngspice's d_cosim (Icarus)
+rtl: $(VVP)
+$(VVP): rtl/cb_sar.sv rtl/cb_sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/cb_sar_cosim.sv rtl/cb_sar.sv
+
+# the whole circuit at transistor level, calibrating itself: prints the code and I_OUT before
+# and after trim, the cycles to settle and the supply current
+sim cal: rtl
+	signoff sim $(CONFIG) cal --corner $(CORNER)
+
+# settled DC shift of I_OUT under a continuous wave on both inputs
+emi:
+	signoff sim $(CONFIG) emi --corner $(CORNER) --at amp=$(AMP) --at freq=$(FREQ)
+
+# each splitter alone under the wave: its signed shift and its input node's ripple (R9)
+emi-paths:
+	signoff sim $(CONFIG) emi_n emi_p --corner $(CORNER) --at amp=$(AMP) --at freq=$(FREQ)
+
+swing:
+	signoff sim $(CONFIG) swing --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),slow)
+
+# mismatch: per seed, DC runs at every code and the comparator's offset, the search replayed
+mc: rtl
+	signoff sim $(CONFIG) mc --samples $(SEEDS)
+
+# block runs of the design review (docs/review.md)
+review:
+	signoff sim $(CONFIG) split_ratio window refmirror cmp_block --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+model layout pex datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build
