@@ -1,0 +1,91 @@
+# Design failures: cause and fix
+
+Each entry is a failure met in a simulation of this project, with the run that showed it.
+
+## cb_nsplit: Mf 17 % low against Ma2 (subthreshold DIBL)
+- Seen: DC run of the first N splitter (units W 8u L 4u, stage-2 drains on VDD and on the
+  correlator's turnaround at 0.6-0.8 V): Mf carried 90 nA at typ and 82 nA at slow instead of
+  100 nA.
+- Cause: the kit's lv NMOS at L = 4 um shows gds/I = 0.47/V in weak inversion; Ma2's drain sat
+  0.4-0.5 V above Mf's.
+- Fix: cascodes on both stage-2 drains, biased from the input pin, at the density of a stacked
+  input cascode, so that every drain of the splitter sits at the diode's own drain voltage; and
+  units of L 8u. Mf then carried 100.1 / 98.0 / 100.9 nA at typ / slow / fast.
+
+## cb_nsplit: the copy for the reference mirror 0.6-1.2 % high
+- Seen: DC run of cb_nsplit with cb_refmirror (L 4u units): I_REF / I_IN x 100 was 1.006 at typ
+  and 1.012 at fast, with the copy's drain 10-18 mV above the diode's.
+- Cause: the same DIBL, on the few millivolts the matched cascodes leave between the two drains.
+- Fix: units of L 8u (DIBL about halved): 1.004 at typ, 1.000 at slow, 1.008 at fast. The fast
+  corner is still above R3's 0.5 % and stays open with the corners.
+
+## cb_psplit: the pin at 0.15 V at slow with a stacked input cascode
+- Seen: DC run of a P splitter built like the N one: the IIN_P pin sat at 0.154 V at slow, too low
+  for the user's sink.
+- Cause: two PMOS V_SG of 0.45-0.47 V each under 1.08 V.
+- Fix: the kit's lv PMOS at L = 4 um moved the ratio by under 0.1 % with its drains 0.35 V apart
+  (DC run at typ, slow and fast with the stage-2 cascode gates on VSS and no input cascode), so
+  the P input is the diode alone (pin at 0.63 V at slow) and the stage-2 cascodes keep their
+  gates on VSS.
+
+## cb_corr: an NMOS translinear core 17 % high at fast
+- Seen: DC run of the correlator with NMOS outer diodes and middle pairs (units W 0.15u L 10u,
+  separate instances): K_CC gave 117 nA for 100 nA at fast, 70 C; the outer diodes sat at 56 mV.
+- Cause: the kit's lv NMOS at a few nA sits near V_GS = 0 at fast and 70 C whatever its width
+  (3 nA in W 0.15-1u, L 10u: 47-63 mV), below 4 U_T, so the diodes leave saturation and the
+  product law fails. A first test with fingered devices (ng = 8) had hidden it: a finger of
+  1.2 um is not a 0.15 um unit.
+- Fix: a PMOS translinear core (V_SG 0.24 V at fast), an NMOS 1:1 turnaround for I_A of four long
+  stacks, and an NMOS 1:1 output mirror under the steered cascodes. K_CC with ideal inputs then
+  stayed within 2.00-2.02 at typ, slow and fast.
+
+## cb_corr: output device at the edge of saturation
+- Seen: DC sweep of vcas with the output mirror at W/L 0.1: I_OUT moved 1.6 % for 10 mV of the
+  output device's drain near 0.2 V.
+- Cause: at 1 uA/sq the device is in moderate inversion, with V_DSsat near the 0.2 V that the
+  0.3 V output compliance leaves it.
+- Fix: W/L 0.3 (weak inversion, V_DSsat near 4 U_T). The swing row then read 0.80 % at slow.
+
+## cb_corr: I_A turnaround copy 4-7 % high
+- Seen: DC run of the core: the turnaround's copy (drain on the outer diode A at 0.67-1.07 V)
+  carried 105.6 / 102.4 / 107.4 nA for 100 nA at typ / slow / fast.
+- Cause: DIBL of the stack's top device against the diode's 0.2-0.3 V.
+- Fix: a cascode on vcas on the copy, which holds its drain near 0.2 V: 99.1 / 97.6 / 101.0 nA.
+
+## cb_logic: every clock edge counted twice in the co-simulation
+- Seen: the first hook-up run of the search logic had cal_en at edge 2 instead of 3, strobes
+  3 us apart instead of 6, and DONE at 22.5 us instead of 43.5 us.
+- Cause: adc_bridge gives UNKNOWN while its input is between in_low and in_high, and the Icarus
+  shim passes it on as x; 0 -> x -> 1 is two posedge events in Verilog.
+- Fix: the d_cosim wrapper holds each input bit at its last 0 or 1 through x or z (a Schmitt
+  trigger at 0.3 / 0.7 VDD). After the fix the timing matched the sequence exactly.
+
+## cushion_bias (Python): test inputs that could not fail
+- Seen, while writing the tests of the measurements: argparse read `--start -1e-6` as an unknown
+  option; a last row cut inside a number still read as a valid number; a time-weighted-mean test
+  whose values gave the same plain and weighted mean.
+- Fix: a negative-number pattern in the command-line parser; every line must end with an end of
+  line; test values changed so that the two means differ.
+
+## cb_cmp: 1.8 nA of offset when node is compared with vg itself
+- Seen: cmp_offset run of the first comparator, whose StrongARM compared node with vg directly:
+  the decision flipped at 1.81 nA of I_REF - I_CORR, more than a trim step (1.56 nA).
+- Cause: the reset switch's charge when rst falls and the StrongARM's kickback land on node
+  (about 70 fF) alone; vg is the 100:1 mirror's gate, tens of pF, and does not move.
+- Fix: a second input vs, a sample of vg on a matched MIM reset by an equal switch, so that both
+  inputs take the same charge. The offset then fell to about 0.02 nA at typ.
+
+## cb_cmp: offset spread of 0.13 nA with a strong StrongARM tail
+- Seen: cmp_offset under mismatch with a tail switch of minimum length: sigma of the offset
+  0.134 nA, about a tenth of a step and most of the comparator's share of the trim budget.
+- Cause: a strong tail puts the input pair in strong inversion at once, where its threshold
+  mismatch and the regenerating devices' imbalance weigh most.
+- Fix: a weak tail (0.3/4 um, about 6 uA), so the pair starts in moderate inversion and
+  integrates longer before regeneration: sigma about 0.06 nA.
+
+## cmp_offset bench: a search vector lost between runs
+- Seen: the binary search of the offset bench stopped with an unknown vector after its second
+  transient run.
+- Cause: ngspice drops the vectors of a control block's `let` when a new analysis makes a new
+  current plot.
+- Fix: the search bounds are kept in `set` variables, which outlive the plots.
