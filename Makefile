@@ -40,7 +40,7 @@ mc: rtl
 
 # block runs of the design review (docs/review.md)
 review:
-	signoff sim $(CONFIG) split_ratio window refmirror cmp_block --corner $(CORNER)
+	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -15,8 +15,9 @@
 *    Mf unit's current; 3 sigma of the path stays well inside the trim window.
 *  - L = 8 um: subthreshold DIBL (gds/I = 0.47/V at L = 4 um) moved the copy against the diode
 *    by 0.6-1.2 % for their 10-20 mV of drain difference; at L = 8 um it is 0.4-0.8 %.
-*  - gate area 41 units x 64 um^2 on g (about 35 pF) filters RF on the input before it reaches
-*    any splitter device.
+*  - 31 units of 64 um^2 (about 2000 um^2 of gate) on g, behind the input cascode: at 100 MHz g
+*    sees 11-12 times less ripple than the pin, which presents about 1.5 pF of its own
+*    (input_z bench, typ, slow, fast).
 * All gates common (node g): the division follows from the devices' sizes in every region.
 * Junction areas on every device: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 *

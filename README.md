@@ -81,8 +81,10 @@ Each splitter alone under 50 uA peak at 100 MHz (R9; `emi_n`, `emi_p`), signed s
 | whole core (`emi`) | +0.0069 % | +0.0088 % | +0.0183 % |
 
 Both paths shift the same way (down), as the review expected of a convex I-V, so the correlator
-cancels little here; what keeps the shift small is each splitter's input node, the common gate
-of all its units (about 35 pF), which holds the ripple near U_T. The whole
+cancels little here. At 100 MHz the pins present 2.5 pF (IIN_N) and 5.5 pF (IIN_P), the bench's
+1 pF of pin included, at every corner (`input_z`), which sets the ripples above; in cb_nsplit the
+units' common gate sits behind the input cascode and sees 11-12 times less ripple than the pin.
+Why each path's shift is as small as it is has not been taken apart further. The whole
 core's shift is of the other sign and under 0.02 %, smaller than either path's own; what sets it
 (the correlator's own nodes, or the output) has not been taken apart.
 

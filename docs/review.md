@@ -17,7 +17,7 @@ A trim step is 1/32 of K_CC's unit, 1.56 % of I_OUT.
 | R6 | `cal` at typ, slow, fast (1 pF and a kit PMOS diode on IOUT) | 45 cycles from EN to I_OUT within 1 % of its final value, at each corner | handled; the IOUT waveform stays in each run's folder (`cal.txt`), not committed |
 | R7 | none yet | — | **pending**: `inok` (the presence detector in cb_bias) is not built, nor the cal cases with IIN_P late and IIN_N absent; the logic's rule for `inok` is built (`rtl/cb_sar.sv`); listed as `inok` |
 | R8 | `cal` at typ; `cmp_block` at typ | dec 72 nV 25 µs after DONE, idd 22.33 µA (typ) from the transient 20-25 µs after DONE; cal low: dec 72 nV, cb_cmp's supply current 0.69 nA | handled (the DC run with cal low is the transient's cal-low phase of `cmp_block`, read 2-5 µs after cal fell) |
-| R9 | `emi_n`, `emi_p`, `emi` at typ, slow, fast, 50 µA peak at 100 MHz | N path −0.047 / −0.042 / −0.159 %, input ripple 61.4 / 62.4 / 59.7 mV p-p (1.19 / 1.33 / 1.01 U_T); P path −0.0044 / −0.0017 / −0.0061 %, 27.7 / 28.0 / 27.5 mV p-p (0.54 / 0.59 / 0.46 U_T); whole core +0.0069 / +0.0088 / +0.0183 % (typ / slow / fast) | the signs agree (both paths low) and each shift is far inside 15 %: the splitters' input nodes (about 35 pF of common gate each) hold the ripple near U_T, so the correlator has little to cancel. The N node's ripple is 1.33 U_T at slow, above the plan's sizing rule of about 1 U_T, while its shift is 0.04 % |
+| R9 | `emi_n`, `emi_p`, `emi`, `input_z` at typ, slow, fast, 50 µA peak at 100 MHz | N path −0.047 / −0.042 / −0.159 %, input ripple 61.4 / 62.4 / 59.7 mV p-p (1.19 / 1.33 / 1.01 U_T); P path −0.0044 / −0.0017 / −0.0061 %, 27.7 / 28.0 / 27.5 mV p-p (0.54 / 0.59 / 0.46 U_T); whole core +0.0069 / +0.0088 / +0.0183 % (typ / slow / fast) | the signs agree (both paths low) and each shift is far inside 15 %, so the correlator has little to cancel. The pins present 2.5 pF (N) and 5.5 pF (P) at 100 MHz with the bench's 1 pF (`input_z`, every corner), against the plan's 3.5 pF; cb_nsplit's common gate sees 11-12 times less ripple than its pin. The N node's ripple is 1.33 U_T at slow, above the plan's sizing rule of about 1 U_T, while its shift is 0.04 % |
 
 ## Notes on the runs
 
