@@ -96,10 +96,4 @@ xc8 cx g vss vss cb_nsplit_u
 xc9 cx g vss vss cb_nsplit_u
 xccp copy in cx vss sg13_lv_nmos w=200u l=2u ng=20 as=37.4p ad=38p ps=206.8u pd=207.6u
 
-* estimated wire loads until the block is drawn
-xcparasitic_in in vss cparasitic c=30f
-xcparasitic_g g vss cparasitic c=40f
-xcparasitic_m m vss cparasitic c=10f
-xcparasitic_cx cx vss cparasitic c=10f
-xcparasitic_out out vss cparasitic c=15f
 .ends cb_nsplit

@@ -77,8 +77,150 @@ class Drawer:
 
 # ---------------------------------------------------------------- blocks
 
+# ---- cb_nsplit helpers: via stacks, a gate contact row, a tie row
+
+def via1_pad(dr, cell, x, y):
+    """Via1 on a 0.16 um Metal1 strip, its Metal1 padded to V1.c1; the Metal2 is the track's"""
+    dr.box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    dr.box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def via2_cross(dr, cell, x, y):
+    """Via2 where a Metal2 track crosses its Metal3 trunk"""
+    dr.box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def gate_contact_row(dr, cell, x0, x1, y, pitch=1.0):
+    """poly head y..y+0.62 over x0..x1 (a gate's end), one row of contacts, Metal1 over them"""
+    dr.box(cell, "GatPoly", x0, y, x1, y + 0.62)
+    n = int((x1 - x0 - 0.3) / pitch) + 1
+    xc = (x0 + x1) / 2 - (n - 1) * pitch / 2
+    for i in range(n):
+        dr.box(cell, "Cont", xc + i * pitch - 0.08, y + 0.38, xc + i * pitch + 0.08, y + 0.54)
+    dr.box(cell, "Metal1", x0, y + 0.31, x1, y + 0.61)
+
+
+def tie_row(dr, cell, x0, x1, y, x_trunk):
+    """ptap1 strip 0.6 um high, strapped on Metal2 to the vss trunk at x_trunk"""
+    dr.place(cell, dr.pcell("ptap1", w=f"{x1 - x0:.2f}u", l="0.6u"), x0, y)
+    dr.box(cell, "Metal1", x0 + 0.07, y + 0.07, x1 - 0.07, y + 0.53)
+    dr.box(cell, "Metal2", x0 + 0.07, y + 0.1, x_trunk + 0.4, y + 0.5)
+    n = int((x1 - x0 - 1.0) / 5.0)
+    for i in range(n + 1):
+        via1_pad(dr, cell, x0 + 0.5 + i * (x1 - x0 - 1.0) / n, y + 0.3)
+    via2_cross(dr, cell, x_trunk, y + 0.3)
+
+
+# ---- cb_nsplit
+
+# One row a string, left to right: D input diode, C copy, A Ma2, F Mf, B Mb1, X dummy.
+# Rows 0 and 2 alike and each row symmetric, so D, C and A share F's centre.
+NSPLIT_ROWS = ["XACDCDADCDCAX", "XXDCAAFBACDXX", "XACDCDADCDCAX"]
+# source net, drain net of each unit ("g": drain on the gate row)
+NSPLIT_UNIT = {"D": ("vss", "g"), "C": ("vss", "cx"), "A": ("m", "da"), "F": ("m", "df"),
+               "B": ("vss", "m"), "X": ("vss", "vss")}
+
+
 def draw_cb_nsplit(dr):
-    raise NotImplementedError("cb_nsplit is not drawn yet")
+    top = dr.ly.create_cell("cb_nsplit")
+    unit = dr.pcell("nmos", w="8u", l="8u", ng=1)
+    mb1 = dr.pcell("nmos", w="8.89u", l="8u", ng=1)
+    casc = dr.pcell("nmos", w="200u", l="2u", ng=20)
+    cu = dr.pcell("nmos", w="2u", l="2u", ng=1)
+
+    xa, px = 0.5, 9.4                     # array columns
+    ya, ry = 21.0, 10.0                   # array rows 0..2
+    xe = xa + 12 * px + 8.68              # array's right edge
+    trunks = ["g", "m", "cx", "da", "df", "in", "vss"]
+    xt = {n: xe + 1.9 + i * 1.6 for i, n in enumerate(trunks)}  # Metal3 trunks, 0.8 wide
+    xp = xt["vss"] + 1.0                  # port pins
+    span = {n: [] for n in trunks}
+
+    def track(net, y, w, x0, port=False):
+        """Metal2 from x0 to its trunk, or on to the pins"""
+        x1 = xp + 1.0 if port else xt[net] + 0.4
+        dr.box(top, "Metal2", x0, y - w / 2, x1, y + w / 2)
+        if net in xt:
+            via2_cross(dr, top, xt[net], y)
+            span[net].append(y)
+        if port:
+            dr.pin(top, "Metal2", net, xp, y - w / 2, x1, y + w / 2)
+
+    # ties under the cascodes, between cascodes and array, over the array
+    for y in (0.0, 19.4, 50.4):
+        tie_row(dr, top, 0.0, xe + 0.5, y, xt["vss"])
+        span["vss"].append(y + 0.3)
+    dr.box(top, "Metal2", xe + 0.5, 0.1, xp + 1.0, 0.5)
+    dr.pin(top, "Metal2", "vss", xp, 0.1, xp + 1.0, 0.5)
+
+    # matched array: W 8u L 8u units, gate row on top, Metal2 tracks across
+    row_tracks = {"vss": (1.0, 1.0), "cx": (2.6, 0.6), "m": (4.2, 0.6), "da": (5.8, 0.6),
+                  "df": (7.2, 0.6), "g": (8.46, 0.4)}
+    for r, pattern in enumerate(NSPLIT_ROWS):
+        y0 = ya + r * ry
+        for c, k in enumerate(pattern):
+            x = xa + c * px
+            dr.place(top, mb1 if k == "B" else unit, x, y0 - (0.89 if k == "B" else 0.0))
+            gate_contact_row(dr, top, x + 0.34, x + 8.34, y0 + 8.0)
+            src, drn = NSPLIT_UNIT[k]
+            via1_pad(dr, top, x + 0.15, y0 + row_tracks[src][0])
+            via1_pad(dr, top, x + 8.53, y0 + row_tracks[drn][0])
+            if drn == "g" or k == "X":    # diode, or dummy gate to its drain
+                dr.box(top, "Metal1", x + 8.45, y0 + 8.0, x + 8.61, y0 + 8.61)
+                dr.box(top, "Metal1", x + 8.34, y0 + 8.31, x + 8.61, y0 + 8.61)
+            if k != "X":
+                via1_pad(dr, top, x + 4.34, y0 + 8.46)
+        active = [c for c, k in enumerate(pattern) if k != "X"]
+        dr.box(top, "Metal1", xa + active[0] * px + 0.34, y0 + 8.31,
+               xa + active[-1] * px + 8.61, y0 + 8.61)
+        for net, (y, w) in row_tracks.items():
+            if net != "df" or "F" in pattern:
+                track(net, y0 + y, w, xa)
+
+    # input cascode Mcin and copy cascode Mccp side by side, alike, one gate row
+    yc = 1.6
+    xc = {"in": xa, "copy": xa + 48.9}       # by drain
+    cas_tracks = {"g": 1.5, "cx": 3.5, "in": 6.0, "copy": 8.0}
+    for drn, src in (("in", "g"), ("copy", "cx")):
+        x = xc[drn]
+        dr.place(top, casc, x, yc)
+        for k in range(21):
+            via1_pad(dr, top, x + 0.15 + 2.38 * k, yc + cas_tracks[drn if k % 2 else src])
+        dr.box(top, "GatPoly", x + 0.34, yc + 10.1, x + 47.56, yc + 10.62)
+        for k in range(20):
+            xg = x + 1.34 + 2.38 * k
+            dr.box(top, "Cont", xg - 0.08, yc + 10.38, xg + 0.08, yc + 10.54)
+            if k % 4 == 0:
+                via1_pad(dr, top, xg, yc + 10.46)
+    dr.box(top, "Metal1", xc["in"] + 0.34, yc + 10.31, xc["copy"] + 47.56, yc + 10.61)
+    for net, y in cas_tracks.items():
+        track(net, yc + y, 1.0, xa, port=net in ("in", "copy"))
+    track("in", yc + 10.46, 0.4, xa)
+
+    # stage-2 cascodes, nine on da to dump and one on df to out; tracks under the row
+    ys, pc = 16.0, 3.4
+    xs = xe - 9 * pc - 2.68
+    cu_tracks = {"da": -0.8, "df": -1.6, "dump": -2.4, "out": -3.2}
+    for i in range(10):
+        x = xs + i * pc
+        dr.place(top, cu, x, ys)
+        src, drn = ("df", "out") if i == 9 else ("da", "dump")
+        for xm, net in ((x + 0.15, src), (x + 2.53, drn)):
+            dr.box(top, "Metal1", xm - 0.08, ys + cu_tracks[net], xm + 0.08, ys)
+            via1_pad(dr, top, xm, ys + cu_tracks[net])
+        gate_contact_row(dr, top, x + 0.34, x + 2.34, ys + 2.0)
+        via1_pad(dr, top, x + 1.34, ys + 2.46)
+    dr.box(top, "Metal1", xs + 0.34, ys + 2.31, xs + 9 * pc + 2.34, ys + 2.61)
+    for net, y in cu_tracks.items():
+        track(net, ys + y, 0.4, xs, port=net in ("dump", "out"))
+    track("in", ys + 2.46, 0.4, xs)
+
+    # Metal3 trunks; inner nets labelled on them
+    for net, ys_net in span.items():
+        dr.box(top, "Metal3", xt[net] - 0.4, min(ys_net) - 0.5, xt[net] + 0.4, max(ys_net) + 0.5)
+    for net in ("g", "m", "cx"):
+        dr.label(top, "Metal3", net, xt[net], (min(span[net]) + max(span[net])) / 2)
+    return top
 
 
 def draw_cb_psplit(dr):
