@@ -116,9 +116,13 @@ def tie_row(dr, cell, x0, x1, y, x_trunk):
 # One row a string, left to right: D input diode, C copy, A Ma2, F Mf, B Mb1, X dummy.
 # Rows 0 and 2 alike and each row symmetric, so D, C and A share F's centre.
 NSPLIT_ROWS = ["XACDCDADCDCAX", "XXDCAAFBACDXX", "XACDCDADCDCAX"]
-# source net, drain net of each unit ("g": drain on the gate row)
+# source net, drain net of each unit
 NSPLIT_UNIT = {"D": ("vss", "g"), "C": ("vss", "cx"), "A": ("m", "da"), "F": ("m", "df"),
                "B": ("vss", "m"), "X": ("vss", "vss")}
+# Metal2 tracks over a row: y above the row's Activ, width. The diodes' drains (g) and the gates
+# (gate) are one net joined at one point, so that the 10 uA never flows where the gates tap it.
+NSPLIT_TRACKS = {"vss": (0.9, 1.2), "g": (2.2, 0.6), "cx": (3.2, 0.6), "m": (4.4, 1.0),
+                 "da": (5.6, 0.6), "df": (6.6, 0.6), "gate": (8.46, 0.4)}
 
 
 def draw_cb_nsplit(dr):
@@ -131,18 +135,19 @@ def draw_cb_nsplit(dr):
     xa, px = 0.5, 9.4                     # array columns
     ya, ry = 21.0, 10.0                   # array rows 0..2
     xe = xa + 12 * px + 8.68              # array's right edge
-    trunks = ["g", "m", "cx", "da", "df", "in", "vss"]
+    trunks = ["vss", "g", "gate", "m", "cx", "da", "df", "in"]
     xt = {n: xe + 1.9 + i * 1.6 for i, n in enumerate(trunks)}  # Metal3 trunks, 0.8 wide
-    xp = xt["vss"] + 1.0                  # port pins
+    xp = xt["in"] + 1.0                   # port pins
     span = {n: [] for n in trunks}
 
-    def track(net, y, w, x0, port=False):
-        """Metal2 from x0 to its trunk, or on to the pins"""
-        x1 = xp + 1.0 if port else xt[net] + 0.4
+    def track(net, y, w, x0, port=False, to=()):
+        """Metal2 from x0 to its trunk (and those in to), or on to the pins"""
+        ends = [t for t in (net,) + to if t in xt]
+        x1 = xp + 1.0 if port else max(xt[t] for t in ends) + 0.4
         dr.box(top, "Metal2", x0, y - w / 2, x1, y + w / 2)
-        if net in xt:
-            via2_cross(dr, top, xt[net], y)
-            span[net].append(y)
+        for t in ends:
+            via2_cross(dr, top, xt[t], y)
+            span[t].append(y)
         if port:
             dr.pin(top, "Metal2", net, xp, y - w / 2, x1, y + w / 2)
 
@@ -153,29 +158,31 @@ def draw_cb_nsplit(dr):
     dr.box(top, "Metal2", xe + 0.5, 0.1, xp + 1.0, 0.5)
     dr.pin(top, "Metal2", "vss", xp, 0.1, xp + 1.0, 0.5)
 
-    # matched array: W 8u L 8u units, gate row on top, Metal2 tracks across
-    row_tracks = {"vss": (1.0, 1.0), "cx": (2.6, 0.6), "m": (4.2, 0.6), "da": (5.8, 0.6),
-                  "df": (7.2, 0.6), "g": (8.46, 0.4)}
+    # matched array: W 8u L 8u units, gate row on top, Metal2 tracks across, vss also on Metal3
+    tr = NSPLIT_TRACKS
     for r, pattern in enumerate(NSPLIT_ROWS):
         y0 = ya + r * ry
+        dr.box(top, "Metal3", xa, y0 + 0.3, xt["vss"] + 0.4, y0 + 3.3)
         for c, k in enumerate(pattern):
             x = xa + c * px
             dr.place(top, mb1 if k == "B" else unit, x, y0 - (0.89 if k == "B" else 0.0))
             gate_contact_row(dr, top, x + 0.34, x + 8.34, y0 + 8.0)
             src, drn = NSPLIT_UNIT[k]
-            via1_pad(dr, top, x + 0.15, y0 + row_tracks[src][0])
-            via1_pad(dr, top, x + 8.53, y0 + row_tracks[drn][0])
-            if drn == "g" or k == "X":    # diode, or dummy gate to its drain
+            for xm, net in ((x + 0.15, src), (x + 8.53, drn)):
+                via1_pad(dr, top, xm, y0 + tr[net][0])
+                if net == "vss":
+                    via2_cross(dr, top, xm, y0 + tr[net][0])
+            if k == "X":                  # dummy gate to its drain
                 dr.box(top, "Metal1", x + 8.45, y0 + 8.0, x + 8.61, y0 + 8.61)
                 dr.box(top, "Metal1", x + 8.34, y0 + 8.31, x + 8.61, y0 + 8.61)
-            if k != "X":
-                via1_pad(dr, top, x + 4.34, y0 + 8.46)
+            else:
+                via1_pad(dr, top, x + 4.34, y0 + tr["gate"][0])
         active = [c for c, k in enumerate(pattern) if k != "X"]
         dr.box(top, "Metal1", xa + active[0] * px + 0.34, y0 + 8.31,
-               xa + active[-1] * px + 8.61, y0 + 8.61)
-        for net, (y, w) in row_tracks.items():
-            if net != "df" or "F" in pattern:
-                track(net, y0 + y, w, xa)
+               xa + active[-1] * px + 8.34, y0 + 8.61)
+        for net, (y, w) in tr.items():
+            if net != "df" or "F" in pattern:     # g joins gate on the centre row
+                track(net, y0 + y, w, xa, to=("gate",) if net == "g" and r == 1 else ())
 
     # input cascode Mcin and copy cascode Mccp side by side, alike, one gate row
     yc = 1.6
