@@ -81,8 +81,228 @@ def draw_cb_nsplit(dr):
     raise NotImplementedError("cb_nsplit is not drawn yet")
 
 
+# ---------------------------------------------------------------- cb_psplit: device geometry,
+# gate contact rows, strip vias, via stacks, tie rows
+
+VIA = 0.19      # Via1 and Via2 side
+VIA_SP = 0.22   # their spacing
+
+
+def snap(x):
+    """to the 5 nm grid"""
+    return round(x * 200.0) / 200.0
+
+
+def boxes(dr, dev, name):
+    """a PCell variant's merged boxes on one layer, in um, left to right"""
+    reg = pya.Region(dev.begin_shapes_rec(dr.layer(name))).merged()
+    return sorted((b.left / UM, b.bottom / UM, b.right / UM, b.top / UM)
+                  for b in (p.bbox() for p in reg.each()))
+
+
+class Placed:
+    """a MOS PCell placed with its Activ's corner at (x, y), flipped left to right if flip;
+    strips are its contact columns' centres in the PCell's order (source, drain, source ...)"""
+
+    def __init__(self, dr, cell, dev, x, y, flip=False):
+        act = boxes(dr, dev, "Activ")[0]
+        w = act[2]
+        fx = (lambda u: snap(x + w - u)) if flip else (lambda u: snap(x + u))
+        self.x0, self.x1, self.y0, self.y1 = x, x + w, y, y + act[3]
+        self.strips = [fx((b[0] + b[2]) / 2) for b in boxes(dr, dev, "Metal1")]
+        self.gates = sorted((min(fx(b[0]), fx(b[2])), max(fx(b[0]), fx(b[2])))
+                            for b in boxes(dr, dev, "GatPoly"))
+        dr.place(cell, dev, x + w if flip else x, y, rot=2 if flip else 0, mirror=flip)
+
+
+def via_array(dr, cell, via, x0, y0, x1, y1):
+    """as many vias as fit in the box, centred in it"""
+    pitch = VIA + VIA_SP
+    nx = max(1, int((x1 - x0 - VIA) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - VIA) / pitch + 1e-6) + 1)
+    sx = snap((x0 + x1) / 2 - (nx * pitch - VIA_SP) / 2)
+    sy = snap((y0 + y1) / 2 - (ny * pitch - VIA_SP) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            dr.box(cell, via, sx + i * pitch, sy + j * pitch, sx + i * pitch + VIA, sy + j * pitch + VIA)
+
+
+def via_stack(dr, cell, x0, y0, x1, y1, lo=1, hi=3):
+    """metals lo..hi over the box, the vias between them 0.1 inside it"""
+    for k in range(lo, hi + 1):
+        dr.box(cell, f"Metal{k}", x0, y0, x1, y1)
+    for k in range(lo, hi):
+        via_array(dr, cell, f"Via{k}", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def strip_via(dr, cell, xs, y0, y1):
+    """a contact strip (Metal1, 0.16 wide) up into a Metal2 band y0..y1 drawn by the caller"""
+    dr.box(cell, "Metal1", xs - 0.105, y0 + 0.05, xs + 0.105, y1 - 0.05)
+    via_array(dr, cell, "Via1", xs - 0.095, y0 + 0.1, xs + 0.095, y1 - 0.1)
+
+
+def gate_row(dr, cell, p, tie=False):
+    """a poly bar under a device's fingers, a row of contacts and a Metal1 pad on it;
+    tie: the pad also onto every strip (a dummy, all on one rail)"""
+    gx0, gx1 = p.gates[0][0], p.gates[-1][1]
+    y = p.y0
+    dr.box(cell, "GatPoly", gx0, y - 0.80, gx1, y - 0.18)
+    n = int((gx1 - gx0 - 0.40) / 0.40) + 1
+    cx = snap((gx0 + gx1) / 2 - ((n - 1) * 0.40 + 0.16) / 2)
+    for i in range(n):
+        dr.box(cell, "Cont", cx + i * 0.40, y - 0.62, cx + i * 0.40 + 0.16, y - 0.46)
+    if tie:
+        dr.box(cell, "Metal1", p.strips[0] - 0.08, y - 0.70, p.strips[-1] + 0.08, y - 0.38)
+        for xs in p.strips:
+            dr.box(cell, "Metal1", xs - 0.08, y - 0.70, xs + 0.08, y)
+    else:
+        dr.box(cell, "Metal1", gx0, y - 0.70, gx1, y - 0.38)
+    return gx0, gx1
+
+
+def tie_row(dr, cell, kind, x0, x1, y):
+    """a horizontal ntap1 or ptap1, 1 um wide: Activ x0..x1, y..y+1; its Metal1 y+0.08..y+0.92"""
+    tie = dr.pcell(kind, w="1u", l=f"{snap(x1 - x0):.3f}u")
+    dr.place(cell, tie, x1, y, rot=1)
+
+
+# ---------------------------------------------------------------- cb_psplit
+
+# floorplan, bottom to top (um): substrate tie, cascode row under its da and dump tracks, well
+# tie, three rows of units, well tie
+PS_PTAP, PS_CASC, PS_DA, PS_DUMP, PS_NTAP_B = 0.0, 2.0, 4.4, 5.8, 7.2
+PS_ROW0, PS_PITCH, PS_GAP = 9.2, 10.3, 0.4
+PS_NTAP_T, PS_NWELL = 39.5, (1.65, 40.8)
+# the array on in, rows bottom to top: D diode, A Ma2, F Mf, B half of Mb1, X x dummies.
+# Mf at the centre, D in five pairs about it, A in four pairs and its ninth unit above Mf (a
+# dummy below). Mb1 in two halves at the ends of Mf's row: it carries 0.9 of the ratio's
+# sensitivity, against the diode, as much as Mf does against Ma2, so it too must centre.
+PS_ROWS = ["X x D A D X D A D x X",
+           "X B A D A F A D A B X",
+           "X x D A D A D A D x X"]
+PS_NETS = {"D": ("vdd", "in"), "A": ("m", "da"), "F": ("m", "df"), "B": ("vdd", "m")}
+# Metal2 bands over each row, from its Activ's bottom
+PS_BAND = {"vdd": (0.5, 1.3), "in": (1.95, 2.75), "m": (3.4, 4.2), "da": (4.85, 5.65),
+           "df": (6.3, 7.1)}
+PS_BUS = (-0.85, -0.25)          # Metal2 gate bus under each row
+PS_SPINES = [("vdd", 0.8), ("in", 2.4), ("m", 4.0), ("da", 5.6)]   # Metal3, from each side
+PS_CASCODES = "Y a a a a f a a a a a Y"
+PS_CPITCH = 2.4
+
+
 def draw_cb_psplit(dr):
-    raise NotImplementedError("cb_psplit is not drawn yet")
+    top = dr.ly.create_cell("cb_psplit")
+    unit = dr.pcell("pmos", w="16u", l="4u", ng=2)       # two 8u fingers
+    half = dr.pcell("pmos", w="8.89u", l="4u", ng=1)     # half of Mb1
+    casc = dr.pcell("pmos", w="2u", l="1u", ng=1)
+    kinds = {"D": unit, "A": unit, "F": unit, "X": unit, "B": half, "x": half}
+    width = 0.0
+
+    # three rows of units
+    df_pad = None
+    for r, row in enumerate(PS_ROWS):
+        y = PS_ROW0 + r * PS_PITCH
+        x, placed = 0.0, []
+        slots = row.split()
+        for i, k in enumerate(slots):
+            p = Placed(dr, top, kinds[k], x, y, flip=i >= len(slots) // 2 + 1)
+            placed.append((k, p))
+            x = p.x1 + PS_GAP
+        width = placed[-1][1].x1
+        for k, p in placed:
+            if k in "Xx":
+                gate_row(dr, top, p, tie=True)
+                for xs in p.strips:
+                    strip_via(dr, top, xs, y + PS_BAND["vdd"][0], y + PS_BAND["vdd"][1])
+                continue
+            gx0, gx1 = gate_row(dr, top, p)
+            via_array(dr, top, "Via1", gx0 + 0.2, y - 0.635, gx1 - 0.2, y - 0.445)
+            for j, xs in enumerate(p.strips):
+                net = PS_NETS[k][j % 2]
+                b0, b1 = PS_BAND[net]
+                strip_via(dr, top, xs, y + b0, y + b1)
+                if net == "df":
+                    df_pad = (xs, y + b0, y + b1)
+                    dr.box(top, "Metal2", xs - 0.4, y + b0, xs + 0.4, y + b1)
+        for net in ("vdd", "in", "m", "da"):
+            b0, b1 = PS_BAND[net]
+            dr.box(top, "Metal2", -0.2, y + b0, width + 0.2, y + b1)
+        dr.box(top, "Metal2", -0.2, y + PS_BUS[0], width + 0.2, y + PS_BUS[1])
+        dr.box(top, "pSD", -0.18, y - 0.3, width + 0.18, max(p.y1 for k, p in placed) + 0.3)
+
+    # well ties under and over the array, the substrate tie along the bottom
+    tie_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_B)
+    tie_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_T)
+    tie_row(dr, top, "ptap1", 0.3, width - 0.3, PS_PTAP)
+    dr.box(top, "NWell", -0.31, PS_NWELL[0], width + 0.31, PS_NWELL[1])
+
+    # cascode row: Mf's cascode under Mf, its source strip on Mf's drain's column
+    xf, yf0, yf1 = df_pad
+    slots = PS_CASCODES.split()
+    x = xf - 0.15 - slots.index("f") * PS_CPITCH
+    cas = [(k, Placed(dr, top, casc, x + i * PS_CPITCH, PS_CASC)) for i, k in enumerate(slots)]
+    act = [p for k, p in cas if k != "Y"]
+    for k, p in cas:
+        s, d = p.strips
+        if k == "Y":
+            gate_row(dr, top, p, tie=True)
+            for xs in p.strips:
+                dr.box(top, "Metal1", xs - 0.08, p.y1, xs + 0.08, PS_NTAP_B + 0.5)
+            continue
+        gate_row(dr, top, p)
+        if k == "a":
+            dr.box(top, "Metal1", s - 0.08, p.y1, s + 0.08, PS_DA + 0.5)
+            strip_via(dr, top, s, PS_DA, PS_DA + 0.8)
+            dr.box(top, "Metal1", d - 0.08, p.y1, d + 0.08, PS_DUMP + 0.5)
+            strip_via(dr, top, d, PS_DUMP, PS_DUMP + 0.8)
+        else:
+            for xs in (s, d):
+                strip_via(dr, top, xs, p.y0 + 0.1, p.y1 - 0.1)
+                dr.box(top, "Metal2", xs - 0.4, p.y0 + 0.1, xs + 0.4, p.y1 - 0.1)
+                via_array(dr, top, "Via2", xs - 0.3, p.y0 + 0.2, xs + 0.3, p.y1 - 0.2)
+            # df up to Mf's drain, out down to the cell's edge
+            dr.box(top, "Metal3", s - 0.4, p.y0 + 0.1, s + 0.4, yf1)
+            via_array(dr, top, "Via2", s - 0.3, yf0 + 0.1, s + 0.3, yf1 - 0.1)
+            dr.box(top, "Metal3", d - 0.4, PS_PTAP, d + 0.4, p.y1 - 0.1)
+            xout = d
+    # gates on vss: one bar from the cascodes' pads down onto the substrate tie
+    dr.box(top, "Metal1", act[0].gates[0][0], PS_PTAP + 0.3, act[-1].gates[-1][1], PS_CASC - 0.38)
+    # cascode tracks; dump leaves at the row's right end
+    dr.box(top, "Metal2", 0.3, PS_DA, width - 0.3, PS_DA + 0.8)
+    xdump = cas[-1][1].x1 + 1.0
+    dr.box(top, "Metal2", act[0].strips[1] - 0.4, PS_DUMP, xdump + 0.4, PS_DUMP + 0.8)
+    dr.box(top, "Metal3", xdump - 0.4, PS_PTAP, xdump + 0.4, PS_DUMP + 0.8)
+    via_array(dr, top, "Via2", xdump - 0.3, PS_DUMP + 0.1, xdump + 0.3, PS_DUMP + 0.7)
+
+    # spines, Metal3, one on each side for each net, the same on both
+    rows = [PS_ROW0 + r * PS_PITCH for r in range(len(PS_ROWS))]
+    for net, dx in PS_SPINES:
+        for xc in (dx, width - dx):
+            taps = [(y + PS_BAND[net][0], y + PS_BAND[net][1]) for y in rows]
+            if net == "in":
+                taps += [(y + PS_BUS[0], y + PS_BUS[1]) for y in rows]
+            if net == "da":
+                taps.append((PS_DA, PS_DA + 0.8))
+            for t0, t1 in taps:
+                via_array(dr, top, "Via2", xc - 0.3, t0 + 0.1, xc + 0.3, t1 - 0.1)
+            if net == "vdd":
+                for yt in (PS_NTAP_B, PS_NTAP_T):
+                    via_stack(dr, top, xc - 0.4, yt + 0.08, xc + 0.4, yt + 0.92)
+                taps += [(PS_NTAP_B, PS_NTAP_B + 1.0), (PS_NTAP_T, PS_NTAP_T + 1.0)]
+            dr.box(top, "Metal3", xc - 0.4, min(t[0] for t in taps), xc + 0.4, max(t[1] for t in taps))
+
+    # ports and the inner nets that benches probe
+    xin = PS_SPINES[1][1]
+    yin = rows[-1] + PS_BAND["in"][1]
+    dr.pin(top, "Metal3", "in", xin - 0.4, yin - 1.0, xin + 0.4, yin)
+    dr.pin(top, "Metal3", "out", xout - 0.4, PS_PTAP, xout + 0.4, PS_PTAP + 1.0)
+    dr.pin(top, "Metal3", "dump", xdump - 0.4, PS_PTAP, xdump + 0.4, PS_PTAP + 1.0)
+    dr.pin(top, "Metal1", "vdd", 10.0, PS_NTAP_T + 0.08, 12.0, PS_NTAP_T + 0.92)
+    dr.pin(top, "Metal1", "vss", 10.0, PS_PTAP + 0.08, 12.0, PS_PTAP + 0.92)
+    dr.label(top, "Metal2", "m", width / 2 - 20.0, rows[1] + sum(PS_BAND["m"]) / 2)
+    dr.label(top, "Metal2", "da", width / 2 - 20.0, rows[1] + sum(PS_BAND["da"]) / 2)
+    dr.label(top, "Metal3", "df", xf, PS_NTAP_B + 0.5)
+    return top
 
 
 def draw_cb_corr(dr):
