@@ -68,10 +68,4 @@ xac7 dump vss da vdd cb_psplit_cu
 xac8 dump vss da vdd cb_psplit_cu
 xfc0 out vss df vdd cb_psplit_cu
 
-* estimated wire loads until the block is drawn
-xcparasitic_in in vss cparasitic c=50f
-xcparasitic_m m vss cparasitic c=10f
-xcparasitic_da da vss cparasitic c=10f
-xcparasitic_df df vss cparasitic c=10f
-xcparasitic_out out vss cparasitic c=15f
 .ends cb_psplit
