@@ -309,7 +309,7 @@ def gate_row(dr, cell, p, tie=False):
     return gx0, gx1
 
 
-def tie_row(dr, cell, kind, x0, x1, y):
+def tap_row(dr, cell, kind, x0, x1, y):
     """a horizontal ntap1 or ptap1, 1 um wide: Activ x0..x1, y..y+1; its Metal1 y+0.08..y+0.92"""
     tie = dr.pcell(kind, w="1u", l=f"{snap(x1 - x0):.3f}u")
     dr.place(cell, tie, x1, y, rot=1)
@@ -380,9 +380,9 @@ def draw_cb_psplit(dr):
         dr.box(top, "pSD", -0.18, y - 0.3, width + 0.18, max(p.y1 for k, p in placed) + 0.3)
 
     # well ties under and over the array, the substrate tie along the bottom
-    tie_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_B)
-    tie_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_T)
-    tie_row(dr, top, "ptap1", 0.3, width - 0.3, PS_PTAP)
+    tap_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_B)
+    tap_row(dr, top, "ntap1", 0.3, width - 0.3, PS_NTAP_T)
+    tap_row(dr, top, "ptap1", 0.3, width - 0.3, PS_PTAP)
     dr.box(top, "NWell", -0.31, PS_NWELL[0], width + 0.31, PS_NWELL[1])
 
     # cascode row: Mf's cascode under Mf, its source strip on Mf's drain's column
