@@ -18,9 +18,10 @@ cinn inn 0 1p
 iinp inp 0 10u
 rinp inp 0 1g
 cinp inp 0 1p
-xn inn ibn copy vdd 0 cb_nsplit
+xn inn ibn copy ndump 0 cb_nsplit
 xp inp ia vcas vdd 0 cb_psplit
-xb vcas 0 cb_bias
+xb vcas ndump inok vdd 0 cb_bias
+xbi inokb inok vdd 0 sg13g2_buf_1
 xc ia ibn iout cmpc vcas oe ce t0 t1 t2 t3 t4 vdd 0 cb_corr
 xr copy refx vg cal vdd 0 cb_refmirror
 * vref reads I_REF on its way into the comparator node

@@ -14,9 +14,10 @@ cinn inn 0 1p
 iinp inp 0 10u
 rinp inp 0 1g
 cinp inp 0 1p
-xn inn ibnx copy vdd 0 cb_nsplit
+xn inn ibnx copy ndump 0 cb_nsplit
 xp inp iax vcas vdd 0 cb_psplit
-xb vcas 0 cb_bias
+xb vcas ndump inok vdd 0 cb_bias
+xbi inokb inok vdd 0 sg13g2_buf_1
 * 0 V sources read each splitter's output on its way into the correlator
 vrn ibn ibnx 0
 vrp iax ia 0

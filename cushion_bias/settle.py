@@ -4,14 +4,16 @@ The final value is the time-weighted mean of the signal over the last W seconds 
 ``cycles`` = ceil((t_last - T0) / T_CLK), where t_last is the last time at or after T0 at which the
 signal leaves the band |y - final| <= tol * |final| (interpolated linearly between samples), and
 T0 itself when it never leaves. The run must be flat within tol/2 over the final window and last
-at least W beyond t_last.
+at least W beyond t_last. Each ``--mark NAME=T`` adds ``NAME_us``, the time in us from T to the
+last exit from the same band after T (0 when the signal never leaves it after T).
 
     python3 -m cushion_bias.settle FILE --signal COL --start T0 --period TCLK
-                                   [--tol 0.01] [--final W]
+                                   [--tol 0.01] [--final W] [--mark NAME=T ...]
 """
 
 from __future__ import annotations
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -95,12 +97,29 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     parser.add_argument("--period", type=float, required=True, help="clock period in s")
     parser.add_argument("--tol", type=float, default=0.01, help="relative band (0.01)")
     parser.add_argument("--final", type=float, default=5e-6, help="final window in s (5e-6)")
+    parser.add_argument("--mark", action="append", default=[], type=mark,
+                        help="NAME=T: also the time from T to settled, as NAME_us")
     args = parser.parse_args(argv)
+    names = [name for name, _ in args.mark]
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"a mark is named twice: {', '.join(names)}")
 
     waves = wavefile.read(args.file, [args.signal])
-    result = settle(waves.scale, waves[args.signal], args.start, args.period,
-                    args.tol, args.final)
-    return [("cycles", result.cycles)]
+    t, y = waves.scale, waves[args.signal]
+    result = settle(t, y, args.start, args.period, args.tol, args.final)
+    figures: Figures = [("cycles", result.cycles)]
+    for name, at in args.mark:
+        after = settle(t, y, at, args.period, args.tol, args.final)
+        figures.append((f"{name}_us", 1e6 * (after.t_last - at)))
+    return figures
+
+
+def mark(text: str) -> tuple[str, float]:
+    """NAME=T, NAME a plain identifier, T a number in s"""
+    name, eq, value = text.partition("=")
+    if not eq or not name.isidentifier() or not wavefile.is_number(value.strip()):
+        raise argparse.ArgumentTypeError(f"a mark is NAME=T with T in s, not '{text}'")
+    return name, float(value)
 
 
 def main(argv: Sequence[str] | None = None) -> int:

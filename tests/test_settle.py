@@ -189,3 +189,34 @@ def test_cli_failures(tmp_path):
     back = tmp_path / "back.txt"
     back.write_text("\n".join(text[:300] + [text[299]] + text[301:]) + "\n")
     assert_fails(run_cli("settle", back, "--signal", "i(vload)", *base), "does not increase")
+
+
+def test_marks_time_each_settling_from_its_own_mark(tmp_path):
+    # RAMP leaves the band at 14.95 us; BIG at 30 us is back in the band at 31.2 us, SMALL at 40
+    # us at 40.3 us; DIP at 50 us back at 51.2 us
+    t, y = with_glitches((30, BIG), (40, SMALL), (50, DIP))
+    path = write_wrdata(tmp_path / "w.txt", ["time", "i(vload)"], [t, y])
+    got = figures(run_cli("settle", path, "--signal", "i(vload)", "--start", T0, "--period", TCLK,
+                          "--mark", "done=29.5e-6", "--mark", "pull=45e-6"))
+    assert got["cycles"] == 42
+    assert got["done_us"] == pytest.approx(51.2 - 29.5, abs=1e-6)
+    assert got["pull_us"] == pytest.approx(51.2 - 45.0, abs=1e-6)
+    # the same marks given in the other order give the same figures
+    swapped = figures(run_cli("settle", path, "--signal", "i(vload)", "--start", T0,
+                              "--period", TCLK, "--mark", "pull=45e-6", "--mark", "done=29.5e-6"))
+    assert swapped == got
+    # a mark after the last exit: settled from the mark on
+    late = figures(run_cli("settle", path, "--signal", "i(vload)", "--start", T0, "--period", TCLK,
+                           "--mark", "late=55e-6"))
+    assert late["late_us"] == 0
+
+
+def test_bad_marks_fail(tmp_path):
+    t, y = with_glitches()
+    good = write_wrdata(tmp_path / "w.txt", ["time", "i(vload)"], [t, y])
+    base = ["--signal", "i(vload)", "--start", T0, "--period", TCLK]
+    assert_fails(run_cli("settle", good, *base, "--mark", "done"), "NAME=T")
+    assert_fails(run_cli("settle", good, *base, "--mark", "done=soon"), "NAME=T")
+    assert_fails(run_cli("settle", good, *base, "--mark", "2x=1e-5"), "NAME=T")
+    assert_fails(run_cli("settle", good, *base, "--mark", "a=1e-5", "--mark", "a=2e-5"), "twice")
+    assert_fails(run_cli("settle", good, *base, "--mark", "done=1e-3"), "outside the data")
