@@ -123,6 +123,11 @@ NSPLIT_UNIT = {"D": ("vss", "g"), "C": ("vss", "cx"), "A": ("m", "da"), "F": ("m
 # (gate) are one net joined at one point, so that the 10 uA never flows where the gates tap it.
 NSPLIT_TRACKS = {"vss": (0.9, 1.2), "g": (2.2, 0.6), "cx": (3.2, 0.6), "m": (4.4, 1.0),
                  "da": (5.6, 0.6), "df": (6.6, 0.6), "gate": (8.46, 0.4)}
+# Cascode pairs, bottom to top: gate, then (drain, source) of the input's and of the copy's.
+# Mcin2 over Mcin and Mccp2 over Mccp, each pair on the same four tracks.
+NSPLIT_PAIRS = [("cg", ("cg", "g"), ("c2", "cx")),       # Mcin, Mccp
+                ("in", ("in", "cg"), ("copy", "c2"))]    # Mcin2, Mccp2
+PAIR_TRACKS = {"src": (1.5, 3.5), "drn": (6.0, 8.0)}     # input's, copy's; over the Activ
 
 
 def draw_cb_nsplit(dr):
@@ -133,9 +138,11 @@ def draw_cb_nsplit(dr):
     cu = dr.pcell("nmos", w="2u", l="2u", ng=1)
 
     xa, px = 0.5, 9.4                     # array columns
-    ya, ry = 21.0, 10.0                   # array rows 0..2
+    yc, rc = 1.6, 12.4                    # cascode pair rows
+    ys = yc + len(NSPLIT_PAIRS) * rc + 2.0    # stage-2 cascodes
+    ya, ry = ys + 5.0, 10.0               # array rows 0..2
     xe = xa + 12 * px + 8.68              # array's right edge
-    trunks = ["vss", "g", "gate", "m", "cx", "da", "df", "in"]
+    trunks = ["vss", "g", "gate", "m", "cx", "da", "df", "cg", "c2", "in"]
     xt = {n: xe + 1.9 + i * 1.6 for i, n in enumerate(trunks)}  # Metal3 trunks, 0.8 wide
     xp = xt["in"] + 1.0                   # port pins
     span = {n: [] for n in trunks}
@@ -151,8 +158,8 @@ def draw_cb_nsplit(dr):
         if port:
             dr.pin(top, "Metal2", net, xp, y - w / 2, x1, y + w / 2)
 
-    # ties under the cascodes, between cascodes and array, over the array
-    for y in (0.0, 19.4, 50.4):
+    # ties under each cascode pair, between cascodes and array, over the array
+    for y in (0.0, yc + rc - 1.2, ya - 1.6, ya + 29.4):
         tie_row(dr, top, 0.0, xe + 0.5, y, xt["vss"])
         span["vss"].append(y + 0.3)
     dr.box(top, "Metal2", xe + 0.5, 0.1, xp + 1.0, 0.5)
@@ -184,28 +191,27 @@ def draw_cb_nsplit(dr):
             if net != "df" or "F" in pattern:     # g joins gate on the centre row
                 track(net, y0 + y, w, xa, to=("gate",) if net == "g" and r == 1 else ())
 
-    # input cascode Mcin and copy cascode Mccp side by side, alike, one gate row
-    yc = 1.6
-    xc = {"in": xa, "copy": xa + 48.9}       # by drain
-    cas_tracks = {"g": 1.5, "cx": 3.5, "in": 6.0, "copy": 8.0}
-    for drn, src in (("in", "g"), ("copy", "cx")):
-        x = xc[drn]
-        dr.place(top, casc, x, yc)
-        for k in range(21):
-            via1_pad(dr, top, x + 0.15 + 2.38 * k, yc + cas_tracks[drn if k % 2 else src])
-        dr.box(top, "GatPoly", x + 0.34, yc + 10.1, x + 47.56, yc + 10.62)
-        for k in range(20):
-            xg = x + 1.34 + 2.38 * k
-            dr.box(top, "Cont", xg - 0.08, yc + 10.38, xg + 0.08, yc + 10.54)
-            if k % 4 == 0:
-                via1_pad(dr, top, xg, yc + 10.46)
-    dr.box(top, "Metal1", xc["in"] + 0.34, yc + 10.31, xc["copy"] + 47.56, yc + 10.61)
-    for net, y in cas_tracks.items():
-        track(net, yc + y, 1.0, xa, port=net in ("in", "copy"))
-    track("in", yc + 10.46, 0.4, xa)
+    # cascode pairs, the input's on the left and the copy's on the right, one gate row a pair
+    xc = (xa, xa + 48.9)
+    for r, (gate, *devs) in enumerate(NSPLIT_PAIRS):
+        y = yc + r * rc
+        for x, (drn, src), ts, td in zip(xc, devs, PAIR_TRACKS["src"], PAIR_TRACKS["drn"]):
+            dr.place(top, casc, x, y)
+            for k in range(21):
+                via1_pad(dr, top, x + 0.15 + 2.38 * k, y + (td if k % 2 else ts))
+            dr.box(top, "GatPoly", x + 0.34, y + 10.1, x + 47.56, y + 10.62)
+            for k in range(20):
+                xg = x + 1.34 + 2.38 * k
+                dr.box(top, "Cont", xg - 0.08, y + 10.38, xg + 0.08, y + 10.54)
+                if k % 4 == 0:
+                    via1_pad(dr, top, xg, y + 10.46)
+            track(src, y + ts, 1.0, xa)
+            track(drn, y + td, 1.0, xa, port=drn in ("in", "copy"))
+        dr.box(top, "Metal1", xc[0] + 0.34, y + 10.31, xc[1] + 47.56, y + 10.61)
+        track(gate, y + 10.46, 0.4, xa)
 
     # stage-2 cascodes, nine on da to dump and one on df to out; tracks under the row
-    ys, pc = 16.0, 3.4
+    pc = 3.4
     xs = xe - 9 * pc - 2.68
     cu_tracks = {"da": -0.8, "df": -1.6, "dump": -2.4, "out": -3.2}
     for i in range(10):
@@ -220,12 +226,12 @@ def draw_cb_nsplit(dr):
     dr.box(top, "Metal1", xs + 0.34, ys + 2.31, xs + 9 * pc + 2.34, ys + 2.61)
     for net, y in cu_tracks.items():
         track(net, ys + y, 0.4, xs, port=net in ("dump", "out"))
-    track("in", ys + 2.46, 0.4, xs)
+    track("cg", ys + 2.46, 0.4, xs)
 
     # Metal3 trunks; inner nets labelled on them
     for net, ys_net in span.items():
         dr.box(top, "Metal3", xt[net] - 0.4, min(ys_net) - 0.5, xt[net] + 0.4, max(ys_net) + 0.5)
-    for net in ("g", "m", "cx"):
+    for net in ("g", "m", "cx", "cg", "c2"):
         dr.label(top, "Metal3", net, xt[net], (min(span[net]) + max(span[net])) / 2)
     return top
 
