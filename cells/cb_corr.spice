@@ -155,14 +155,4 @@ xiop out_enb out_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p
 xicn cmp_enb cmp_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xicp cmp_enb cmp_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* estimated wire loads until the block is drawn
-xcparasitic_ia ia vss cparasitic c=30f
-xcparasitic_pa pa vss cparasitic c=40f
-xcparasitic_tx tx vss cparasitic c=10f
-xcparasitic_ibn ibn vss cparasitic c=40f
-xcparasitic_d d vss cparasitic c=30f
-xcparasitic_xf xf vss cparasitic c=15f
-xcparasitic_e e vss cparasitic c=10f
-xcparasitic_out out vss cparasitic c=20f
-xcparasitic_cmp cmp vss cparasitic c=10f
 .ends cb_corr
