@@ -467,7 +467,7 @@ def via(dr, cell, n, x, y):
     dr.box(cell, f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def via_stack(dr, cell, x, y, lo, hi):
+def via_tower(dr, cell, x, y, lo, hi):
     """vias from Metal<lo> up to Metal<hi> at (x, y), a 0.4 um pad on each metal between"""
     for n in range(lo, hi):
         via(dr, cell, n, x, y)
@@ -475,7 +475,7 @@ def via_stack(dr, cell, x, y, lo, hi):
         dr.box(cell, f"Metal{n}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def gate_contact_row(dr, cell, x0, x1, yc):
+def plate_contacts(dr, cell, x0, x1, yc):
     """poly contacts from x0 to x1 at height yc under a Metal1 strip; the poly is the caller's"""
     n = max(1, int((x1 - x0 - 0.16) / 0.34 + 1e-6) + 1)
     for i in range(n):
@@ -493,7 +493,7 @@ def gate_pad(dr, cell, xc, ye, side):
     return yc
 
 
-def tie_row(dr, cell, kind, x0, x1, y0):
+def tap_strip(dr, cell, kind, x0, x1, y0):
     """a well tie (ntap1, 1 um tall) or substrate tie (ptap1, 0.78 um) from x0 to x1, bottom at y0"""
     dr.place(cell, dr.pcell(kind, w=f"{round(x1 - x0, 3)}u", l="1u" if kind == "ntap1" else "0.78u"),
              x0, y0)
@@ -637,9 +637,9 @@ def corr_core(dr, top):
             x = CORE_U * j
             dr.place(top, pm, x, yd)
             dr.box(top, "GatPoly", x + 0.34, e, x + 10.34, e + 0.37 * side)
-            gate_contact_row(dr, top, x + 0.5, x + 10.18, e + 0.22 * side)
+            plate_contacts(dr, top, x + 0.5, x + 10.18, e + 0.22 * side)
     for y0 in CORE_TAPS:
-        tie_row(dr, top, "ntap1", -0.1, CORE_X1, y0)
+        tap_strip(dr, top, "ntap1", -0.1, CORE_X1, y0)
     for y0, y1 in CORE_BARS:
         dr.box(top, "Metal1", -0.1, y0, CORE_X1, y1)
     dr.box(top, "NWell", -0.45, -0.35, CORE_X1 + 0.37, 67.75)
@@ -699,7 +699,7 @@ def corr_turnaround(dr, top):
     # the plates joined and contacted between the middle rows, onto the diode's track
     yb = TA_ROWS[3] + 1.35
     dr.box(top, "GatPoly", 0.34, yb - 0.28, 3 * step + 10.34, yb + 0.28)
-    gate_contact_row(dr, top, 0.6, TA_IA - 0.5, yb)
+    plate_contacts(dr, top, 0.6, TA_IA - 0.5, yb)
     dr.box(top, "Metal1", TA_IA - 0.8, yb - 0.125, TA_IA + 0.145, yb + 0.125)
     via(dr, top, 1, TA_IA, yb)
     # drain ends onto their tracks; sources on the strap at the left
@@ -714,8 +714,8 @@ def corr_turnaround(dr, top):
         e = y + 1.0 if side > 0 else y
         for k in range(4):
             dr.box(top, "GatPoly", step * k + 0.34, e, step * k + 10.34, e + 0.37 * side)
-            gate_contact_row(dr, top, step * k + 0.5, step * k + 10.18, e + 0.22 * side)
-    tie_row(dr, top, "ptap1", -0.6, BLK_X1, TA_Y - 1.22)
+            plate_contacts(dr, top, step * k + 0.5, step * k + 10.18, e + 0.22 * side)
+    tap_strip(dr, top, "ptap1", -0.6, BLK_X1, TA_Y - 1.22)
     dr.box(top, "Metal1", -0.37, TA_Y, 0.23, TA_Y + 16.3)
     dr.box(top, "Metal1", -0.37, TA_Y - 1.13, 3 * step + 10.61, TA_Y + 1.0)
     dr.box(top, "Metal1", -0.37, TA_Y + 15.3, 3 * step + 10.61, TA_Y + 17.43)
@@ -726,10 +726,10 @@ def corr_turnaround(dr, top):
     via(dr, top, 1, TA_TX, yt)
     dr.label(top, "Metal2", "tx", TA_TX, TA_ROWS[3] + 0.5)
     yg = gate_pad(dr, top, TC_X + 1.34, TC_Y + 1.0, 1)
-    via_stack(dr, top, TC_X + 1.34, yg, 1, 3)
+    via_tower(dr, top, TC_X + 1.34, yg, 1, 3)
     dr.box(top, "Metal3", TC_X + 1.14, yg - 0.15, BLK_X1, yg + 0.15)
     dr.box(top, "Metal1", TC_X + 2.38, TC_Y + 0.35, TC_X + 2.68, TC_Y + 0.65)
-    via_stack(dr, top, TC_X + 2.53, TC_Y + 0.5, 1, 4)
+    via_tower(dr, top, TC_X + 2.53, TC_Y + 0.5, 1, 4)
     return yg
 
 
@@ -745,7 +745,7 @@ def corr_switches(dr, top):
         via(dr, top, 1, t, y + 0.15)
         dr.box(top, "Metal2", t - 0.15, y + 0.005, t + 0.15, 0.03)
         yg = gate_pad(dr, top, SW_X + 0.87, y + 0.075, -1)      # below the channel
-        via_stack(dr, top, SW_X + 0.87, yg, 1, 3)
+        via_tower(dr, top, SW_X + 0.87, yg, 1, 3)
         dr.box(top, "Metal3", SW_X + 0.67, yg - 0.15, BLK_X1, yg + 0.15)
         dr.pin(top, "Metal3", gate, BLK_X1 - 0.6, yg - 0.15, BLK_X1, yg + 0.15)
     yd = SW_Y - 1.2 * len(SW_ROWS)
@@ -783,7 +783,7 @@ def corr_mirror(dr, top, yd):
     dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[3] + 3.5, MR_Y + 0.3)
     # e, up to Metal3 toward the cascodes
     dr.box(top, "Metal1", xs[2] + 1.3, ytop - 0.07, xs[2] + 1.7, ytop + 0.23)
-    via_stack(dr, top, xs[2] + 1.5, ytop + 0.08, 1, 3)
+    via_tower(dr, top, xs[2] + 1.5, ytop + 0.08, 1, 3)
     return xs[2] + 1.5, ytop + 0.08
 
 
@@ -833,8 +833,8 @@ def corr_steering(dr, top, ye):
         dr.box(top, "Metal1", xs, LG_N - 0.75, xs + 0.16, LG_N)
     for xs in (x + 0.07, x + 8.08):
         dr.box(top, "Metal1", xs, LG_P + 0.6, xs + 0.16, LG_P + 1.3)
-    tie_row(dr, top, "ptap1", x - 1.2, BLK_X1, LG_N - 1.3)
-    tie_row(dr, top, "ntap1", 42.0, x + 9.7, LG_P + 1.2)
+    tap_strip(dr, top, "ptap1", x - 1.2, BLK_X1, LG_N - 1.3)
+    tap_strip(dr, top, "ntap1", 42.0, x + 9.7, LG_P + 1.2)
     dr.box(top, "NWell", 41.76, LG_P - 0.31, x + 9.94, LG_P + 2.44)
     # output cascodes xco (out, go) and xcc (cmp, gc) on a shared source e
     cc = dr.pcell("nmos", w="1u", l="2u", ng=1)
@@ -849,13 +849,13 @@ def corr_steering(dr, top, ye):
         dr.box(top, "Metal2", xv - 0.15, ygo - 0.145, xv + 0.15, LG_N + 0.295)
     # e: down from the mirror's Metal3 onto the shared source
     xe = x + 4.0
-    via_stack(dr, top, xe, ye, 2, 3)
+    via_tower(dr, top, xe, ye, 2, 3)
     dr.box(top, "Metal2", xe - 0.15, CC_Y + 0.355, xe + 0.15, ye + 0.2)
     dr.box(top, "Metal1", CC_X + 2.45, CC_Y + 0.35, xe + 0.15, CC_Y + 0.65)
     via(dr, top, 1, xe, CC_Y + 0.5)
     for xc, yo, net in ((CC_X + 0.15, CC_Y + 0.2, "out"), (CC_X + 4.91, CC_Y + 0.8, "cmp")):
         dr.box(top, "Metal1", xc - 0.15, yo - 0.15, xc + 0.15, yo + 0.15)
-        via_stack(dr, top, xc, yo, 1, 3)
+        via_tower(dr, top, xc, yo, 1, 3)
         dr.box(top, "Metal3", xc - 0.2, yo - 0.15, BLK_X1, yo + 0.15)
         dr.pin(top, "Metal3", net, BLK_X1 - 0.6, yo - 0.15, BLK_X1, yo + 0.15)
     return xvc, x - 0.45, x + 8.76, ym
@@ -878,16 +878,16 @@ def draw_cb_corr(dr):
     dr.pin(top, "Metal3", "vcas", BLK_X1 - 0.6, yvc - 0.15, BLK_X1, yvc + 0.15)
     # out_en up to the row of its switch; cmp_en out to the right edge
     y_oe = SW_Y + 0.075 - 0.43
-    via_stack(dr, top, xoe, ym, 2, 4)
+    via_tower(dr, top, xoe, ym, 2, 4)
     dr.box(top, "Metal4", xoe - 0.15, ym - 0.2, xoe + 0.15, y_oe + 0.2)
-    via_stack(dr, top, xoe, y_oe, 3, 4)
-    via_stack(dr, top, xce, ym, 2, 3)
+    via_tower(dr, top, xoe, y_oe, 3, 4)
+    via_tower(dr, top, xce, ym, 2, 3)
     dr.box(top, "Metal3", xce - 0.2, ym - 0.15, BLK_X1, ym + 0.15)
     dr.pin(top, "Metal3", "cmp_en", BLK_X1 - 0.6, ym - 0.15, BLK_X1, ym + 0.15)
     # pa from the core's bus down to the turnaround cascode's drain
     ypa = CORE_ROWS[1] + 0.65
     xpa = TC_X + 2.53
-    via_stack(dr, top, xpa, ypa, 3, 4)
+    via_tower(dr, top, xpa, ypa, 3, 4)
     dr.box(top, "Metal4", xpa - 0.15, TC_Y + 0.3, xpa + 0.15, ypa + 0.2)
     dr.label(top, "Metal3", "pa", xpa - 2.0, ypa)
     dr.label(top, "Metal2", "xf", core_track_x(0, "xf"), CORE_ROWS[20] + 0.65)
@@ -897,8 +897,8 @@ def draw_cb_corr(dr):
     dr.box(top, "Metal2", xv - 0.15, LG_P + 1.7 - 0.145, xv + 0.15, 0.03)
     via(dr, top, 1, xv, LG_P + 1.7)
     # substrate ties under the core and between the bands, VSS straps down both sides
-    tie_row(dr, top, "ptap1", -0.6, BLK_X1, -1.78)
-    tie_row(dr, top, "ptap1", -0.6, BLK_X1, MR_Y - 1.3)
+    tap_strip(dr, top, "ptap1", -0.6, BLK_X1, -1.78)
+    tap_strip(dr, top, "ptap1", -0.6, BLK_X1, MR_Y - 1.3)
     for x0, x1 in ((-0.6, -0.1), (BLK_X1 - 0.5, BLK_X1)):
         dr.box(top, "Metal1", x0, BLK_Y0 + 0.1, x1, -1.1)
     # ports on the edges
