@@ -7,8 +7,11 @@ AMP     ?= 50u
 FREQ    ?= 100meg
 SEEDS   ?= 40
 VVP     := build/rtl/cb_sar.vvp
+GDS     := build/gds
+CELLS   ?=
 
-.PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout pex datasheet clean
+.PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout margins layout-png \
+        pex datasheet clean
 
 all: rtl
 
@@ -49,7 +52,22 @@ signoff: rtl
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-model layout pex datasheet:
+# the core's blocks with the kit's PCells, one GDS a cell: every block that draw_core.py knows,
+# or CELLS=a,b
+layout:
+	rm -rf $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py \
+	  -rd out=$(GDS) $(if $(CELLS),-rd cells=$(CELLS))
+
+# LU.b tie distance and wide-metal spaces of the drawn cells, as datasheet margins
+margins: layout
+	python3 layout/rule_margins.py $(GDS)/*.gds
+
+# the datasheet's picture of the drawn cells
+layout-png: layout
+	python3 layout/plot_core.py -o doc/layout_core.png $(GDS)/*.gds
+
+model pex datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

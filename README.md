@@ -94,7 +94,7 @@ The design review's findings and their runs are in `docs/review.md`; what is ope
 ## Set-up
 
 Tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Python 3
-with NumPy and pytest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
+with NumPy, pytest and the klayout module, KLayout, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
 project's sign-off tool, which the project needs and does not contain. `signoff run` prints a last
 line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is listed in
 `signoff/pending`).
@@ -104,8 +104,11 @@ line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that fail
 
 Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
-review's block runs), `make signoff` (every configuration). `make model`, `make layout`,
-`make pex` and `make datasheet` are not built yet and fail with that message. CI is `.ci/run`.
+review's block runs), `make signoff` (every configuration), `make layout` (the core's blocks into
+`build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_psplit` for some), `make margins` (LU.b tie
+distance and wide-metal spaces of the drawn cells) and `make layout-png` (`doc/layout_core.png`).
+`make model`, `make pex` and `make datasheet` are not built yet and fail with that message. CI is
+`.ci/run`.
 
 ## Repository
 
