@@ -1,4 +1,4 @@
-* refmirror: the reference path of R3 in DC, with the comparator holding its node at vg
+* refmirror: the reference path in DC, the comparator holding its node at vg
 * cb_nsplit's cascoded copy feeds cb_refmirror (cal high); the 100:1 output drives the comparator
 * node, which cb_cmp's reset switch holds at the mirror's gate (rst high), as in calibration;
 * the correlator's comparator cascode sinks its current there as well (code 12, cmp_en).

@@ -1,4 +1,4 @@
-* split_ratio: each splitter's division ratio I_in / I_out (R4), each loaded by its next stage
+* split_ratio: each splitter's division ratio I_in / I_out, each loaded by its next stage
 * cb_nsplit into cb_corr (its outer PMOS diode B takes the N output); cb_psplit into cb_corr (the
 * NMOS turnaround's diode takes the P output) and cb_bias (the P dump). Prints ratio_n, ratio_p
 * and the output currents in nA.

@@ -7,8 +7,6 @@
 * d_cosim fills each vector from its MSB, so the node lists run from the top bit down:
 *   din  = {inok, dec, en, clk}                                    (din[0] = clk)
 *   dout = {done, strobe, rst, cal_en, cmp_en, out_en, trim[4:0]}  (dout[0] = trim[0] = t0)
-* The image is built by
-*   iverilog -g2012 -o build/rtl/cb_sar.vvp rtl/cb_sar_cosim.sv rtl/cb_sar.sv
 
 .subckt cb_logic clk en dec inok t0 t1 t2 t3 t4 out_en cmp_en cal_en rst strobe done vdd vss
 

@@ -1,31 +1,8 @@
-// cb_sar: power-up trim search of cushion-bias.
-//
-// Ports
-//   in : clk (1 MHz), en, dec, inok
-//   out: trim[4:0], out_en, cmp_en, cal_en, rst, strobe, done
-// The d_cosim wrapper cb_sar_cosim packs them as
-//   din  = {inok, dec, en, clk}                                         din[0] = clk .. din[3] = inok
-//   dout = {done, strobe, rst, cal_en, cmp_en, out_en, trim[4:0]}       dout[4:0] = trim .. dout[10] = done
-//
-// Sequence (every step a whole number of clock cycles)
-//   en low      : asynchronous reset: trim = 12 (preset), every other output 0, IOUT off.
-//   release     : two-flop reset synchroniser (asynchronous assert, synchronous release).
-//   PRE, 10 cyc : trim 12, cal_en 1, out_en 1, rst 1, cmp_en 0. The reference mirror, the copy
-//                 and the comparator settle; the pre-trim IOUT is read at the end.
-//   SRCH, 6/bit : from bit 4 down, starting from code 0:
-//                 1 cycle  trim = kept | trial, rst 1, cmp_en 1, out_en 0
-//                 4 cycles rst 0 (the comparator node integrates I_REF - I_CORR)
-//                 1 cycle  strobe 1; the edge that ends it keeps the trial bit if dec = 1
-//                 (I_CORR still below I_REF: more trim needed), else clears it.
-//   DONE        : trim = kept code, out_en 1, done 1, all else 0; holds until en falls.
-//   done rises 40 cycles after the first active cycle.
-//
-// inok (both input currents present) has its own two-flop synchroniser. Before DONE, four
-// consecutive low samples put the logic in HOLD (the preset outputs, done 0); the first high
-// sample after that restarts the preset window from its start. After DONE inok is ignored.
-//
-// Every output is a flop output: the next value of each is computed from the present state,
-// so nothing that drives an analog switch comes from a decode that could glitch.
+// cb_sar: power-up trim search of cushion-bias. A phase register (IDLE, PRE, SRCH, DONE, HOLD),
+// a cycle count and the bit under trial; each output is a flop, its next value computed from the
+// present state, so nothing that drives an analog switch comes from a decode that could glitch.
+// Two-flop synchronisers on the release of en and on inok; inok acts before DONE only, after
+// four consecutive low samples.
 
 `timescale 1ns/1ps
 
