@@ -11,7 +11,7 @@ GDS     := build/gds
 CELLS   ?=
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout margins layout-png \
-        pex datasheet clean
+        pex datasheet crossings clean
 
 all: rtl
 
@@ -41,9 +41,9 @@ swing:
 mc: rtl
 	signoff sim $(CONFIG) mc --samples $(SEEDS)
 
-# block runs of the design review (docs/review.md)
+# block runs of the design review (doc/design_review.rst)
 review:
-	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z --corner $(CORNER)
+	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z inok_threshold --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests
@@ -55,7 +55,6 @@ signoff: rtl
 # the core's blocks with the kit's PCells, one GDS a cell: every block that draw_core.py knows,
 # or CELLS=a,b
 layout:
-	rm -rf $(GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py \
 	  -rd out=$(GDS) $(if $(CELLS),-rd cells=$(CELLS))
 
@@ -67,7 +66,15 @@ margins: layout
 layout-png: layout
 	python3 layout/plot_core.py -o doc/layout_core.png $(GDS)/*.gds
 
-model pex datasheet:
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: layout
+	python3 benches/crossings.py
+
+# the drawn blocks' extracted netlists (build/extracted), as the sign-off simulates them
+pex: layout
+	for cell in cb_nsplit cb_psplit cb_corr; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
