@@ -675,10 +675,13 @@ TA_Y = -39.94                       # I_A turnaround: bottom dummy row
 TA_ROWS = [TA_Y + 1.7 * (r + 1) for r in range(8)]
 TA_DIODE = (0, 3, 4, 7)             # rows of diode stacks; the others are copies (ABBA ABBA)
 TA_IA, TA_TX = 40.8, 40.2           # Metal2 tracks at the stacks' drain ends
-SW_X, SW_Y = 31.3, -3.2             # drain switches, one a row, 1.2 um apart
+SW_X, SW_Y = 31.3, -3.2             # steering pairs, one a row, 1.2 um apart: to d
+SW2_X = 38.8                        # and to VSS, beyond the bundle
 SW_ROWS = [("yh", "out_en"), ("y0", "t0"), ("y1", "t1"), ("y2", "t2"), ("y3", "t3"), ("y4", "t4")]
 MR_X, MR_Y = 16.5, -21.9            # output mirror, devices standing
 LG_X, LG_N, LG_P = 48.0, -14.7, -13.2   # gate steering: x, NMOS row, PMOS row
+IV_N, IV_P = -3.1, -4.6             # trim inverters: NMOS row under the core's tie, PMOS row
+IV_XS = [50.0 + 1.8 * i for i in range(5)]  # one column a bit, t0..t4
 CC_X, CC_Y = LG_X + 1.315, -18.0    # output cascodes
 TC_X, TC_Y = 43.0, TA_Y + 4.4       # turnaround cascode
 BLK_X1 = CORE_X1                    # right edge of the block
@@ -734,28 +737,70 @@ def corr_turnaround(dr, top):
 
 
 def corr_switches(dr, top):
-    """drain switches of the binary pairs and of the second half pair, a ladder under the bundle
-    of their Metal2 tracks; sources on a strap that is d, gates out on Metal3 to the right edge"""
+    """steering pairs of the binary pairs and of the second half pair, a ladder under the bundle
+    of their Metal2 tracks: left of it the switches to d, sources on a strap that is d, gates out
+    on Metal3 to the right edge; right of it the switches to VSS, gates on a Metal3 line above
+    each row to the inverters"""
     sw = dr.pcell("nmos", w="0.15u", l="1u", ng=1)
     for k, (net, gate) in enumerate(SW_ROWS):
         y = SW_Y - 1.2 * k
-        dr.place(top, sw, SW_X, y)
+        for x in (SW_X, SW2_X):
+            dr.place(top, sw, x, y)
         t = core_track_x(1, net)
-        dr.box(top, "Metal1", SW_X + 1.51, y + 0.02, t + 0.145, y + 0.28)
+        dr.box(top, "Metal1", SW_X + 1.51, y + 0.02, SW2_X + 0.23, y + 0.28)     # y
         via(dr, top, 1, t, y + 0.15)
         dr.box(top, "Metal2", t - 0.15, y + 0.005, t + 0.15, 0.03)
         yg = gate_pad(dr, top, SW_X + 0.87, y + 0.075, -1)      # below the channel
         via_tower(dr, top, SW_X + 0.87, yg, 1, 3)
         dr.box(top, "Metal3", SW_X + 0.67, yg - 0.15, BLK_X1, yg + 0.15)
         dr.pin(top, "Metal3", gate, BLK_X1 - 0.6, yg - 0.15, BLK_X1, yg + 0.15)
+        xg, yb = SW2_X + 0.87, y + 0.245                        # gb: up past the channel
+        yc = gate_pad(dr, top, xg, y + 0.075, -1)
+        dr.box(top, "Metal1", xg - 0.15, yc, xg + 0.15, yb + 0.15)
+        via_tower(dr, top, xg, yb, 1, 3)
+        xb = (LG_X if k == 0 else IV_XS[k - 1]) + 0.66           # over its inverter's drain
+        dr.box(top, "Metal3", xg - 0.2, yb - 0.15, xb + 0.2, yb + 0.15)
     yd = SW_Y - 1.2 * len(SW_ROWS)
     td = core_track_x(1, "d")
     dr.box(top, "Metal1", SW_X - 0.07, yd, SW_X + 0.23, SW_Y + 0.28)
+    dr.box(top, "Metal1", SW2_X + 1.51, yd + 1.22, SW2_X + 1.81, -1.4)   # VSS, up to the tie
     dr.box(top, "Metal1", MR_X + 3.6, yd, td + 0.145, yd + 0.3)
     via(dr, top, 1, td, yd + 0.15)
     dr.box(top, "Metal2", td - 0.15, yd + 0.005, td + 0.15, 0.03)
     dr.label(top, "Metal2", "d", td, yd + 2.0)
     return yd
+
+
+def corr_inverters(dr, top):
+    """the trim bits' local inverters, a row of their own right of the ladder, NMOS under the
+    core's substrate tie, PMOS below; input and output on Metal2 down to their rows' lines"""
+    nm = dr.pcell("nmos", w="0.3u", l="0.13u", ng=1)
+    pm = dr.pcell("pmos", w="0.6u", l="0.13u", ng=1)
+    ym = (IV_N + IV_P + 0.6) / 2
+    for i, x in enumerate(IV_XS):
+        dr.place(top, nm, x, IV_N)
+        dr.place(top, pm, x, IV_P)
+        dr.box(top, "GatPoly", x + 0.34, IV_P + 0.78, x + 0.47, IV_N - 0.18)
+        dr.box(top, "GatPoly", x - 0.6, ym - 0.07, x + 0.47, ym + 0.07)      # input contact
+        dr.box(top, "GatPoly", x - 0.6, ym - 0.15, x - 0.3, ym + 0.15)
+        dr.box(top, "Cont", x - 0.53, ym - 0.08, x - 0.37, ym + 0.08)
+        dr.box(top, "Metal1", x - 0.6, ym - 0.15, x - 0.3, ym + 0.15)
+        dr.box(top, "Metal1", x + 0.58, IV_P, x + 0.74, IV_N + 0.3)          # tb, drains joined
+        dr.box(top, "Metal1", x + 0.51, ym - 0.15, x + 0.81, ym + 0.15)
+        dr.box(top, "Metal1", x + 0.07, IV_N + 0.3, x + 0.23, -1.4)           # VSS
+        dr.box(top, "Metal1", x + 0.07, IV_P - 1.1, x + 0.23, IV_P)           # VDD
+        y = SW_Y - 1.2 * (i + 1)
+        for xv, yl in ((x - 0.45, y - 0.355), (x + 0.66, y + 0.245)):         # t in, tb out
+            via(dr, top, 1, xv, ym)
+            dr.box(top, "Metal2", xv - 0.15, yl - 0.145, xv + 0.15, ym + 0.145)
+            via(dr, top, 2, xv, yl)
+    # well tie below, VDD from the core's bottom bar
+    xv = IV_XS[-1] + 1.7
+    tap_strip(dr, top, "ntap1", IV_XS[0] - 0.9, xv + 0.5, IV_P - 1.6)
+    dr.box(top, "NWell", IV_XS[0] - 1.14, IV_P - 1.84, xv + 0.74, IV_P + 0.91)
+    via(dr, top, 1, xv, IV_P - 1.1)
+    via(dr, top, 1, xv, 0.9)
+    dr.box(top, "Metal2", xv - 0.15, IV_P - 1.245, xv + 0.15, 1.045)
 
 
 def corr_mirror(dr, top, yd):
@@ -865,6 +910,7 @@ def draw_cb_corr(dr):
     top = dr.ly.create_cell("cb_corr")
     corr_core(dr, top)
     yd = corr_switches(dr, top)
+    corr_inverters(dr, top)
     xe, ye = corr_mirror(dr, top, yd)
     xvc, xoe, xce, ym = corr_steering(dr, top, ye)
     yvc = corr_turnaround(dr, top)
@@ -881,6 +927,12 @@ def draw_cb_corr(dr):
     via_tower(dr, top, xoe, ym, 2, 4)
     dr.box(top, "Metal4", xoe - 0.15, ym - 0.2, xoe + 0.15, y_oe + 0.2)
     via_tower(dr, top, xoe, y_oe, 3, 4)
+    # out_enb from its inverter's drain up to the VSS switch of the half pair
+    xob, yob = LG_X + 0.66, SW_Y + 0.245
+    dr.box(top, "Metal1", xob - 0.15, LG_P + 0.15, xob + 0.15, LG_P + 0.45)
+    via_tower(dr, top, xob, LG_P + 0.3, 1, 4)
+    dr.box(top, "Metal4", xob - 0.15, LG_P + 0.1, xob + 0.15, yob + 0.2)
+    via_tower(dr, top, xob, yob, 3, 4)
     via_tower(dr, top, xce, ym, 2, 3)
     dr.box(top, "Metal3", xce - 0.2, ym - 0.15, BLK_X1, ym + 0.15)
     dr.pin(top, "Metal3", "cmp_en", BLK_X1 - 0.6, ym - 0.15, BLK_X1, ym + 0.15)
