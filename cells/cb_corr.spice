@@ -9,7 +9,7 @@
 * vcas steers I_CORR to out or to cmp.
 * The core is PMOS because the lv NMOS at 3 nA sits below 4 U_T of V_GS at ff 70 C whatever its
 * width, and NMOS outer diodes left saturation (K_CC 17 % high at fast). The output mirror's drain
-* e sits 40-125 mV above d (typ to fast): K_CC at code 12 reads 2.06 (typ) to 2.21 (fast), which
+* e sits 40-125 mV above d (typ to fast): K_CC at code 12 reads 2.07 (typ) to 2.19 (fast), which
 * the trim takes.
 
 * core unit: 3 nA, 0.1 uA/sq, V_SG 0.24-0.41 V; sigma(Vt) 1.3 mV, 0.7 % over 32 units
@@ -46,11 +46,11 @@ xt1 d vb n2 vdd cb_corr_u
 .subckt cb_corr_sw d g s b
 xs d g s b sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends cb_corr_sw
-* steering pair: y to d while g is high, else to vss, so an off pair keeps its current and its
-* middle node; a floating drain dumped its charge into d at each trial bit
-.subckt cb_corr_steer y g gb d vss
+* steering pair: y to d while g is high, else to the dump dn, so an off pair keeps its current
+* and its middle node; a floating drain dumped its charge into d at each trial bit
+.subckt cb_corr_steer y g gb d dn vss
 xon y g d vss cb_corr_sw
-xoff y gb vss vss cb_corr_sw
+xoff y gb dn vss cb_corr_sw
 .ends cb_corr_steer
 * local inverter, minimum devices
 .subckt cb_corr_inv y a vdd vss
@@ -99,36 +99,39 @@ xft3 d ibn xf vdd cb_corr_u
 xh0 d pa ibn vdd cb_corr_half
 * out_en half pair: the kept code rounds to nearest
 xh1 yh pa ibn vdd cb_corr_half
-xsh yh out_en out_enb d vss cb_corr_steer
+xsh yh out_en out_enb d dn vss cb_corr_steer
 
 * binary pairs 1, 2, 4, 8, 16u
 xb0b x0 pa vdd vdd cb_corr_u
 xb0t y0 ibn x0 vdd cb_corr_u
-xs0 y0 t0 tb0 d vss cb_corr_steer
+xs0 y0 t0 tb0 d dn vss cb_corr_steer
 xi0 tb0 t0 vdd vss cb_corr_inv
 xb1b x1 pa vdd vdd cb_corr_u2
 xb1t y1 ibn x1 vdd cb_corr_u2
-xs1 y1 t1 tb1 d vss cb_corr_steer
+xs1 y1 t1 tb1 d dn vss cb_corr_steer
 xi1 tb1 t1 vdd vss cb_corr_inv
 xb2b x2 pa vdd vdd cb_corr_u4
 xb2t y2 ibn x2 vdd cb_corr_u4
-xs2 y2 t2 tb2 d vss cb_corr_steer
+xs2 y2 t2 tb2 d dn vss cb_corr_steer
 xi2 tb2 t2 vdd vss cb_corr_inv
 xb3b0 x3 pa vdd vdd cb_corr_u4
 xb3b1 x3 pa vdd vdd cb_corr_u4
 xb3t0 y3 ibn x3 vdd cb_corr_u4
 xb3t1 y3 ibn x3 vdd cb_corr_u4
-xs3 y3 t3 tb3 d vss cb_corr_steer
+xs3 y3 t3 tb3 d dn vss cb_corr_steer
 xi3 tb3 t3 vdd vss cb_corr_inv
 xb4b x4 pa vdd vdd cb_corr_u16
 xb4t y4 ibn x4 vdd cb_corr_u16
-xs4 y4 t4 tb4 d vss cb_corr_steer
+xs4 y4 t4 tb4 d dn vss cb_corr_steer
 xi4 tb4 t4 vdd vss cb_corr_inv
 
 * output mirror: 0.33 uA/sq, saturated at e = 0.2 V; d settles in 0.3 us after a trial code.
 * Its mismatch is inside the trim: the comparator sees this very output device.
 xmd d d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* dump diode, the mirror diode's twin: dn sits near d, so an off switch to it from d has next
+* to no V_DS and leaks nothing; to VSS each leaked 2.7 nA at fast
+xdn dn dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * output cascodes: L 2u, the off one leaks little; IOUT down to 0.3 V
 xco out go e vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcc cmp gc e vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

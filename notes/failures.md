@@ -128,3 +128,11 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: none in the circuit yet; the trim takes the offset (pre-trim 103 nA typ, 111 nA fast, the
   window -22.9 to +23.1 %). The binding block row is the trim window less 2 % (1.58-2.42); the
   2 % target stays as a printed stretch row, missed at typ and fast.
+
+## cb_corr: off steering switches to VSS leaked 15 % of I_CORR at fast
+- Seen: corr_kcc at fast fell from 2.21 to 1.885 once each pair's off drain went to VSS.
+- Cause: the off switch of an on pair sits between d (0.13 V) and VSS with V_GS = 0: 2.7 nA
+  each at ff 70 C.
+- Fix: the off pairs go to a dump node dn held by a twin of the mirror diode, near d: K_CC at
+  code 12 on the schematic 2.065 / 1.985 / 2.192 (typ / slow / fast), the code-step error
+  under 0.002 %.
