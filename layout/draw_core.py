@@ -676,9 +676,10 @@ TA_ROWS = [TA_Y + 1.7 * (r + 1) for r in range(8)]
 TA_DIODE = (0, 3, 4, 7)             # rows of diode stacks; the others are copies (ABBA ABBA)
 TA_IA, TA_TX = 40.8, 40.2           # Metal2 tracks at the stacks' drain ends
 SW_X, SW_Y = 31.3, -3.2             # steering pairs, one a row, 1.2 um apart: to d
-SW2_X = 38.8                        # and to VSS, beyond the bundle
+SW2_X = 38.8                        # and to dn, beyond the bundle
 SW_ROWS = [("yh", "out_en"), ("y0", "t0"), ("y1", "t1"), ("y2", "t2"), ("y3", "t3"), ("y4", "t4")]
 MR_X, MR_Y = 16.5, -21.9            # output mirror, devices standing
+DN_X = MR_X - 0.6                   # dump diode: 1.2 um slot to the diode for its own gate
 LG_X, LG_N, LG_P = 48.0, -14.7, -13.2   # gate steering: x, NMOS row, PMOS row
 IV_N, IV_P = -3.1, -4.6             # trim inverters: NMOS row under the core's tie, PMOS row
 IV_XS = [50.0 + 1.8 * i for i in range(5)]  # one column a bit, t0..t4
@@ -739,8 +740,8 @@ def corr_turnaround(dr, top):
 def corr_switches(dr, top):
     """steering pairs of the binary pairs and of the second half pair, a ladder under the bundle
     of their Metal2 tracks: left of it the switches to d, sources on a strap that is d, gates out
-    on Metal3 to the right edge; right of it the switches to VSS, gates on a Metal3 line above
-    each row to the inverters"""
+    on Metal3 to the right edge; right of it the switches to dn, sources on a strap that is dn,
+    gates on a Metal3 line above each row to the inverters"""
     sw = dr.pcell("nmos", w="0.15u", l="1u", ng=1)
     for k, (net, gate) in enumerate(SW_ROWS):
         y = SW_Y - 1.2 * k
@@ -763,7 +764,9 @@ def corr_switches(dr, top):
     yd = SW_Y - 1.2 * len(SW_ROWS)
     td = core_track_x(1, "d")
     dr.box(top, "Metal1", SW_X - 0.07, yd, SW_X + 0.23, SW_Y + 0.28)
-    dr.box(top, "Metal1", SW2_X + 1.51, yd + 1.22, SW2_X + 1.81, -1.4)   # VSS, up to the tie
+    dr.box(top, "Metal1", SW2_X + 1.51, yd - 0.4, SW2_X + 1.81, SW_Y + 0.28)   # dn
+    via_tower(dr, top, SW2_X + 1.66, yd - 0.2, 1, 3)
+    dr.label(top, "Metal1", "dn", SW2_X + 1.66, yd + 2.0)
     dr.box(top, "Metal1", MR_X + 3.6, yd, td + 0.145, yd + 0.3)
     via(dr, top, 1, td, yd + 0.15)
     dr.box(top, "Metal2", td - 0.15, yd + 0.005, td + 0.15, 0.03)
@@ -804,32 +807,40 @@ def corr_inverters(dr, top):
 
 
 def corr_mirror(dr, top, yd):
-    """output mirror standing, W 3u L 10u: dummy, diode (d), output (e), dummy; the diode and
-    output share one poly plate, contacted in the slot between them"""
+    """output mirror standing, W 3u L 10u: dummy, dump diode (dn), diode (d), output (e), dummy;
+    the diode and output share one poly plate, contacted in the slot between them; the dump
+    diode has a plate of its own, contacted alike on its right"""
     m3 = dr.pcell("nmos", w="3u", l="10u", ng=1)
-    xs = [MR_X + 3.6 * i for i in range(4)]          # left edge of each device's Activ
+    xs = [DN_X - 3.6, DN_X] + [MR_X + 3.6 * i for i in (1, 2, 3)]   # each Activ's left edge
     for x in xs:
         dr.place(top, m3, x + 3.0, MR_Y, rot=1)
-    dr.box(top, "GatPoly", xs[1] + 3.0, MR_Y + 0.34, xs[2], MR_Y + 10.34)
-    xg = xs[1] + 3.3
-    for i in range(10):
-        dr.box(top, "Cont", xg - 0.08, MR_Y + 0.8 + i, xg + 0.08, MR_Y + 0.96 + i)
+    dr.box(top, "GatPoly", xs[2] + 3.0, MR_Y + 0.34, xs[3], MR_Y + 10.34)
+    dr.box(top, "GatPoly", xs[1] + 3.0, MR_Y + 0.34, xs[1] + 3.5, MR_Y + 10.34)
     ytop = MR_Y + 10.45
-    dr.box(top, "Metal1", xg - 0.12, MR_Y + 0.5, xg + 0.12, ytop + 0.16)
-    dr.box(top, "Metal1", xs[1] + 3.0, ytop, xg, ytop + 0.16)
-    dr.box(top, "Metal1", xs[1], ytop, xs[1] + 0.3, yd + 0.3)               # d, up to the strap
+    for x in xs[1:3]:                                # gates onto drains
+        xg = x + 3.3
+        for i in range(10):
+            dr.box(top, "Cont", xg - 0.08, MR_Y + 0.8 + i, xg + 0.08, MR_Y + 0.96 + i)
+        dr.box(top, "Metal1", xg - 0.12, MR_Y + 0.5, xg + 0.12, ytop + 0.16)
+        dr.box(top, "Metal1", x + 3.0, ytop, xg, ytop + 0.16)
+    dr.box(top, "Metal1", xs[2], ytop, xs[2] + 0.3, yd + 0.3)               # d, up to the strap
+    # dn, up and over the d strap on Metal3 to the switches' strap
+    yn = yd - 0.2
+    dr.box(top, "Metal1", xs[1], ytop, xs[1] + 0.3, yn + 0.2)
+    via_tower(dr, top, xs[1] + 0.15, yn, 1, 3)
+    dr.box(top, "Metal3", xs[1] - 0.05, yn - 0.15, SW2_X + 1.86, yn + 0.15)
     # dummies' gates, sources and drains on VSS; the sources' bar down to the substrate tie
-    for x, xc in ((xs[0], xs[0] - 0.38), (xs[3], xs[3] + 3.38)):
+    for x, xc in ((xs[0], xs[0] - 0.38), (xs[4], xs[4] + 3.38)):
         dr.box(top, "GatPoly", min(xc - 0.15, x), MR_Y + 0.34, max(xc + 0.15, x + 3.0), MR_Y + 10.34)
         for i in range(10):
             dr.box(top, "Cont", xc - 0.08, MR_Y + 0.8 + i, xc + 0.08, MR_Y + 0.96 + i)
         dr.box(top, "Metal1", xc - 0.12, MR_Y, xc + 0.12, ytop + 0.16)
         dr.box(top, "Metal1", min(xc, x), ytop, max(xc, x + 3.0), ytop + 0.16)
-    dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[3] + 3.5, MR_Y + 0.3)
+    dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[4] + 3.5, MR_Y + 0.3)
     # e, up to Metal3 toward the cascodes
-    dr.box(top, "Metal1", xs[2] + 1.3, ytop - 0.07, xs[2] + 1.7, ytop + 0.23)
-    via_tower(dr, top, xs[2] + 1.5, ytop + 0.08, 1, 3)
-    return xs[2] + 1.5, ytop + 0.08
+    dr.box(top, "Metal1", xs[3] + 1.3, ytop - 0.07, xs[3] + 1.7, ytop + 0.23)
+    via_tower(dr, top, xs[3] + 1.5, ytop + 0.08, 1, 3)
+    return xs[3] + 1.5, ytop + 0.08
 
 
 def corr_steering(dr, top, ye):
