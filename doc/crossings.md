@@ -1,0 +1,121 @@
+# cushion-bias: crossings of the specified ranges
+
+Written by `benches/crossings.py` (`make crossings`); each block's shortest bench, the drawn core extracted. Corners: typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, res/cap wcs); fast_lowv (ff, 1.08 V, 70 C, res/cap bcs); ff_wcs (ff, 1.32 V, 70 C, res/cap wcs); ss_bcs (ss, 1.08 V, 0 C, res/cap bcs).
+
+## nsplit_ratio
+
+- `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner typ`
+  - nsplit_ratio typ: iin_ua=10.001, iout_na=100.16, ratio=99.841, copy_ratio=1.0001, dvds_copy_mv=0.16504
+  - row nsplit_ratio, met: 99.84082 (at least 98, at most 102) at typ
+- `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner slow_cold`
+  - nsplit_ratio slow_cold: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907
+  - row nsplit_ratio, met: 101.9429 (at least 98, at most 102) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner fast_lowv`
+  - nsplit_ratio fast_lowv: iin_ua=10.001, iout_na=100.87, ratio=99.134, copy_ratio=1.0002, dvds_copy_mv=0.56649
+  - row nsplit_ratio, met: 99.13358 (at least 98, at most 102) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner ff_wcs`
+  - nsplit_ratio ff_wcs: iin_ua=10.001, iout_na=101.32, ratio=98.697, copy_ratio=1.0004, dvds_copy_mv=0.80879
+  - row nsplit_ratio, met: 98.69705 (at least 98, at most 102) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner ss_bcs`
+  - nsplit_ratio ss_bcs: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907
+  - row nsplit_ratio, met: 101.9429 (at least 98, at most 102) at ss_bcs
+
+## psplit_ratio
+
+- `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner typ`
+  - psplit_ratio typ: ratio=100.73, dump_ratio=11.199
+  - row psplit_ratio, met: 100.728 (at least 98, at most 102) at typ
+- `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner slow_cold`
+  - psplit_ratio slow_cold: ratio=101.35, dump_ratio=11.274
+  - row psplit_ratio, met: 101.3467 (at least 98, at most 102) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner fast_lowv`
+  - psplit_ratio fast_lowv: ratio=99.915, dump_ratio=11.112
+  - row psplit_ratio, met: 99.91477 (at least 98, at most 102) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner ff_wcs`
+  - psplit_ratio ff_wcs: ratio=99.918, dump_ratio=11.107
+  - row psplit_ratio, met: 99.91763 (at least 98, at most 102) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner ss_bcs`
+  - psplit_ratio ss_bcs: ratio=101.35, dump_ratio=11.274
+  - row psplit_ratio, met: 101.3467 (at least 98, at most 102) at ss_bcs
+
+## corr_kcc
+
+- `signoff sim signoff/crossings/crossings.toml corr_kcc --corner typ`
+  - corr_kcc typ: kcc=2.065, iout_na=104.18
+  - row corr_kcc, met: 2.065042 (at least 1.58, at most 2.42) at typ
+- `signoff sim signoff/crossings/crossings.toml corr_kcc --corner slow_cold`
+  - corr_kcc slow_cold: kcc=1.985, iout_na=99.964
+  - row corr_kcc, met: 1.984974 (at least 1.58, at most 2.42) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml corr_kcc --corner fast_lowv`
+  - corr_kcc fast_lowv: kcc=2.1584, iout_na=108.85
+  - row corr_kcc, met: 2.158398 (at least 1.58, at most 2.42) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ff_wcs`
+  - corr_kcc ff_wcs: kcc=2.1912, iout_na=110.77
+  - row corr_kcc, met: 2.19117 (at least 1.58, at most 2.42) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ss_bcs`
+  - corr_kcc ss_bcs: kcc=1.985, iout_na=99.964
+  - row corr_kcc, met: 1.984974 (at least 1.58, at most 2.42) at ss_bcs
+
+## inok_threshold
+
+- `signoff sim signoff/crossings/crossings.toml inok_threshold --corner typ`
+  - inok_threshold typ: p_low=4.1559e-06, p_high=1.915e-05, n_low=5.7497e-06, n_high=2.0872e-05, p_low_ua=4.1559, p_high_ua=19.15, n_low_ua=5.7497, n_high_ua=20.872
+  - row inok_p_low, met on the schematic: 4.15588 uA (at least 2.5, at most 7.5) at typ
+- `signoff sim signoff/crossings/crossings.toml inok_threshold --corner slow_cold`
+  - inok_threshold slow_cold: p_low=3.95e-06, p_high=1.835e-05, n_low=5.95e-06, n_high=2.1654e-05, p_low_ua=3.95, p_high_ua=18.35, n_low_ua=5.95, n_high_ua=21.654
+  - row inok_p_low, met on the schematic: 3.94998 uA (at least 2.5, at most 7.5) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml inok_threshold --corner fast_lowv`
+  - inok_threshold fast_lowv: p_low=4.9544e-06, p_high=1.9753e-05, n_low=5.65e-06, n_high=1.8845e-05, p_low_ua=4.9544, p_high_ua=19.753, n_low_ua=5.65, n_high_ua=18.845
+  - row inok_p_low, met on the schematic: 4.95439 uA (at least 2.5, at most 7.5) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ff_wcs`
+  - inok_threshold ff_wcs: p_low=4.9832e-06, p_high=1.975e-05, n_low=5.65e-06, n_high=1.8794e-05, p_low_ua=4.9832, p_high_ua=19.75, n_low_ua=5.65, n_high_ua=18.794
+  - row inok_p_low, met on the schematic: 4.9832 uA (at least 2.5, at most 7.5) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ss_bcs`
+  - inok_threshold ss_bcs: p_low=3.95e-06, p_high=1.835e-05, n_low=5.95e-06, n_high=2.1654e-05, p_low_ua=3.95, p_high_ua=18.35, n_low_ua=5.95, n_high_ua=21.654
+  - row inok_p_low, met on the schematic: 3.94998 uA (at least 2.5, at most 7.5) at ss_bcs
+
+## refmirror
+
+- `signoff sim signoff/crossings/crossings.toml refmirror --corner typ`
+  - refmirror typ: dvds_copy_mv=0.15007, dvsd_ref_mv=0.038329, ref_ratio_err_pct=0.026109, iref_na=100.03
+  - row ref_ratio, met on the schematic: 0.02610864 % (at least -0.5, at most 0.5) at typ
+- `signoff sim signoff/crossings/crossings.toml refmirror --corner slow_cold`
+  - refmirror slow_cold: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46692, ref_ratio_err_pct=-0.058236, iref_na=99.942
+  - row ref_ratio, met on the schematic: -0.05823633 % (at least -0.5, at most 0.5) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml refmirror --corner fast_lowv`
+  - refmirror fast_lowv: dvds_copy_mv=0.54638, dvsd_ref_mv=0.10296, ref_ratio_err_pct=0.0876, iref_na=100.09
+  - row ref_ratio, met on the schematic: 0.08760006 % (at least -0.5, at most 0.5) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml refmirror --corner ff_wcs`
+  - refmirror ff_wcs: dvds_copy_mv=0.79979, dvsd_ref_mv=0.066734, ref_ratio_err_pct=0.1207, iref_na=100.12
+  - row ref_ratio, met on the schematic: 0.1207014 % (at least -0.5, at most 0.5) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml refmirror --corner ss_bcs`
+  - refmirror ss_bcs: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46692, ref_ratio_err_pct=-0.058236, iref_na=99.942
+  - row ref_ratio, met on the schematic: -0.05823633 % (at least -0.5, at most 0.5) at ss_bcs
+
+## cmp_block
+
+- `signoff sim signoff/crossings/crossings.toml cmp_block --corner typ`
+  - cmp_block typ: dec_hi=1.2, dec_lo=7.2342e-08, dec_hold=1.2, dec_off=7.2342e-08, idd_off=6.918e-10, vg_v=0.80686, vn1=0.80709, vn2=0.81253, idd_off_na=0.6918, cnode_ff=71.776
+  - row cmp_dec_hi, met on the schematic: 1.2 V (at least 0.9) at typ
+  - row cmp_dec_lo, met on the schematic: 7.234198e-08 V (at most 0.1) at typ
+  - row cmp_dec_off, met on the schematic: 7.234192e-08 V (at most 0.1) at typ
+- `signoff sim signoff/crossings/crossings.toml cmp_block --corner slow_cold`
+  - cmp_block slow_cold: dec_hi=1.08, dec_lo=5.1117e-09, dec_hold=1.08, dec_off=5.1117e-09, idd_off=9.1164e-11, vg_v=0.62604, vn1=0.62609, vn2=0.63108, idd_off_na=0.091164, cnode_ff=78.139
+  - row cmp_dec_hi, met on the schematic: 1.08 V (at least 0.9) at slow_cold
+  - row cmp_dec_lo, met on the schematic: 5.111708e-09 V (at most 0.1) at slow_cold
+  - row cmp_dec_off, met on the schematic: 5.111708e-09 V (at most 0.1) at slow_cold
+- `signoff sim signoff/crossings/crossings.toml cmp_block --corner fast_lowv`
+  - cmp_block fast_lowv: dec_hi=1.08, dec_lo=2.7676e-06, dec_hold=1.08, dec_off=2.7675e-06, idd_off=1.5894e-08, vg_v=0.762, vn1=0.76238, vn2=0.76834, idd_off_na=15.894, cnode_ff=65.449
+  - row cmp_dec_hi, met on the schematic: 1.079999 V (at least 0.9) at fast_lowv
+  - row cmp_dec_lo, met on the schematic: 2.767559e-06 V (at most 0.1) at fast_lowv
+  - row cmp_dec_off, met on the schematic: 2.767491e-06 V (at most 0.1) at fast_lowv
+- `signoff sim signoff/crossings/crossings.toml cmp_block --corner ff_wcs`
+  - cmp_block ff_wcs: dec_hi=1.32, dec_lo=2.734e-06, dec_hold=1.32, dec_off=2.734e-06, idd_off=1.9884e-08, vg_v=1.002, vn1=1.0025, vn2=1.0075, idd_off_na=19.884, cnode_ff=78
+  - row cmp_dec_hi, met on the schematic: 1.319999 V (at least 0.9) at ff_wcs
+  - row cmp_dec_lo, met on the schematic: 2.734045e-06 V (at most 0.1) at ff_wcs
+  - row cmp_dec_off, met on the schematic: 2.73398e-06 V (at most 0.1) at ff_wcs
+- `signoff sim signoff/crossings/crossings.toml cmp_block --corner ss_bcs`
+  - cmp_block ss_bcs: dec_hi=1.08, dec_lo=5.1117e-09, dec_hold=1.08, dec_off=5.1117e-09, idd_off=9.1117e-11, vg_v=0.62604, vn1=0.62609, vn2=0.63204, idd_off_na=0.091117, cnode_ff=65.535
+  - row cmp_dec_hi, met on the schematic: 1.08 V (at least 0.9) at ss_bcs
+  - row cmp_dec_lo, met on the schematic: 5.111708e-09 V (at most 0.1) at ss_bcs
+  - row cmp_dec_off, met on the schematic: 5.111708e-09 V (at most 0.1) at ss_bcs
