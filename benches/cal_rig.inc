@@ -8,7 +8,7 @@
 .param t_p={t_en + p_late}
 .param p_start={p_late > 0 ? 0 : 10u}
 .param t_pull=75u
-.param t_stop={80u + p_late + (pull > 0 ? 35u : 0)}
+.param t_stop={80u + p_late + (pull > 0 ? 15u : 0)}
 .csparam t_en_s={t_en}
 .csparam t_p_s={p_late > 0 ? t_en + p_late : 0}
 .csparam t_pull_s={t_pull}

@@ -5,7 +5,7 @@
 * into a kit PMOS diode from VDD, read by vload. cushion_bias.emi prints the shift from emi.txt.
 .include ../cells/cb_analog.spice
 
-.param amp=50u freq=100meg t_on=5u t_run=25u
+.param amp=50u freq=100meg t_on=2u t_run=12u
 .csparam freq_hz={freq}
 .csparam t_stop={t_on + t_run}
 

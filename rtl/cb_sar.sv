@@ -126,7 +126,7 @@ module cb_sar (
         case (phase_nx)
             S_PRE, S_HOLD: begin
                 trim_nx   = PRESET;
-                out_en_nx = 1'b1;
+                out_en_nx = (phase_nx == S_PRE);  // a missing input turns IOUT off
                 cmp_en_nx = 1'b0;
                 cal_en_nx = 1'b1;
                 rst_nx    = 1'b1;

@@ -17,102 +17,184 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 
 ```
  IIN_N (10u in) ─► cb_nsplit ──out 100n (sink)─────────────► cb_corr: outer PMOS diode B ┐
-                    │ dump 0.9u → VDD                                                   │ PMOS translinear core,
-                    │ copy 10u, cascoded (cal only)                                     │ K_CC·I_A·I_B/(I_A+I_B),
-                    ▼                                                                   │ 5-bit trim on the middle
-                 cb_refmirror 100:1 ──ref 100n (source)──┐                              │ pairs, NMOS output mirror,
-                    │ vg (its gate)                       │                             │ cascodes steered
- IIN_P (10u out) ◄─ cb_psplit ──out 100n (source)─► NMOS turnaround ─► outer diode A ───┘
+                    │ dump 0.9u ─► cb_bias: vpn diode          │ PMOS translinear core,
+                    │ copy 10u, twice cascoded (cal only)      │ K_CC·I_A·I_B/(I_A+I_B),
+                    ▼                                          │ 5-bit trim on steered middle
+                 cb_refmirror 100:1 ──ref 100n (source)──┐     │ pairs, NMOS output mirror,
+                    │ vg (its gate)                       │     │ cascodes steered
+ IIN_P (10u out) ◄─ cb_psplit ──out 100n (source)─► NMOS turnaround ─► outer diode A ──┘
                     │ dump 0.9u                           ▼                      ├──► IOUT (sinks 100 nA, 0.3-0.8 V)
                     ▼                               CMP node ◄── cmp cascode ────┘
-                 cb_bias ── vcas                     │ I_REF − I_CORR integrated, reset to vg
+                 cb_bias ── vcas, inok               │ I_REF − I_CORR integrated, reset to vg
                                                      ▼
                                            cb_cmp: StrongARM + SR latch ── dec ──► cb_logic (cb_sar in d_cosim)
  CLK (1 MHz), EN ─ kit buffers ──────────────────────────────────────────────────► ── trim[4:0], out_en, cmp_en,
                                                                                      cal_en, rst, strobe, DONE
 ```
 
-Pins of `cushion_bias` (`cells/cushion_bias.spice`): `VDD VSS IIN_N IIN_P IOUT CLK EN DONE`.
-IIN_N takes 10 uA in; IIN_P gives 10 uA out; IOUT sinks 100 nA from a load at 0.3 to 0.8 V; CLK is
-1 MHz; EN high starts the calibration, EN low resets the logic and turns IOUT off; DONE is high
-once the trim is set. Condition of use: EN may rise only when both input currents are present,
-within 1 % of their final values and free of start-up transients; the trim is found once, against
-the currents present then.
+## Pins and conditions of use
+
+| pin | direction | what it is |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply |
+| IIN_N | current in | 10 uA from the user's reference; the pin sits at about 0.42 V (typ), 0.81 V (slow) |
+| IIN_P | current out | 10 uA to the user's sink; the pin sits at VDD − V_SG, 0.63 V at slow |
+| IOUT | current in | sinks 100 nA from a load at 0.3 to 0.8 V |
+| CLK | digital in | 1 MHz, through a kit buffer |
+| EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |
+| DONE | digital out | high once the trim is set (kit buffer sg13g2_buf_2) |
+
+- Both input currents must be present, within 1 % of their final values and free of start-up
+  transients, before EN rises: the trim is found once, against the currents present then.
+- IOUT is valid 2.4 us after DONE rises (2.28-2.46 us at the three corners, `cal`, 1 pF and a
+  kit PMOS diode on IOUT, the time until I_OUT stays within 1 % of its final value). DONE rises
+  42.5 cycles after EN.
+- A missing input: `inok` (in cb_bias) is high while the two input currents are within a factor
+  of about 2 of each other (IIN_P from 4.0-5.0 uA up to 18.4-19.8 uA with IIN_N at 10 uA; IIN_N
+  from 5.7-6.0 uA up to 18.8-21.7 uA with IIN_P at 10 uA; `inok_threshold` at five corners,
+  `doc/crossings.md`). The currents are nominally equal, so the threshold lies far outside their
+  tolerance and the detector's own mismatch, and only an absent or not yet arrived input trips
+  it: it does not detect an inaccurate one. Before DONE, four consecutive low samples of inok
+  put the logic in a hold state (preset code, DONE low, IOUT off); the first high sample
+  restarts the preset window. After DONE only EN clears the code.
+- The design has no feedback amplifier and no self-biased loop: vcas, the only bias, is made of
+  the P input's dump current in a diode, so no stability or start-up row applies. Every `cal`
+  run powers up from VDD = 0 and prints `vcas_rise_us`, the time from the P input's arrival to
+  vcas at 99 % of its final value: 0.38-0.58 us from power-up at the three corners, and
+  1.41 us after IIN_P's 1 us edge when IIN_P arrives 20 us after EN (typ).
+
+## Blocks
 
 | block | file | what it is |
 |---|---|---|
-| cb_nsplit | `cells/cb_nsplit.spice` | N splitter, N = 10, all gates common; stacked input cascode biasing cascodes on every drain, so each drain sits at the diode's; cascoded 1:1 copy for the reference |
+| cb_nsplit | `cells/cb_nsplit.spice` | N splitter, N = 10, all gates common; two diode-connected cascodes stacked on the input bias cascodes on every drain; the 1:1 copy for the reference twice cascoded, so its drain follows the diode's within 1 mV |
 | cb_psplit | `cells/cb_psplit.spice` | P splitter, N = 10; stage-2 cascodes on VSS; its dump makes vcas |
-| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs, NMOS output mirror, two cascodes steered to IOUT or to the comparator |
-| cb_bias | `cells/cb_bias.spice` | vcas from the P dump current |
+| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs steered to the common drain or to a dump diode, NMOS output mirror, two cascodes steered to IOUT or to the comparator |
+| cb_bias | `cells/cb_bias.spice` | vcas from the P dump; inok from both dumps, two current-compare nodes and two kit gates |
 | cb_refmirror | `cells/cb_refmirror.spice` | 100:1 PMOS mirror, L 10 um, on only while calibrating |
 | cb_cmp | `cells/cb_cmp.spice` | integrating node reset to the mirror's gate, StrongARM, SR latch; dec held low after calibration |
 | cb_logic | `cells/cb_logic.spice`, `rtl/cb_sar.sv` | the search and its sequence in SystemVerilog, simulated in ngspice through d_cosim (Icarus) with bridges and kit buffers |
+| cb_analog, cushion_bias | `cells/cb_analog.spice`, `cells/cushion_bias.spice` | the analog blocks wired; the whole IP with its logic |
+
+The search's sequence (every step a whole number of 1 MHz cycles):
+
+| phase | cycles | outputs |
+|---|---|---|
+| EN low | - | asynchronous reset: code 12, every other output 0, IOUT off |
+| release | 2 | two-flop synchroniser of EN |
+| preset | 10 | code 12, cal_en, out_en, rst; the mirror, copy and comparator settle; the pre-trim I_OUT is read at the end |
+| search, each bit from bit 4 | 1 + 4 + 1 | trial bit set with rst (cmp_en, out_en low); integrate I_REF − I_CORR; strobe; the bit is kept if dec on the next edge |
+| done | - | kept code, out_en, DONE; holds until EN falls |
+| hold | - | inok lost before DONE: code 12, DONE low, IOUT off, until inok returns |
+
+## The drawn core
+
+`layout/draw_core.py` (klayout.db with the kit's PCells) draws cb_nsplit, cb_psplit and cb_corr
+in common centroid, dummies at the ends of each array, substrate and well ties, every port
+labelled on metal; `make layout` writes `build/gds/*.gds` (not committed), `make layout-png` the
+picture below (written by `layout/plot_core.py`), `make margins` the margins of two kit rules
+(`layout/rule_margins.py`), `make pex` the extracted netlists. Each drawn block has a sign-off
+configuration of its own, which ends SIGNOFF PASS: zero DRC errors, an LVS match, the extracted
+netlist simulated at typ, slow and fast on one row of that block alone.
+
+![the drawn core](doc/layout_core.png)
+
+| cell | size (um) | own row (extracted) | typ | slow | fast | LU.b, farthest N+ from a tie (max 20 um) | least space beside a wide line, M1 / M2 / M3 (um) |
+|---|---|---|---|---|---|---|---|
+| cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | 99.84 | 101.94 | 98.70 | 15.2 um | 0.66 / 0.34 / 0.80 |
+| cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | 100.73 | 101.35 | 99.92 | no N+ outside the well | 0.38 / 0.58 / 0.58 |
+| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %) | 2.065 | 1.985 | 2.191 | 10.3 um | 0.61 / none beside / none beside |
+
+cb_corr's K_CC at code 12 misses the printed 2 % target (1.96-2.04) at typ and fast: its output
+mirror's drain sits 40-125 mV above its diode's, which the trim takes (`notes/failures.md`).
+The figures of the table come from `signoff run signoff/cb_*.toml` and `make margins`.
 
 ## Results
 
-All figures below are from the **schematic** (kit transistors with junction areas and estimated
-wire loads; no layout is drawn yet), each from one `signoff sim signoff/cushion_bias.toml BENCH
---corner CORNER` run of the bench named (the mismatch row: `--samples 40`). CI's `signoff run`
-makes the row figures again on every landing. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
-0 C), fast (ff, 1.32 V, 70 C).
+Figures from `signoff run signoff/cushion_bias.toml` (CI's run; `spec/values.csv` of
+`build/signoff/cushion_bias`). cb_nsplit, cb_psplit and cb_corr are simulated from their
+**extracted layouts** (capacitance); cb_bias, cb_refmirror, cb_cmp and the kit's buffers from
+their schematics with junction areas and estimated wire loads (signoff marks such a figure
+"schematic", since not every block is drawn). The mismatch row is the schematic's, as the
+specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff,
+1.32 V, 70 C, bcs).
 
-| row (lock) | limit | typ | slow | fast | run |
+| row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| iout_cal_typ: I_OUT after trim | 98-102 nA | 99.94 nA | - | - | `cal` |
-| iout_cal: I_OUT after trim | 94-106 nA | 99.94 nA | 100.55 nA | 101.72 nA | `cal` |
-| iout_pretrim: I_OUT at the preset code 12 | printed | 103.05 nA | 97.63 nA | 111.31 nA | `cal` |
-| code kept by the search | printed | 10 | 14 | 6 | `cal` |
+| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.12 nA | - | - | `cal` |
+| iout_cal: I_OUT after trim | 94-106 nA | 100.12 nA | 99.34 nA | 100.07 nA | `cal` |
+| iout_pretrim: I_OUT at the preset code 12 | printed | 103.25 nA | 97.91 nA | 111.06 nA | `cal` |
+| code kept by the search | printed | 10 | 13 | 5 | `cal` |
 | cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 45 | 45 | 45 | `cal` (cushion_bias.settle) |
-| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.33 uA | (22.29) | (22.48) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | +0.0069 % | +0.0088 % | +0.0183 % | `emi` (cushion_bias.emi) |
+| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.43 uA | (22.39) | (22.63) | `cal` |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0050 % | 0.0067 % | 0.0137 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
-| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | 3.38 % (mean +0.44 %, σ 0.98 %, codes 6-16) | - | - | `mc` |
+| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
 | emi_1g_model, model_agree | ≤ 15 %, ≤ 3 % | not built (model) | | | pending |
 | logic_bench, flow_setup, flow_hold, flow_violations | 0, ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
 
-Each splitter alone under 50 uA peak at 100 MHz (R9; `emi_n`, `emi_p`), signed shift of its
-100 nA output and the input node's ripple (peak-to-peak, and its amplitude in U_T):
+The project's own rows (`signoff/cushion_bias.toml`, same run):
+
+| row | limit | typ | slow | fast | bench |
+|---|---|---|---|---|---|
+| ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.026 % | −0.058 % | +0.121 % | `refmirror` |
+| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.12 nA | 99.34 nA | 100.06 nA | `cal`, p_late = 20u |
+| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.30 us | 1.31 us | 1.37 us | `cal`, p_late = 20u |
+| no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | | | | `cal_no_n` |
+| no_n_iout: IIN_N absent, I_OUT 50-60 us | printed | | | | `cal_no_n` |
+| pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, pull = 50u |
+| pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, pull = 50u |
+| pull_back: I_OUT at the end against before the pull | ±1 % | 0.00 % | −0.00001 % | 0.00 % | `cal`, pull = 50u |
+| pull_settle: the pull to I_OUT within 1 % | printed | 1.91 us | 1.83 us | 2.03 us | `cal`, pull = 50u |
+
+At DONE the output cascode's gate steps from VSS to vcas and couples a spike of up to −3.9 uA
+for under 1 ns into IOUT, a reverse charge of −0.50 fC (typ; −0.39 slow, −0.62 fast,
+`done_rev_fc`, the negative part of I_OUT in the 100 ns after DONE): 0.5 mV on the 1 pF load.
+The time until IOUT is valid, above, is set by another charge: cal_en falls with DONE, the
+reference mirror's copy switch opens, and the copy's node falls from 0.78 V to 0 in about 0.5 us;
+its two cascodes (W 200u L 2u each) draw their gate charge from cb_nsplit's input, whose common
+gate g dips by 30 mV (typ), so I_B and I_OUT dip by 13 % at 0.75 us and are back within 1 % by
+2.4 us, the time of the correlator's diode node ibn (a transient of `cal` at typ with those nodes
+saved, outside CI).
+
+Each splitter alone under 50 uA peak at 100 MHz (`emi_n`, `emi_p`, run by `make emi-paths`),
+the reference mirror and comparator as after DONE: signed shift of its 100 nA output and the
+input node's ripple (peak-to-peak, and its amplitude in U_T):
 
 | path | typ | slow | fast |
 |---|---|---|---|
-| N (cb_nsplit) | −0.047 %, 61.4 mV (1.19 U_T) | −0.042 %, 62.4 mV (1.33 U_T) | −0.159 %, 59.7 mV (1.01 U_T) |
-| P (cb_psplit) | −0.0044 %, 27.7 mV (0.54 U_T) | −0.0017 %, 28.0 mV (0.59 U_T) | −0.0061 %, 27.5 mV (0.46 U_T) |
-| whole core (`emi`) | +0.0069 % | +0.0088 % | +0.0183 % |
+| N (cb_nsplit) | | | |
+| P (cb_psplit) | | | |
+| whole core (`emi`) | | | |
 
-Both paths shift the same way (down), as the review expected of a convex I-V, so the correlator
-cancels little here. At 100 MHz the pins present 2.5 pF (IIN_N) and 5.5 pF (IIN_P), the bench's
-1 pF of pin included, at every corner (`input_z`), which sets the ripples above; in cb_nsplit the
-units' common gate sits behind the input cascode and sees 11-12 times less ripple than the pin.
-Why each path's shift is as small as it is has not been taken apart further. The whole
-core's shift is of the other sign and under 0.02 %, smaller than either path's own; what sets it
-(the correlator's own nodes, or the output) has not been taken apart.
-
-The design review's findings and their runs are in `docs/review.md`; what is open is in
-`signoff/pending`.
+The design review's findings, their runs and figures are in `doc/design_review.rst`; the
+crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
+`notes/failures.md`; what is open in `signoff/pending`.
 
 ## Set-up
 
 Tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Python 3
-with NumPy, pytest and the klayout module, KLayout, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
-project's sign-off tool, which the project needs and does not contain. `signoff run` prints a last
-line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is listed in
-`signoff/pending`).
+with NumPy, pytest and the klayout module, KLayout, GNU make, the IHP SG13G2 kit under
+`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which the project needs and does not
+contain. `signoff run` prints a last line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN
+means that all that failed is listed in `signoff/pending`).
 
     make sim CORNER=typ      # the whole circuit at transistor level, calibrating itself
     make test                # the project's tests (pytest)
 
 Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
-review's block runs), `make signoff` (every configuration), `make layout` (the core's blocks into
-`build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_psplit` for some), `make margins` (LU.b tie
-distance and wide-metal spaces of the drawn cells) and `make layout-png` (`doc/layout_core.png`).
-`make model`, `make pex` and `make datasheet` are not built yet and fail with that message. CI is
-`.ci/run`.
+review's block runs), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
+`CELLS=cb_nsplit,cb_psplit` for some), `make pex` (`signoff extract` of the three drawn cells),
+`make margins`, `make layout-png`, `make crossings` (outside CI) and `make signoff` (every
+configuration). `make model` and `make datasheet` are not built yet and fail with that message.
+CI is `.ci/run`.
 
 ## Repository
 
-`cells/` subcircuits · `rtl/` SystemVerilog · `benches/` decks and the mismatch command ·
-`cushion_bias/` Python measurements · `tests/` pytest (`tests/cases/`) · `signoff/` configuration,
-the lock's copy, `pending` · `docs/review.md` the design review's table · `doc/design_review.rst`
-the second review's cases · `notes/failures.md`.
+`cells/` subcircuits · `rtl/` SystemVerilog · `layout/` the drawing script, the rule margins and
+the picture · `benches/` decks, the mismatch command and the crossings runner ·
+`cushion_bias/` Python measurements · `tests/` pytest (`tests/cases/`, `tests/faults/`) ·
+`signoff/` configurations (the models configuration, one a drawn block, the crossings'), the
+lock's copy, `pending` · `doc/` the design review (`design_review.rst`), the crossings, the layout
+picture · `notes/failures.md`.

@@ -136,3 +136,14 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: the off pairs go to a dump node dn held by a twin of the mirror diode, near d: K_CC at
   code 12 on the schematic 2.065 / 1.985 / 2.192 (typ / slow / fast), the code-step error
   under 0.002 %.
+
+## cushion_bias: I_OUT dips 13 % after DONE
+- Seen: cal at typ, extracted core: I_OUT 87 nA at 0.75 us after DONE, within 1 % only from
+  2.4 us; before the trim pairs were steered it also reversed for 3 us at the comparator's end.
+- Cause: cal_en falls with DONE and the copy's node collapses; the copy's two large cascodes draw
+  their gate charge from cb_nsplit's input, and g dips by 30 mV; the correlator's diode node
+  ibn then takes about 2 us to follow. The reverse spike of up to -3.9 uA under 1 ns is the
+  output cascode's gate stepping from VSS to vcas (-0.5 fC).
+- Fix: bounded, not removed: the cal bench prints the reverse charge (done_rev_fc) and the time
+  from DONE to I_OUT within 1 % (valid_us, 2.3-2.5 us), and the README states it as when IOUT is
+  valid.
