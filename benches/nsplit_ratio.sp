@@ -17,7 +17,7 @@ xlc copyd copyd vdd vdd sg13_lv_pmos w=3u l=10u ng=1 m=100 as=1.02p ad=1.02p ps=
 
 .control
 set num_threads=1
-save i(vin) i(vout) i(vcopy) v(xdut.cx) v(xdut.g)
+save i(vin) i(vout) i(vcopy) v(xdut.cx) v(xdut.g) v(in)
 op
 let iin_ua = i(vin) * 1e6
 let iout_na = i(vout) * 1e9
@@ -25,6 +25,7 @@ let ratio = 10e-6 / i(vout)
 let copy_ratio = i(vcopy) / i(vin)
 * the copy's drain against the diode's
 let dvds_copy_mv = (v(xdut.cx) - v(xdut.g)) * 1e3
-print iin_ua iout_na ratio copy_ratio dvds_copy_mv
+let pin_v = v(in)
+print iin_ua iout_na ratio copy_ratio dvds_copy_mv pin_v
 .endc
 .end

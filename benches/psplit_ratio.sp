@@ -16,13 +16,14 @@ vdump dumpx dumpl 0
 xld dumpl dumpl 0 0 sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcd dumpl 0 cap_cmim w=18.3u l=18.3u
 
-.save i(vin) i(vout) i(vdump)
+.save i(vin) i(vout) i(vdump) v(in)
 
 .control
 set num_threads=1
 op
 let ratio = i(vin) / i(vout)
 let dump_ratio = i(vin) / i(vdump)
-print ratio dump_ratio
+let pin_v = v(in)
+print ratio dump_ratio pin_v
 .endc
 .end

@@ -37,8 +37,8 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 | pin | direction | what it is |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply |
-| IIN_N | current in | 10 uA from the user's reference; the pin sits at about 0.42 V (typ), 0.81 V (slow) |
-| IIN_P | current out | 10 uA to the user's sink; the pin sits at VDD − V_SG, 0.63 V at slow |
+| IIN_N | current in | 10 uA from the user's reference; the pin sits at 0.63 V (typ), 0.81 V (slow), 0.41 V (fast), so the reference keeps 0.27 V at slow (`nsplit_ratio` pin_v) |
+| IIN_P | current out | 10 uA to the user's sink; the pin sits at VDD − V_SG: 0.81 V (typ), 0.63 V (slow), 1.00 V (fast) (`psplit_ratio` pin_v) |
 | IOUT | current in | sinks 100 nA from a load at 0.3 to 0.8 V |
 | CLK | digital in | 1 MHz, through a kit buffer |
 | EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |
