@@ -54,7 +54,7 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
   from 5.7-6.0 uA up to 18.8-21.7 uA with IIN_P at 10 uA; `inok_threshold` at five corners,
   `doc/crossings.md`). The currents are nominally equal, so the threshold lies far outside their
   tolerance and the detector's own mismatch, and only an absent or not yet arrived input trips
-  it: it does not detect an inaccurate one. Before DONE, four consecutive low samples of inok
+  it: it does not detect an inaccurate one. It is high 0.52-0.73 us after power-up with both inputs present (`cal`, inok_rise_us), before EN at 5 us. Before DONE, four consecutive low samples of inok
   put the logic in a hold state (preset code, DONE low, IOUT off); the first high sample
   restarts the preset window. After DONE only EN clears the code.
 - The design has no feedback amplifier and no self-biased loop: vcas, the only bias, is made of
