@@ -157,15 +157,21 @@ gate g dips by 30 mV (typ), so I_B and I_OUT dip by 13 % at 0.75 us and are back
 2.4 us, the time of the correlator's diode node ibn (a transient of `cal` at typ with those nodes
 saved, outside CI).
 
-Each splitter alone under 50 uA peak at 100 MHz (`emi_n`, `emi_p`, run by `make emi-paths`),
+Each splitter alone under 50 uA peak at 100 MHz (`emi_n`, `emi_p`, `signoff sim signoff/cushion_bias.toml emi_n emi_p`, all three corners),
 the reference mirror and comparator as after DONE: signed shift of its 100 nA output and the
 input node's ripple (peak-to-peak, and its amplitude in U_T):
 
 | path | typ | slow | fast |
 |---|---|---|---|
-| N (cb_nsplit) | | | |
-| P (cb_psplit) | | | |
-| whole core (`emi`) | | | |
+| N (cb_nsplit) | +0.040 %, 42.8 mV (0.83 U_T) | +0.011 %, 43.2 mV (0.92 U_T) | +0.041 %, 42.7 mV (0.72 U_T) |
+| P (cb_psplit) | −0.0045 %, 26.9 mV (0.52 U_T) | −0.0016 %, 27.2 mV (0.58 U_T) | −0.0061 %, 26.7 mV (0.45 U_T) |
+| whole core (`emi`) | +0.0050 % | +0.0067 % | +0.0137 % |
+
+The two paths now shift with opposite signs: the N path's is positive since its input carries
+two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
+correlator passes less than either. What sets the N path's sign has not been taken apart. The
+whole-core figures are from a 25 us run of the wave; CI's run lasts 12 us (the fast corner gave
+0.01369 % in a 12 us run against 0.01369 % in 25 us, `signoff sim ... emi --corner fast`).
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
