@@ -74,7 +74,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - A ripple of a few U_T at the inputs rectifies into more than 15 % of shift.
      - high
      - Each path's shift measured with its sign; the input nodes' capacitance kept.
-     - ``emi`` 0.0050 / 0.0067 / 0.0137 % (limit 15 %, stretch 5 %), with the reference mirror and
+     - ``emi`` 0.0049 / 0.0066 / 0.0137 % (limit 15 %, stretch 5 %), with the reference mirror and
        comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make emi-paths``, README).
    * - S1
      - A brief dip of inok after DONE would erase the trim.
@@ -127,7 +127,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - With IIN_N absent, I_OUT was 9.8 nA at fast in the hold state (out_en on).
      - low
      - The hold state turns IOUT off.
-     - ``cal_no_n`` iout_end_na (printed).
+     - ``cal_no_n`` iout_end_na 0.13 / 0.011 / 2.19 nA (printed).
    * - C7
      - The bench could find no operating point with IIN_P absent at a full supply.
      - low

@@ -111,8 +111,8 @@ The figures of the table come from `signoff run signoff/cb_*.toml` and `make mar
 
 ## Results
 
-Figures from `signoff run signoff/cushion_bias.toml` (CI's run; `spec/values.csv` of
-`build/signoff/cushion_bias`). cb_nsplit, cb_psplit and cb_corr are simulated from their
+Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
+74e3ea8 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder). cb_nsplit, cb_psplit and cb_corr are simulated from their
 **extracted layouts** (capacitance); cb_bias, cb_refmirror, cb_cmp and the kit's buffers from
 their schematics with junction areas and estimated wire loads (signoff marks such a figure
 "schematic", since not every block is drawn). The mismatch row is the schematic's, as the
@@ -127,7 +127,7 @@ specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, 
 | code kept by the search | printed | 10 | 13 | 5 | `cal` |
 | cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 45 | 45 | 45 | `cal` (cushion_bias.settle) |
 | idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.43 uA | (22.39) | (22.63) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0050 % | 0.0067 % | 0.0137 % | `emi` (cushion_bias.emi) |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0049 % | 0.0066 % | 0.0137 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
 | mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
 | emi_1g_model, model_agree | ≤ 15 %, ≤ 3 % | not built (model) | | | pending |
@@ -140,11 +140,11 @@ The project's own rows (`signoff/cushion_bias.toml`, same run):
 | ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.026 % | −0.058 % | +0.121 % | `refmirror` |
 | late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.12 nA | 99.34 nA | 100.06 nA | `cal`, p_late = 20u |
 | late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.30 us | 1.31 us | 1.37 us | `cal`, p_late = 20u |
-| no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | | | | `cal_no_n` |
-| no_n_iout: IIN_N absent, I_OUT 50-60 us | printed | | | | `cal_no_n` |
+| no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 66 nV | 3.6 nV | 2.7 uV | `cal_no_n` |
+| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.13 nA | 0.011 nA | 2.19 nA | `cal_no_n` |
 | pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, pull = 50u |
 | pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, pull = 50u |
-| pull_back: I_OUT at the end against before the pull | ±1 % | 0.00 % | −0.00001 % | 0.00 % | `cal`, pull = 50u |
+| pull_back: I_OUT at the end against before the pull | ±1 % | 0.00 % | +0.00002 % | 0.00 % | `cal`, pull = 50u |
 | pull_settle: the pull to I_OUT within 1 % | printed | 1.91 us | 1.83 us | 2.03 us | `cal`, pull = 50u |
 
 At DONE the output cascode's gate steps from VSS to vcas and couples a spike of up to −3.9 uA
@@ -165,13 +165,12 @@ input node's ripple (peak-to-peak, and its amplitude in U_T):
 |---|---|---|---|
 | N (cb_nsplit) | +0.040 %, 42.8 mV (0.83 U_T) | +0.011 %, 43.2 mV (0.92 U_T) | +0.041 %, 42.7 mV (0.72 U_T) |
 | P (cb_psplit) | −0.0045 %, 26.9 mV (0.52 U_T) | −0.0016 %, 27.2 mV (0.58 U_T) | −0.0061 %, 26.7 mV (0.45 U_T) |
-| whole core (`emi`) | +0.0050 % | +0.0067 % | +0.0137 % |
+| whole core (`emi`) | +0.0049 % | +0.0066 % | +0.0137 % |
 
 The two paths now shift with opposite signs: the N path's is positive since its input carries
 two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
 correlator passes less than either. What sets the N path's sign has not been taken apart. The
-whole-core figures are from a 25 us run of the wave; CI's run lasts 12 us (the fast corner gave
-0.01369 % in a 12 us run against 0.01369 % in 25 us, `signoff sim ... emi --corner fast`).
+wave lasts 12 us in these runs; a 25 us run of `emi` gave 0.0137 % at fast as well.
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
