@@ -24,7 +24,8 @@ xnb np vcas vss vss sg13_lv_nmos w=0.15u l=36u ng=1 as=0.051p ad=0.051p ps=0.98u
 * nn: pulled up by I_N/18 (50 nA), down by I_P/36 (25 nA)
 xpc nn ndump vdd vdd sg13_lv_pmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd nn vcas vss vss sg13_lv_nmos w=0.15u l=72u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* both inputs absent: off-state leakage sets np high and nn low (wide devices, gates off)
+* both inputs absent: nn held low by leakage (0.08-0.39 V, typ to slow), so inok stays low;
+* np is then left between the rails
 xlp np vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xln nn vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

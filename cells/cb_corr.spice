@@ -129,8 +129,8 @@ xi4 tb4 t4 vdd vss cb_corr_inv
 * Its mismatch is inside the trim: the comparator sees this very output device.
 xmd d d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* dump diode, the mirror diode's twin: dn sits near d, so an off switch to it from d has next
-* to no V_DS and leaks nothing; to VSS each leaked 2.7 nA at fast
+* dump diode, the mirror diode's twin: dn sits tens of mV below d, so an off switch to it from
+* d has its V_GS below zero and little V_DS; to VSS each leaked 2.7 nA at fast
 xdn dn dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * output cascodes: L 2u, the off one leaks little; IOUT down to 0.3 V
 xco out go e vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
