@@ -74,8 +74,12 @@ crossings: layout
 pex: layout
 	for cell in cb_nsplit cb_psplit cb_corr; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# doc/datasheet.md and its plots from the last `signoff run` of every configuration
+datasheet:
+	python3 doc/make_datasheet.py
 
 clean:
 	rm -rf build

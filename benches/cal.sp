@@ -78,7 +78,7 @@ let ut = 8.617e-5 * (tc + 273.15)
 let iref_settle_pct = 100 * (exp(abs(vg_first - vg_late) / ut) - 1)
 print iout_pre_na iout_post_na iout_end_na code code_end idd_ua dec_v t_done_us done_end_v
 print code_moved pull_back_pct vcas_rise_us inok_rise_us done_min_after_pull_v done_rev_fc vg_settle_mv iref_settle_pct
-wrdata cal.txt i(vload)
+wrdata cal.txt i(vload) v(done) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4)
 echo $&t_en_s > t_en.txt
 * settling marks for cushion_bias.settle: from DONE (valid_us), from the pull (pull_us)
 let t_done_s = t_done

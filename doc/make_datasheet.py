@@ -1,0 +1,518 @@
+"""Writes doc/datasheet.md and its plots from the last sign-off run.
+
+    python3 doc/make_datasheet.py [--runs build/signoff] [--gds build/gds] [--out doc]
+
+It reads, for every configuration in signoff/ (the limits file aside), what `signoff run` left in
+build/signoff/NAME: report.json (verdict, the rows' status, the hashes of the sources it read)
+and spec/values.csv (every figure, its corner and netlist), and the prints and tables that the
+benches wrote in their run folders (spec/BENCH/CORNER). Every [[spec]] row must have a figure at
+each of its corners, every printed figure it quotes must be there, and the run must be of the
+sources in this tree (each hash in report.json equal to the file's); otherwise it writes nothing
+and exits 1, naming what is missing.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typ", "slow", "fast")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINT = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+T_EN_US = 5.0      # EN's edge in the cal bench (benches/cal_rig.inc)
+PERIOD_US = 1.0    # CLK
+
+
+class Missing(Exception):
+    """A figure, file or section that the datasheet needs is not in the run."""
+
+
+# ---------------------------------------------------------------- reading the run
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    kind: str
+    specs: list[dict]
+    benches: dict[str, dict]
+    layouts: set[str]
+    report: dict = field(default_factory=dict)
+    values: list[dict] = field(default_factory=list)
+    table: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def out(self) -> Path:
+        return ROOT / "build" / "signoff" / self.name
+
+
+def load_toml(path: Path) -> dict:
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    inc = data.pop("include", None)
+    if inc:
+        for extra in [inc] if isinstance(inc, str) else inc:
+            more = load_toml(ROOT / extra)
+            for key, value in more.items():
+                if isinstance(value, list):
+                    data[key] = value + data.get(key, [])
+                else:
+                    data.setdefault(key, value)
+    return data
+
+
+def load_config(path: Path, runs: Path) -> Config:
+    data = load_toml(path)
+    layouts = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    if "layout" in data.get("library", {}):
+        layouts |= set(data["library"].get("cells", []))
+    config = Config(name=data.get("name", path.stem), path=path, kind=data.get("kind", ""),
+                    specs=data.get("spec", []),
+                    benches={b["name"]: b for b in data.get("bench", [])}, layouts=layouts)
+    out = runs / config.name
+    report = out / "report.json"
+    values = out / "spec" / "values.csv"
+    table = out / "spec" / "table.md"
+    for need in (report, values, table):
+        if not need.is_file():
+            raise Missing(f"{config.name}: no {need.relative_to(runs.parent.parent)}")
+    config.report = json.loads(report.read_text())
+    with open(values, newline="") as handle:
+        config.values = list(csv.DictReader(handle))
+    for line in table.read_text().splitlines()[2:]:
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            config.table[cells[0]] = cells[7]
+    return config
+
+
+def check_sources(config: Config) -> None:
+    """Every source that the run read must be the file in this tree."""
+    stale = []
+    for name, digest in config.report.get("inputs", {}).items():
+        path = (ROOT / name).resolve()
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            stale.append(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else name)
+    if stale:
+        raise Missing(f"{config.name}: the run read other versions of {', '.join(sorted(stale))}")
+    if not config.report.get("inputs"):
+        raise Missing(f"{config.name}: report.json lists no inputs")
+
+
+def prints(folder: Path) -> dict[str, float]:
+    """Every 'name = number' line of the logs in one run folder."""
+    found: dict[str, float] = {}
+    for log in sorted(folder.glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = PRINT.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run_folder(config: Config, bench: str, where: str) -> Path:
+    folder = config.out / "spec" / bench / where
+    if not folder.is_dir():
+        raise Missing(f"{config.name}: no run folder spec/{bench}/{where}")
+    return folder
+
+
+def printed(config: Config, bench: str, where: str, name: str) -> float:
+    values = prints(run_folder(config, bench, where))
+    if name not in values:
+        raise Missing(f"{config.name}: {bench} at {where} printed no {name}")
+    return values[name]
+
+
+# ---------------------------------------------------------------- the rows
+
+def row_corners(config: Config, spec: dict) -> list[str]:
+    corners = [c["name"] for c in load_toml(config.path).get("corner", [])]
+    return spec.get("corners", corners)
+
+
+def source(config: Config, bench: str) -> str:
+    """Where a bench's figure comes from: schematic, extracted layout, model, logic or flow."""
+    if config.kind == "analog":
+        return "extracted"
+    entry = config.benches.get(bench, {})
+    if bench == "model":
+        return "model; transistors with the core extracted"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed layout (OpenROAD)"
+    cells = entry.get("cell")
+    if cells is not None:
+        cells = [cells] if isinstance(cells, str) else cells
+        drawn = sorted(set(cells) & config.layouts)
+        return "extracted core" if drawn else "schematic"
+    if not config.layouts:
+        return "schematic"
+    return "extracted core"
+
+
+def fmt(value: float) -> str:
+    if value == 0:
+        return "0"
+    mag = abs(value)
+    if mag >= 100:
+        return f"{value:.2f}"
+    if mag >= 1:
+        return f"{value:.3g}" if mag < 10 else f"{value:.4g}"
+    if mag >= 1e-3:
+        return f"{value:.3g}"
+    return f"{value:.2g}"
+
+
+def limit_text(spec: dict) -> str:
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}"
+    if lo is not None:
+        return f"≥ {lo:g}"
+    if hi is not None:
+        return f"≤ {hi:g}"
+    return "printed"
+
+
+def status(config: Config, spec: dict) -> str:
+    if spec.get("stretch"):
+        words = config.table.get(spec.get("about", spec["name"]), "")
+        state = words.split(" on ")[0] if words else "printed"
+        return f"stretch: {state}"
+    items = {i["name"]: i["status"] for i in config.report["checks"]["spec"]["items"]}
+    state = items.get(spec["name"])
+    if state is None:
+        raise Missing(f"{config.name}: report.json has no status for row {spec['name']}")
+    return {"pass": "met", "fail": "missed"}.get(state, state)
+
+
+def results(config: Config) -> list[str]:
+    by_row: dict[str, list[dict]] = {}
+    for value in config.values:
+        by_row.setdefault(value["row"], []).append(value)
+    lines = ["| row | what | limit | unit | typ | slow | fast | from | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    missing = []
+    for spec in config.specs:
+        got = by_row.get(spec["name"], [])
+        bench = spec["figure"].split(".")[0]
+        per = {}
+        for corner in row_corners(config, spec):
+            here = [float(v["value"]) for v in got
+                    if v["where"] == corner or v["where"].startswith(corner + " ")
+                    or v["where"].startswith(corner + ",")]
+            if not here:
+                missing.append(f"{spec['name']} at {corner}")
+                continue
+            per[corner] = " to ".join(fmt(v) for v in sorted(here)) if len(here) > 1 \
+                else fmt(here[0])
+        unit = spec.get("unit", "")
+        cols = [per.get(c, "-") for c in CORNERS]
+        where = " (" + ", ".join(f"{k}={v}" for k, v in spec["at"].items()) + ")" \
+            if "at" in spec else ""
+        if "samples" in spec:
+            where += f" ({spec.get('statistic', 'each')} of {spec['samples']} samples)"
+        lines.append(f"| {spec['name']} | {spec.get('about', '')}{where} | {limit_text(spec)} | "
+                     f"{unit} | {' | '.join(cols)} | {source(config, bench)} | "
+                     f"{status(config, spec)} |")
+    if missing:
+        raise Missing(f"{config.name}: no figure for " + ", ".join(missing))
+    return lines
+
+
+# ---------------------------------------------------------------- plots
+
+def table_file(path: Path) -> tuple[list[str], list[list[float]]]:
+    if not path.is_file():
+        raise Missing(f"no {path.relative_to(ROOT)}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    head, body = rows[0], rows[1:]
+    try:
+        data = [[float(x) for x in row] for row in body]
+    except ValueError as err:
+        raise Missing(f"{path.relative_to(ROOT)}: unreadable row ({err})") from err
+    if not data or any(len(row) != len(head) for row in data):
+        raise Missing(f"{path.relative_to(ROOT)}: empty or ragged table")
+    return head, data
+
+
+def plots(models: Config, out: Path) -> list[str]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 100})
+    made = []
+
+    # I_OUT against code, three corners (window bench)
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        _, data = table_file(run_folder(models, "window", corner) / "iout_code.txt")
+        ax.plot([r[0] for r in data], [r[1] for r in data], marker=".", label=corner)
+    ax.axvline(12, color="grey", lw=0.6, ls=":")
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("I_OUT (nA)")
+    ax.set_title("I_OUT against code, as after DONE (window)")
+    ax.grid(alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(out / "iout_code.png")
+    plt.close(fig)
+    made.append("iout_code.png")
+
+    # the calibration transient at typ
+    head, data = table_file(run_folder(models, "cal", "typ") / "cal.txt")
+    col = {name: k for k, name in enumerate(head)}
+    for need in ("time", "i(vload)", "v(done)"):
+        if need not in col:
+            raise Missing(f"cal.txt at typ has no column {need}")
+    t = [r[col["time"]] * 1e6 for r in data]
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(5, 3.6), sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 1]})
+    ax.plot(t, [r[col["i(vload)"]] * 1e9 for r in data], lw=0.7)
+    ax.set_ylim(0, 160)
+    ax.set_ylabel("I_OUT (nA)")
+    ax.set_title("calibration at typ (cal): EN at 5 us")
+    ax.grid(alpha=0.3)
+    bits = [f"v(xdut.t{k})" for k in range(5)]
+    if all(b in col for b in bits):
+        vdd = max(r[col["v(done)"]] for r in data)
+        code = [sum((r[col[b]] > vdd / 2) << k for k, b in enumerate(bits)) for r in data]
+        bx.step(t, code, where="post", lw=0.7, label="code")
+    bx.plot(t, [r[col["v(done)"]] / max(1e-9, max(x[col["v(done)"]] for x in data)) * 31
+                for r in data], lw=0.7, label="DONE")
+    bx.set_ylabel("code")
+    bx.set_xlabel("time (us)")
+    bx.legend(loc="upper left", fontsize=6)
+    bx.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "cal_transient.png")
+    plt.close(fig)
+    made.append("cal_transient.png")
+
+    # the mismatch histogram
+    errs = []
+    for folder in sorted((models.out / "spec" / "mc").glob("*_sample_*")):
+        values = prints(folder)
+        if "err_pct" not in values:
+            raise Missing(f"mc sample {folder.name} printed no err_pct")
+        errs.append(values["err_pct"])
+    if not errs:
+        raise Missing("no mc sample folders")
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.hist(errs, bins=16, color="tab:blue", edgecolor="white")
+    ax.set_xlabel("I_OUT error after trim (%)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"mismatch, {len(errs)} fixed seeds at typ, schematic (mc)")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "mc_hist.png")
+    plt.close(fig)
+    made.append("mc_hist.png")
+
+    # the DC shift against frequency: the model's sweep and the transistor points
+    csv_path = ROOT / "doc" / "model_range.csv"
+    if not csv_path.is_file():
+        raise Missing("no doc/model_range.csv (make model-range)")
+    with open(csv_path, newline="") as handle:
+        rows = [r for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    need = {"kind", "corner", "freq_hz", "amp_a", "shift_signed_pct"}
+    if not rows or not need <= set(rows[0]):
+        raise Missing(f"doc/model_range.csv needs the columns {', '.join(sorted(need))}")
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    model = sorted((float(r["freq_hz"]), float(r["shift_signed_pct"])) for r in rows
+                   if r["kind"] == "model" and r["corner"] == "typ"
+                   and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
+    tran = [(float(r["freq_hz"]), float(r["shift_signed_pct"])) for r in rows
+            if r["kind"] == "transistor" and r["corner"] == "typ"
+            and abs(float(r["amp_a"]) - 50e-6) < 1e-9]
+    if not model or not tran:
+        raise Missing("doc/model_range.csv has no model sweep or no transistor point at typ")
+    ax.semilogx([m[0] for m in model], [m[1] for m in model], label="model, typ")
+    ax.semilogx([p[0] for p in tran], [p[1] for p in tran], "o", label="transistors, typ")
+    for corner, marker in (("slow", "v"), ("fast", "^")):
+        bench = printed(models, "model", corner, "shift_tr_pct") if (
+            models.out / "spec" / "model" / corner).is_dir() else None
+        if bench is not None:
+            ax.semilogx([1e8], [bench], marker, label=f"transistors, {corner} (model bench)")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("DC shift of I_OUT (%)")
+    ax.set_title("50 uA peak on both inputs")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "emi_frequency.png")
+    plt.close(fig)
+    made.append("emi_frequency.png")
+    return made
+
+
+# ---------------------------------------------------------------- the sheet
+
+def commit() -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise Missing("not a git work tree: no commit to name")
+    return done.stdout.strip()
+
+
+def cell_sizes(gds: Path) -> list[str]:
+    import klayout.db as kdb
+    lines = []
+    for path in sorted(gds.glob("*.gds")):
+        layout = kdb.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        box = top.dbbox()
+        lines.append(f"| {top.name} | {box.width():.1f} × {box.height():.1f} |")
+    if not lines:
+        raise Missing(f"no GDS in {gds}")
+    return lines
+
+
+def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
+    models = next(c for c in configs if c.kind == "models")
+    valid = [printed(models, "cal", c, "valid_us") for c in CORNERS]
+    done_us = [printed(models, "cal", c, "t_done_us") for c in CORNERS]
+    cycles = [(t - T_EN_US) / PERIOD_US for t in done_us]
+    flow = {}
+    for name in ("cells", "area_um2", "die_um2"):
+        folders = sorted((models.out / "spec" / "flow").glob("*"))
+        if not folders:
+            raise Missing("no run folder of the flow bench")
+        flow[name] = printed(models, "flow", folders[0].name, name)
+    head = commit()
+    runs = ", ".join(f"`{c.name}` {c.report.get('verdict', '?')}" for c in configs)
+    out = [
+        "<!-- Generated by doc/make_datasheet.py (make datasheet) from the last sign-off run;",
+        "     do not edit: change the design or the generator and run it again. -->",
+        "",
+        "# cushion-bias datasheet",
+        "",
+        f"Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit "
+        f"{head} (each source that the run read has the hash that report.json records): {runs}. "
+        "Source of a figure: *extracted core* means cb_nsplit, cb_psplit and cb_corr simulated "
+        "from their extracted layouts (capacitance) and cb_bias, cb_refmirror, cb_cmp and the kit's "
+        "buffers from their schematics, with junction areas and estimated wire loads (signoff's own "
+        "mark for such a figure is 'schematic', since not every block is drawn); *extracted* a "
+        "drawn block alone; *schematic* every block from its schematic; *model* the Verilog-A "
+        "model with parameters from block runs at the same corner.",
+        "",
+        "## What it is",
+        "",
+        "A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv devices, "
+        "one supply of 1.08 to 1.32 V, 0 to 70 C). It takes a 10 uA source input and a 10 uA sink "
+        "input that may carry RF pickup, divides each by 100 in a sub-threshold current splitter "
+        "(one N-type, one P-type) and combines the two in a current correlator, "
+        "I_OUT = K_CC·I_A·I_B/(I_A+I_B), so that DC offsets that pickup leaves on the two paths "
+        "with opposite signs cancel to first order. At power-up a 5-bit successive-approximation "
+        "search trims K_CC (1.56 % steps) against a 100:1 reference mirror of the N input, then "
+        "powers the comparator and the mirror down. No feedback amplifier, no self-biased loop.",
+        "",
+        "## Pins",
+        "",
+        "| pin | direction | what it is |",
+        "|---|---|---|",
+        "| VDD, VSS | supply | 1.08 to 1.32 V |",
+        "| IIN_N | current in | 10 uA from the user's reference |",
+        "| IIN_P | current out | 10 uA to the user's sink |",
+        "| IOUT | current in | sinks 100 nA from a load at 0.3 to 0.8 V |",
+        "| CLK | digital in | 1 MHz |",
+        "| EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |",
+        "| DONE | digital out | high once the trim is set |",
+        "",
+        "## Conditions of use",
+        "",
+        "- Both input currents present, within 1 % of their final values, before EN rises: the "
+        "trim is found once, against the currents present then.",
+        f"- DONE rises {min(cycles):.1f} to {max(cycles):.1f} clock cycles after EN (`cal`, "
+        "t_done_us at typ, slow, fast). IOUT is valid "
+        f"{max(valid):.2f} us after DONE ({' / '.join(f'{v:.2f}' for v in valid)} us at typ / "
+        "slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, "
+        "1 pF and a kit PMOS diode on IOUT).",
+        "- A missing input: before DONE, four consecutive low samples of `inok` (both input "
+        "currents present) hold the logic at the preset code with DONE low and IOUT off; the "
+        "search starts again when inok returns. After DONE only EN clears the code. The rows "
+        "late_p_* and no_n_* below are these cases.",
+        "- IOUT's load: 0.3 to 0.8 V (row swing).",
+        "",
+        "## Results",
+        "",
+    ]
+    for config in configs:
+        out += [f"### `{config.path.relative_to(ROOT)}` ({config.kind}), verdict "
+                f"{config.report.get('verdict', '?')}", ""]
+        out += results(config)
+        out.append("")
+    out += [
+        "## Blocks",
+        "",
+        "| drawn cell | size (um) |",
+        "|---|---|",
+        *cell_sizes(gds),
+        "",
+        f"The search logic cb_sar through the kit's stock OpenROAD flow (`flow`): "
+        f"{flow['cells']:.0f} cells, {flow['area_um2']:.0f} um² of cells on a "
+        f"{flow['die_um2']:.0f} um² die.",
+        "",
+        "## Plots",
+        "",
+    ]
+    captions = {
+        "iout_code.png": "I_OUT at every code, as after DONE, typ / slow / fast (`window`).",
+        "cal_transient.png": "The calibration at typ: I_OUT, the code and DONE (`cal`).",
+        "emi_frequency.png": "DC shift of I_OUT against frequency, 50 uA peak: the model's sweep "
+                             "and transistor points (`make model-range`, doc/model_range.csv; "
+                             "the model bench at slow and fast).",
+        "mc_hist.png": "I_OUT error after trim over the mismatch seeds (`mc`).",
+        "layout_core.png": "The drawn core (`make layout-png`).",
+    }
+    for name in made + ["layout_core.png"]:
+        out += [f"![{captions[name]}]({name})", "", captions[name], ""]
+    return "\n".join(out)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    args = parser.parse_args(argv)
+    try:
+        paths = sorted(p for p in (ROOT / "signoff").glob("*.toml")
+                       if not p.name.endswith(".limits.toml"))
+        configs = []
+        for path in paths:
+            data = load_toml(path)
+            if data.get("kind") not in ("models", "analog"):
+                continue
+            configs.append(load_config(path, args.runs))
+        if not any(c.kind == "models" for c in configs):
+            raise Missing("no configuration of kind models")
+        configs.sort(key=lambda c: (c.kind != "models", c.name))
+        for config in configs:
+            check_sources(config)
+        made = plots(next(c for c in configs if c.kind == "models"), args.out)
+        text = sheet(configs, args.gds, made)
+    except Missing as err:
+        print(f"make datasheet: {err}", file=sys.stderr)
+        return 1
+    (args.out / "datasheet.md").write_text(text + "\n")
+    print(f"wrote {args.out / 'datasheet.md'} and {', '.join(made)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

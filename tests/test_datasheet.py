@@ -1,0 +1,123 @@
+"""doc/make_datasheet.py: it reads a run's figures and fails on a missing or stale one."""
+
+import hashlib
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location(
+    "make_datasheet", Path(__file__).resolve().parent.parent / "doc" / "make_datasheet.py")
+ds = importlib.util.module_from_spec(SPEC)
+sys.modules["make_datasheet"] = ds
+SPEC.loader.exec_module(ds)
+
+CONFIG = """kind = "analog"
+kit = "ihp-sg13g2"
+[library]
+cells = ["blk"]
+layout = "build/gds/{cell}.gds"
+[[corner]]
+name = "typ"
+[[corner]]
+name = "slow"
+[[bench]]
+name = "b"
+deck = "benches/b.sp"
+[[spec]]
+name = "gain"
+about = "gain of blk"
+figure = "b.gain"
+min = 10
+max = 20
+[[spec]]
+name = "gain_stretch"
+about = "gain within 1"
+figure = "b.gain"
+min = 14
+max = 15
+stretch = true
+"""
+
+
+def tree(tmp_path, monkeypatch, values, status="pass", deck="* b\n"):
+    """A project with one analog configuration and the run that signoff would leave."""
+    monkeypatch.setattr(ds, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "blk.toml").write_text(CONFIG)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "b.sp").write_text(deck)
+    spec = tmp_path / "build" / "signoff" / "blk" / "spec"
+    spec.mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},,layout" for r, w, v in values]
+    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+    (spec / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| gain within 1 | at least 14 | 12 | | typ | 12 | 16 | missed on the layout (stretch) |\n")
+    report = {"verdict": "PASS", "inputs": {"benches/b.sp": hashlib.sha256(b"* b\n").hexdigest()},
+              "checks": {"spec": {"items": [{"name": "gain", "status": status, "text": ""}]}}}
+    (spec.parent / "report.json").write_text(json.dumps(report))
+    return ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
+
+
+def test_rows_with_figures_at_every_corner(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 16),
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16)])
+    ds.check_sources(config)
+    lines = ds.results(config)
+    gain = next(line for line in lines if line.startswith("| gain |"))
+    assert "| 10 to 20 |" in gain and "| 12 | 16 | - |" in gain and gain.endswith("| met |")
+    stretch = next(line for line in lines if line.startswith("| gain_stretch |"))
+    assert stretch.endswith("| stretch: missed |")
+
+
+def test_a_missed_row_says_so(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 26),
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16)],
+                  status="fail")
+    assert next(line for line in ds.results(config) if line.startswith("| gain |")).endswith("| missed |")
+
+
+def test_a_corner_without_figure_fails(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain_stretch", "typ", 12),
+                                          ("gain_stretch", "slow", 16)])
+    with pytest.raises(ds.Missing, match="gain at slow"):
+        ds.results(config)
+
+
+def test_a_run_of_other_sources_fails(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12)])
+    (tmp_path / "benches" / "b.sp").write_text("* b changed\n")
+    with pytest.raises(ds.Missing, match="benches/b.sp"):
+        ds.check_sources(config)
+
+
+def test_a_missing_report_fails(tmp_path, monkeypatch):
+    tree(tmp_path, monkeypatch, [("gain", "typ", 12)])
+    (tmp_path / "build" / "signoff" / "blk" / "report.json").unlink()
+    with pytest.raises(ds.Missing, match="report.json"):
+        ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
+
+
+def test_printed_figures_and_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(ds, "ROOT", tmp_path)
+    (tmp_path / "run.log").write_text("valid_us = 2.39\nnoise line\ncode = 1.0e+01\n")
+    assert ds.prints(tmp_path) == {"valid_us": 2.39, "code": 10.0}
+    (tmp_path / "t.txt").write_text("code iout_na\n0 84.5\n1 86.1\n")
+    assert ds.table_file(tmp_path / "t.txt") == (["code", "iout_na"], [[0, 84.5], [1, 86.1]])
+    (tmp_path / "bad.txt").write_text("code iout_na\n0 84.5\n1\n")
+    with pytest.raises(ds.Missing, match="ragged"):
+        ds.table_file(tmp_path / "bad.txt")
+    (tmp_path / "word.txt").write_text("code iout_na\n0 nan_x\n")
+    with pytest.raises(ds.Missing, match="unreadable"):
+        ds.table_file(tmp_path / "word.txt")
+
+
+def test_figures_keep_their_sign_and_size():
+    assert ds.fmt(100.1172) == "100.12"
+    assert ds.fmt(-2.977868) == "-2.98"
+    assert ds.fmt(0.0049537) == "0.00495"
+    assert ds.fmt(22.43192) == "22.43"
+    assert ds.fmt(-1.0e-5) == "-1e-05"
