@@ -10,7 +10,7 @@ VVP     := build/rtl/cb_sar.vvp
 GDS     := build/gds
 CELLS   ?=
 
-.PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout margins layout-png \
+.PHONY: all rtl sim cal emi emi-paths swing mc review logic test signoff model layout margins layout-png \
         pex datasheet crossings clean
 
 all: rtl
@@ -44,6 +44,10 @@ mc: rtl
 # block runs of the design review (doc/design_review.rst)
 review:
 	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z inok_threshold --corner $(CORNER)
+
+# the search logic's self-checking bench and reset test (Icarus), from rtl/cb_sar.sv
+logic:
+	signoff sim $(CONFIG) logic
 
 test:
 	python3 -m pytest -q tests
