@@ -87,6 +87,32 @@ The search's sequence (every step a whole number of 1 MHz cycles):
 | done | - | kept code, out_en, DONE; holds until EN falls |
 | hold | - | inok lost before DONE: code 12, DONE low, IOUT off, until inok returns |
 
+## The logic's bench and reset test
+
+`rtl/tb/cb_sar_tb.sv` runs cb_sar against `rtl/tb/cb_analog_model.sv`, the search's analog side
+as its equations (I_CORR = K_s·I_A·I_B/(I_A+I_B), I_REF + I_OS integrated from the fall of rst,
+dec latched 50 ns after the strobe, held low while cal_en is low), with a 1 MHz clock and inputs
+changed 250 ns from an edge. At every rising edge each output is compared with the sequence of
+the table above, and every output change away from an edge or EN's fall counts. Cases: each
+target code 0-31 with I_OS = +0.3 and -0.3 nA, I_A = I_B placed so that the offset's sign
+decides the last bit (the code, DONE at the 43rd edge after EN, I_OUT within half a step of
+I_REF + I_OS); EN dropped 1 to 45 edges after its rise (release, preset, each bit's cycles, DONE)
+and in HOLD, then a whole search; inok low for 3 samples (no HOLD), 4 and 12 samples (HOLD at the
+sixth edge, not the fifth; a whole search once inok returns), low at EN's rise, and low after
+DONE (ignored); the clock held high and held low for 20 periods at seven points of the search.
+`rtl/tb/cb_sar_reset_tb.sv` starts four copies with every flop unknown (EN low from time zero;
+EN high, or high and unknown, with dec and inok at random 0, 1 or x), then six rounds of EN low
+with dec and inok at random levels, x among them, and EN high with random inok; once a copy's
+EN has been low, an x or z on any output, sampled every 50 ns and at each change, counts.
+
+`make logic` (`signoff sim signoff/cushion_bias.toml logic`, `benches/logic.py`) compiles both
+from `rtl/cb_sar.sv` with Icarus and runs them: failures = 0 (bench 0, reset 0) in 43953 checks,
+about 2 s of CPU. The planted fault `tests/faults/sar_dec_polarity.patch` (the trial bit kept on
+the wrong polarity of dec), applied to a copy of the tree, gave failures = 6218. EN held at 0 by
+a declaration alone, with no change from x, leaves the outputs unknown until the first rising
+clock edge (a run outside the bench): the clear is written edge-triggered, as a flop's is, so
+the reset test drives EN to 0 at time zero.
+
 ## The drawn core
 
 `layout/draw_core.py` (klayout.db with the kit's PCells) draws cb_nsplit, cb_psplit and cb_corr
@@ -131,7 +157,8 @@ specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, 
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
 | mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
 | emi_1g_model, model_agree | ≤ 15 %, ≤ 3 % | not built (model) | | | pending |
-| logic_bench, flow_setup, flow_hold, flow_violations | 0, ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
+| logic_bench: failures of the logic's bench and reset test | 0 | 0 (`make logic`, not the run above) | - | - | `logic` |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
 
@@ -189,7 +216,7 @@ means that all that failed is listed in `signoff/pending`).
 
 Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
-review's block runs), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
+review's block runs), `make logic` (the logic's bench and reset test), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
 `CELLS=cb_nsplit,cb_psplit` for some), `make pex` (`signoff extract` of the three drawn cells),
 `make margins`, `make layout-png`, `make crossings` (outside CI) and `make signoff` (every
 configuration). `make model` and `make datasheet` are not built yet and fail with that message.
