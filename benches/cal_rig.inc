@@ -3,12 +3,13 @@
 * with 2 ns edges through 1 kOhm; IOUT into a kit PMOS diode from VDD with 1 pF, read by vload;
 * DONE into a kit buffer. Cases by parameter, set by the deck: p_late > 0, IIN_P arrives p_late
 * after EN (1 us edge); n_on = 0, IIN_N absent; pull > 0, a 25 ns pull of that many amperes out
-* of IIN_N at t_pull, 27 us after the nominal DONE. The deck includes the IP.
+* of IIN_N at t_pull, 27 us after the nominal DONE (also when IIN_P is late). The deck includes
+* the IP.
 .param t_en=5u
 .param t_p={t_en + p_late}
 .param p_start={p_late > 0 ? 0 : 10u}
-.param t_pull=75u
-.param t_stop={80u + p_late + (pull > 0 ? 15u : 0)}
+.param t_pull={t_en + p_late + 70u}
+.param t_stop={pull > 0 ? t_pull + 20u : t_pull}
 .csparam t_en_s={t_en}
 .csparam t_p_s={p_late > 0 ? t_en + p_late : 0}
 .csparam t_pull_s={t_pull}

@@ -147,3 +147,16 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: bounded, not removed: the cal bench prints the reverse charge (done_rev_fc) and the time
   from DONE to I_OUT within 1 % (valid_us, 2.3-2.5 us), and the README states it as when IOUT is
   valid.
+
+## cb_corr: trim steps uneven at fast (a fixed part in every switched pair)
+- Seen: `window` (I_OUT at every code, drawn core extracted) at fast: the step of I_OUT from one
+  code to the next is 1.45 nominal steps where only t0 turns on, 1.04 where t1 turns on and t0
+  off, 0.63, 0.23 and -0.12 where t2, t3 and t4 turn on (code 15 to 16 falls by 0.2 nA). At typ
+  every step lies within 0.90-1.04 nominal steps.
+- Cause: the steps fit w_k + 0.41 nominal steps for each pair turned on (about 0.6 nA a pair at
+  ff 70 C, about 0.05 at typ): a part that does not scale with the pair's weight, so it is in
+  the steering (the pairs' W 0.15u L 1u switches, whose off device sits 55 mV from the dump at
+  fast), not in the units. Not taken apart further.
+- Fix: none yet. The search replays the real curve, so the trim still lands within a step:
+  I_OUT after trim at fast 100.07 nA (`cal`); the worst step error, 1.1 nominal steps (1.7 %),
+  is inside the 6 % row. Stated in the datasheet's plot of I_OUT against code.
