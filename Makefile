@@ -11,7 +11,7 @@ GDS     := build/gds
 CELLS   ?=
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout margins layout-png \
-        pex datasheet crossings clean
+        pex flow datasheet crossings clean
 
 all: rtl
 
@@ -73,6 +73,11 @@ crossings: layout
 # the drawn blocks' extracted netlists (build/extracted), as the sign-off simulates them
 pex: layout
 	for cell in cb_nsplit cb_psplit cb_corr; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+# the search logic through the stock OpenROAD flow (flow/), routed; slack at the slow and fast
+# corners, violations, cells, area. NUM_CORES=2 make flow while the machine is shared.
+flow:
+	signoff sim $(CONFIG) flow
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -131,7 +131,8 @@ specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, 
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
 | mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
 | emi_1g_model, model_agree | ≤ 15 %, ≤ 3 % | not built (model) | | | pending |
-| logic_bench, flow_setup, flow_hold, flow_violations | 0, ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
+| logic_bench | 0 | not built | | | pending |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | see the flow's section below | | | `flow` |
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
 
@@ -176,6 +177,32 @@ The design review's findings, their runs and figures are in `doc/design_review.r
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
 `notes/failures.md`; what is open in `signoff/pending`.
 
+## The search logic's flow
+
+`flow/run.sh WORK` takes `rtl/cb_sar.sv` through the stock OpenROAD-flow-scripts flow on
+ihp-sg13g2 (`flow/config.mk`, `flow/constraint.sdc`), synthesis to routing and finishing, into
+WORK (the flow's WORK_HOME); `make flow` runs it as the command bench `flow` into
+`$SIGNOFF_DIR/orfs` and reads the flow's reports (`cushion_bias/flow.py`). The flow loads both
+kit corners in every step and repairs against both: slow (`sg13g2_stdcell_slow_1p08V_125C`) and
+fast (`sg13g2_stdcell_fast_1p32V_m40C`), 5 % derate early and late on cells and nets, RCX
+parasitics of the routed layout. Clock 1 MHz on clk; en, dec and inok are asynchronous, each
+bounded at 10 ns into its first register with no hold check; outputs 200 ns before the next
+edge into a kit buffer's load (5 fF); inputs driven by sg13g2_buf_1. Die 141.1 × 147.4 um, core
+100.8 × 102.1 um (27 rows).
+
+| figure | value | what it is |
+|---|---|---|
+| setup_slack_ns | 8.742 ns (slow; fast 9.509) | least over both corners; the 10 ns bound on dec sets it, the clock's own paths keep about 798 ns |
+| hold_slack_ns | 0.0729 ns (fast; slow 0.241) | least over both corners |
+| violations | 0 | detailed-routing DRC violations + antenna-violating nets + unrouted signal nets |
+| cells | 228 | standard cells, fill not counted (the platform has no tap cells): 30 flops (yosys made the phase one-hot), 9 clock buffers, 2 clock inverters |
+| area_um2 | 3395 um² | the standard cells' area in the core (10288 um², 33 %) |
+| die_um2 | 20804 um² | the die |
+
+From `signoff sim signoff/cushion_bias.toml flow` (no corners; equal figures with NUM_CORES=2 and
+4): 2 min 0 s wall (2 min 27 s CPU) with NUM_CORES=2, 1 min 53 s with NUM_CORES=4 (the default),
+on a shared machine.
+
 ## Set-up
 
 Tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Python 3
@@ -191,13 +218,14 @@ Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `m
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
 `CELLS=cb_nsplit,cb_psplit` for some), `make pex` (`signoff extract` of the three drawn cells),
-`make margins`, `make layout-png`, `make crossings` (outside CI) and `make signoff` (every
+`make margins`, `make layout-png`, `make crossings` (outside CI), `make flow` (the search logic
+through the stock OpenROAD flow, NUM_CORES=4 unless set) and `make signoff` (every
 configuration). `make model` and `make datasheet` are not built yet and fail with that message.
 CI is `.ci/run`.
 
 ## Repository
 
-`cells/` subcircuits · `rtl/` SystemVerilog · `layout/` the drawing script, the rule margins and
+`cells/` subcircuits · `rtl/` SystemVerilog · `flow/` the logic's OpenROAD flow · `layout/` the drawing script, the rule margins and
 the picture · `benches/` decks, the mismatch command and the crossings runner ·
 `cushion_bias/` Python measurements · `tests/` pytest (`tests/cases/`, `tests/faults/`) ·
 `signoff/` configurations (the models configuration, one a drawn block, the crossings'), the

@@ -147,3 +147,10 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: bounded, not removed: the cal bench prints the reverse charge (done_rev_fc) and the time
   from DONE to I_OUT within 1 % (valid_us, 2.3-2.5 us), and the README states it as when IOUT is
   valid.
+
+## cb_sar flow: the core 98.3 um high, under the power ring's 100 um
+- Seen: first run of `flow/run.sh` with CORE_AREA 20.16 20.16 120.96 122.22: the floorplan
+  snapped the core's lower edge to 22.68 um (IFP-0028), leaving 26 rows, 100.8 × 98.28 um.
+- Cause: rows start on the row grid of 3.78 um from the die's origin; 20.16 um is not on it.
+- Fix: the core from 22.68 to 124.74 um (27 rows, 102.06 um) and the die 147.42 um high, 22.68
+  um above and below: no snapping in the next run, 27 rows.
