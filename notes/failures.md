@@ -160,3 +160,10 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: none yet. The search replays the real curve, so the trim still lands within a step:
   I_OUT after trim at fast 100.07 nA (`cal`); the worst step error, 1.1 nominal steps (1.7 %),
   is inside the 6 % row. Stated in the datasheet's plot of I_OUT against code.
+
+## cb_sar flow: the core 98.3 um high, under the power ring's 100 um
+- Seen: first run of `flow/run.sh` with CORE_AREA 20.16 20.16 120.96 122.22: the floorplan
+  snapped the core's lower edge to 22.68 um (IFP-0028), leaving 26 rows, 100.8 × 98.28 um.
+- Cause: rows start on the row grid of 3.78 um from the die's origin; 20.16 um is not on it.
+- Fix: the core from 22.68 to 124.74 um (27 rows, 102.06 um) and the die 147.42 um high, 22.68
+  um above and below: no snapping in the next run, 27 rows.
