@@ -108,10 +108,15 @@ def check_sources(config: Config) -> None:
         raise Missing(f"{config.name}: report.json lists no inputs")
 
 
+BENCH_LOGS = ("run.log", "post.log", "command.log")  # a deck's, its post script's, a command's
+
+
 def prints(folder: Path) -> dict[str, float]:
-    """Every 'name = number' line of the logs in one run folder."""
+    """Every 'name = number' line that a bench printed in one run folder."""
     found: dict[str, float] = {}
-    for log in sorted(folder.glob("*.log")):
+    for log in (folder / name for name in BENCH_LOGS):
+        if not log.is_file():
+            continue
         for line in log.read_text(errors="replace").splitlines():
             match = PRINT.match(line)
             if match:

@@ -104,6 +104,7 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
 def test_printed_figures_and_tables(tmp_path, monkeypatch):
     monkeypatch.setattr(ds, "ROOT", tmp_path)
     (tmp_path / "run.log").write_text("valid_us = 2.39\nnoise line\ncode = 1.0e+01\n")
+    (tmp_path / "flow.log").write_text("code = 3\n")
     assert ds.prints(tmp_path) == {"valid_us": 2.39, "code": 10.0}
     (tmp_path / "t.txt").write_text("code iout_na\n0 84.5\n1 86.1\n")
     assert ds.table_file(tmp_path / "t.txt") == (["code", "iout_na"], [[0, 84.5], [1, 86.1]])
