@@ -29,8 +29,10 @@ with the drawn core extracted (README, Results) unless another run is named; cor
        drawn from one unit.
      - high
      - One unit: outer 32u, fixed 51u plus a half pair, binary 1-16u; window -22.9 % to +23.1 %.
-     - ``cal`` pre-trim 103.25 / 97.91 / 111.06 nA (+3.3 / -2.1 / +11.1 %), each at least 11 %
-       inside the window; ``mc`` codes 6-14 of 0-31; ``window`` (``make review``).
+     - ``window`` (I_OUT at every code, in the sign-off run): window -22.0 % to +22.1 % at typ;
+       trim_headroom, the least further error of either sign that the window takes beyond each
+       corner's pre-trim error, 18.9 / 20.0 / 11.1 % (limit 10 %: mismatch 8 % at 3 sigma and
+       2 %); ``mc`` codes 6-14 of 0-31.
    * - R3
      - The copy for the reference and the 100:1 output worked at other drain voltages than their
        diodes: I_REF's error goes one for one into I_OUT.
@@ -139,3 +141,12 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - medium
      - Each block's shortest bench at five corners, once: every row met.
      - ``make crossings``, ``doc/crossings.md``.
+   * - C9
+     - At fast the trim's steps are uneven: 1.45 nominal steps where t0 turns on, down to -0.12
+       where t4 turns on and the lower bits off (code 15 to 16); a part of about 0.41 steps comes
+       with each pair turned on, whatever its weight.
+     - low
+     - None yet: the cause lies in the steering switches, not in the units (``notes/failures.md``).
+       The search replays the real curve, so the kept code is still within about one step.
+     - ``window`` at fast (``iout_code.txt``, the datasheet's plot); ``cal`` at fast 100.07 nA
+       after trim.
