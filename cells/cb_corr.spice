@@ -42,9 +42,10 @@ xb1 x va n1 vdd cb_corr_u
 xt0 n2 vb x vdd cb_corr_u
 xt1 d vb n2 vdd cb_corr_u
 .ends cb_corr_half
-* drain switch: microvolts at 25 nA
+* drain switch: microvolts at 25 nA; L 0.4u, as the gate of an on switch tunnels into its pair
+* (0.6 nA at ff 70 C with L 1u), and a shorter one leaks more when off
 .subckt cb_corr_sw d g s b
-xs d g s b sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xs d g s b sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends cb_corr_sw
 * steering pair: y to d while g is high, else to the dump dn, so an off pair keeps its current
 * and its middle node; a floating drain dumped its charge into d at each trial bit

@@ -677,6 +677,9 @@ TA_DIODE = (0, 3, 4, 7)             # rows of diode stacks; the others are copie
 TA_IA, TA_TX = 40.8, 40.2           # Metal2 tracks at the stacks' drain ends
 SW_X, SW_Y = 31.3, -3.2             # steering pairs, one a row, 1.2 um apart: to d
 SW2_X = 38.8                        # and to dn, beyond the bundle
+SW_L = 0.4                          # switch length: gate tunnelling against off leakage
+SW_G = 0.37 + SW_L / 2              # gate centre, from the source contact
+SW_D = 0.51 + SW_L                  # drain Metal1, left edge
 SW_ROWS = [("yh", "out_en"), ("y0", "t0"), ("y1", "t1"), ("y2", "t2"), ("y3", "t3"), ("y4", "t4")]
 MR_X, MR_Y = 16.5, -21.9            # output mirror, devices standing
 DN_X = MR_X - 0.6                   # dump diode: 1.2 um slot to the diode for its own gate
@@ -742,20 +745,20 @@ def corr_switches(dr, top):
     of their Metal2 tracks: left of it the switches to d, sources on a strap that is d, gates out
     on Metal3 to the right edge; right of it the switches to dn, sources on a strap that is dn,
     gates on a Metal3 line above each row to the inverters"""
-    sw = dr.pcell("nmos", w="0.15u", l="1u", ng=1)
+    sw = dr.pcell("nmos", w="0.15u", l=f"{SW_L}u", ng=1)
     for k, (net, gate) in enumerate(SW_ROWS):
         y = SW_Y - 1.2 * k
         for x in (SW_X, SW2_X):
             dr.place(top, sw, x, y)
         t = core_track_x(1, net)
-        dr.box(top, "Metal1", SW_X + 1.51, y + 0.02, SW2_X + 0.23, y + 0.28)     # y
+        dr.box(top, "Metal1", SW_X + SW_D, y + 0.02, SW2_X + 0.23, y + 0.28)     # y
         via(dr, top, 1, t, y + 0.15)
         dr.box(top, "Metal2", t - 0.15, y + 0.005, t + 0.15, 0.03)
-        yg = gate_pad(dr, top, SW_X + 0.87, y + 0.075, -1)      # below the channel
-        via_tower(dr, top, SW_X + 0.87, yg, 1, 3)
-        dr.box(top, "Metal3", SW_X + 0.67, yg - 0.15, BLK_X1, yg + 0.15)
+        yg = gate_pad(dr, top, SW_X + SW_G, y + 0.075, -1)      # below the channel
+        via_tower(dr, top, SW_X + SW_G, yg, 1, 3)
+        dr.box(top, "Metal3", SW_X + SW_G - 0.2, yg - 0.15, BLK_X1, yg + 0.15)
         dr.pin(top, "Metal3", gate, BLK_X1 - 0.6, yg - 0.15, BLK_X1, yg + 0.15)
-        xg, yb = SW2_X + 0.87, y + 0.245                        # gb: up past the channel
+        xg, yb = SW2_X + SW_G, y + 0.245                        # gb: up past the channel
         yc = gate_pad(dr, top, xg, y + 0.075, -1)
         dr.box(top, "Metal1", xg - 0.15, yc, xg + 0.15, yb + 0.15)
         via_tower(dr, top, xg, yb, 1, 3)
@@ -764,9 +767,9 @@ def corr_switches(dr, top):
     yd = SW_Y - 1.2 * len(SW_ROWS)
     td = core_track_x(1, "d")
     dr.box(top, "Metal1", SW_X - 0.07, yd, SW_X + 0.23, SW_Y + 0.28)
-    dr.box(top, "Metal1", SW2_X + 1.51, yd - 0.4, SW2_X + 1.81, SW_Y + 0.28)   # dn
-    via_tower(dr, top, SW2_X + 1.66, yd - 0.2, 1, 3)
-    dr.label(top, "Metal1", "dn", SW2_X + 1.66, yd + 2.0)
+    dr.box(top, "Metal1", SW2_X + SW_D, yd - 0.4, SW2_X + SW_D + 0.3, SW_Y + 0.28)   # dn
+    via_tower(dr, top, SW2_X + SW_D + 0.15, yd - 0.2, 1, 3)
+    dr.label(top, "Metal1", "dn", SW2_X + SW_D + 0.15, yd + 2.0)
     dr.box(top, "Metal1", MR_X + 3.6, yd, td + 0.145, yd + 0.3)
     via(dr, top, 1, td, yd + 0.15)
     dr.box(top, "Metal2", td - 0.15, yd + 0.005, td + 0.15, 0.03)
@@ -828,7 +831,7 @@ def corr_mirror(dr, top, yd):
     yn = yd - 0.2
     dr.box(top, "Metal1", xs[1], ytop, xs[1] + 0.3, yn + 0.2)
     via_tower(dr, top, xs[1] + 0.15, yn, 1, 3)
-    dr.box(top, "Metal3", xs[1] - 0.05, yn - 0.15, SW2_X + 1.86, yn + 0.15)
+    dr.box(top, "Metal3", xs[1] - 0.05, yn - 0.15, SW2_X + SW_D + 0.35, yn + 0.15)
     # dummies' gates, sources and drains on VSS; the sources' bar down to the substrate tie
     for x, xc in ((xs[0], xs[0] - 0.38), (xs[4], xs[4] + 3.38)):
         dr.box(top, "GatPoly", min(xc - 0.15, x), MR_Y + 0.34, max(xc + 0.15, x + 3.0), MR_Y + 10.34)
