@@ -5,56 +5,56 @@ Written by `benches/crossings.py` (`make crossings`); each block's shortest benc
 ## nsplit_ratio
 
 - `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner typ`
-  - nsplit_ratio typ: iin_ua=10.001, iout_na=100.16, ratio=99.841, copy_ratio=1.0001, dvds_copy_mv=0.16504
+  - nsplit_ratio typ: iin_ua=10.001, iout_na=100.16, ratio=99.841, copy_ratio=1.0001, dvds_copy_mv=0.16504, pin_v=0.6251
   - row nsplit_ratio, met: 99.84082 (at least 98, at most 102) at typ
 - `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner slow_cold`
-  - nsplit_ratio slow_cold: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907
+  - nsplit_ratio slow_cold: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907, pin_v=0.80635
   - row nsplit_ratio, met: 101.9429 (at least 98, at most 102) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner fast_lowv`
-  - nsplit_ratio fast_lowv: iin_ua=10.001, iout_na=100.87, ratio=99.134, copy_ratio=1.0002, dvds_copy_mv=0.56649
+  - nsplit_ratio fast_lowv: iin_ua=10.001, iout_na=100.87, ratio=99.134, copy_ratio=1.0002, dvds_copy_mv=0.56649, pin_v=0.4062
   - row nsplit_ratio, met: 99.13358 (at least 98, at most 102) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner ff_wcs`
-  - nsplit_ratio ff_wcs: iin_ua=10.001, iout_na=101.32, ratio=98.697, copy_ratio=1.0004, dvds_copy_mv=0.80879
+  - nsplit_ratio ff_wcs: iin_ua=10.001, iout_na=101.32, ratio=98.697, copy_ratio=1.0004, dvds_copy_mv=0.80879, pin_v=0.4062
   - row nsplit_ratio, met: 98.69705 (at least 98, at most 102) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml nsplit_ratio --corner ss_bcs`
-  - nsplit_ratio ss_bcs: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907
+  - nsplit_ratio ss_bcs: iin_ua=10, iout_na=98.094, ratio=101.94, copy_ratio=0.99991, dvds_copy_mv=-0.19907, pin_v=0.80635
   - row nsplit_ratio, met: 101.9429 (at least 98, at most 102) at ss_bcs
 
 ## psplit_ratio
 
 - `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner typ`
-  - psplit_ratio typ: ratio=100.73, dump_ratio=11.199
+  - psplit_ratio typ: ratio=100.73, dump_ratio=11.199, pin_v=0.80636
   - row psplit_ratio, met: 100.728 (at least 98, at most 102) at typ
 - `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner slow_cold`
-  - psplit_ratio slow_cold: ratio=101.35, dump_ratio=11.274
+  - psplit_ratio slow_cold: ratio=101.35, dump_ratio=11.274, pin_v=0.62558
   - row psplit_ratio, met: 101.3467 (at least 98, at most 102) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner fast_lowv`
-  - psplit_ratio fast_lowv: ratio=99.915, dump_ratio=11.112
+  - psplit_ratio fast_lowv: ratio=99.915, dump_ratio=11.112, pin_v=0.76154
   - row psplit_ratio, met: 99.91477 (at least 98, at most 102) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner ff_wcs`
-  - psplit_ratio ff_wcs: ratio=99.918, dump_ratio=11.107
+  - psplit_ratio ff_wcs: ratio=99.918, dump_ratio=11.107, pin_v=1.0015
   - row psplit_ratio, met: 99.91763 (at least 98, at most 102) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml psplit_ratio --corner ss_bcs`
-  - psplit_ratio ss_bcs: ratio=101.35, dump_ratio=11.274
+  - psplit_ratio ss_bcs: ratio=101.35, dump_ratio=11.274, pin_v=0.62558
   - row psplit_ratio, met: 101.3467 (at least 98, at most 102) at ss_bcs
 
 ## corr_kcc
 
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner typ`
-  - corr_kcc typ: kcc=2.065, iout_na=104.18
-  - row corr_kcc, met: 2.065042 (at least 1.58, at most 2.42) at typ
+  - corr_kcc typ: kcc=2.063, iout_na=104.08
+  - row corr_kcc, met: 2.062984 (at least 1.58, at most 2.42) at typ
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner slow_cold`
-  - corr_kcc slow_cold: kcc=1.985, iout_na=99.964
-  - row corr_kcc, met: 1.984974 (at least 1.58, at most 2.42) at slow_cold
+  - corr_kcc slow_cold: kcc=1.9848, iout_na=99.956
+  - row corr_kcc, met: 1.984825 (at least 1.58, at most 2.42) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner fast_lowv`
-  - corr_kcc fast_lowv: kcc=2.1584, iout_na=108.85
-  - row corr_kcc, met: 2.158398 (at least 1.58, at most 2.42) at fast_lowv
+  - corr_kcc fast_lowv: kcc=2.1551, iout_na=108.68
+  - row corr_kcc, met: 2.155065 (at least 1.58, at most 2.42) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ff_wcs`
-  - corr_kcc ff_wcs: kcc=2.1912, iout_na=110.77
-  - row corr_kcc, met: 2.19117 (at least 1.58, at most 2.42) at ff_wcs
+  - corr_kcc ff_wcs: kcc=2.1702, iout_na=109.71
+  - row corr_kcc, met: 2.170248 (at least 1.58, at most 2.42) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ss_bcs`
-  - corr_kcc ss_bcs: kcc=1.985, iout_na=99.964
-  - row corr_kcc, met: 1.984974 (at least 1.58, at most 2.42) at ss_bcs
+  - corr_kcc ss_bcs: kcc=1.9848, iout_na=99.956
+  - row corr_kcc, met: 1.984825 (at least 1.58, at most 2.42) at ss_bcs
 
 ## inok_threshold
 
@@ -69,7 +69,7 @@ Written by `benches/crossings.py` (`make crossings`); each block's shortest benc
   - row inok_p_low, met on the schematic: 4.95439 uA (at least 2.5, at most 7.5) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ff_wcs`
   - inok_threshold ff_wcs: p_low=4.9832e-06, p_high=1.975e-05, n_low=5.65e-06, n_high=1.8794e-05, p_low_ua=4.9832, p_high_ua=19.75, n_low_ua=5.65, n_high_ua=18.794
-  - row inok_p_low, met on the schematic: 4.9832 uA (at least 2.5, at most 7.5) at ff_wcs
+  - row inok_p_low, met on the schematic: 4.98319 uA (at least 2.5, at most 7.5) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ss_bcs`
   - inok_threshold ss_bcs: p_low=3.95e-06, p_high=1.835e-05, n_low=5.95e-06, n_high=2.1654e-05, p_low_ua=3.95, p_high_ua=18.35, n_low_ua=5.95, n_high_ua=21.654
   - row inok_p_low, met on the schematic: 3.94998 uA (at least 2.5, at most 7.5) at ss_bcs
@@ -77,20 +77,20 @@ Written by `benches/crossings.py` (`make crossings`); each block's shortest benc
 ## refmirror
 
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner typ`
-  - refmirror typ: dvds_copy_mv=0.15007, dvsd_ref_mv=0.038329, ref_ratio_err_pct=0.026109, iref_na=100.03
-  - row ref_ratio, met on the schematic: 0.02610864 % (at least -0.5, at most 0.5) at typ
+  - refmirror typ: dvds_copy_mv=0.15007, dvsd_ref_mv=0.037223, ref_ratio_err_pct=0.025417, iref_na=100.03
+  - row ref_ratio, met on the schematic: 0.02541667 % (at least -0.5, at most 0.5) at typ
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner slow_cold`
-  - refmirror slow_cold: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46692, ref_ratio_err_pct=-0.058236, iref_na=99.942
-  - row ref_ratio, met on the schematic: -0.05823633 % (at least -0.5, at most 0.5) at slow_cold
+  - refmirror slow_cold: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46782, ref_ratio_err_pct=-0.058294, iref_na=99.942
+  - row ref_ratio, met on the schematic: -0.05829378 % (at least -0.5, at most 0.5) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner fast_lowv`
-  - refmirror fast_lowv: dvds_copy_mv=0.54638, dvsd_ref_mv=0.10296, ref_ratio_err_pct=0.0876, iref_na=100.09
-  - row ref_ratio, met on the schematic: 0.08760006 % (at least -0.5, at most 0.5) at fast_lowv
+  - refmirror fast_lowv: dvds_copy_mv=0.54638, dvsd_ref_mv=0.10237, ref_ratio_err_pct=0.087137, iref_na=100.09
+  - row ref_ratio, met on the schematic: 0.08713711 % (at least -0.5, at most 0.5) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner ff_wcs`
-  - refmirror ff_wcs: dvds_copy_mv=0.79979, dvsd_ref_mv=0.066734, ref_ratio_err_pct=0.1207, iref_na=100.12
-  - row ref_ratio, met on the schematic: 0.1207014 % (at least -0.5, at most 0.5) at ff_wcs
+  - refmirror ff_wcs: dvds_copy_mv=0.79979, dvsd_ref_mv=0.062151, ref_ratio_err_pct=0.11412, iref_na=100.11
+  - row ref_ratio, met on the schematic: 0.1141197 % (at least -0.5, at most 0.5) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner ss_bcs`
-  - refmirror ss_bcs: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46692, ref_ratio_err_pct=-0.058236, iref_na=99.942
-  - row ref_ratio, met on the schematic: -0.05823633 % (at least -0.5, at most 0.5) at ss_bcs
+  - refmirror ss_bcs: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46782, ref_ratio_err_pct=-0.058294, iref_na=99.942
+  - row ref_ratio, met on the schematic: -0.05829378 % (at least -0.5, at most 0.5) at ss_bcs
 
 ## cmp_block
 
