@@ -142,11 +142,10 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - Each block's shortest bench at five corners, once: every row met.
      - ``make crossings``, ``doc/crossings.md``.
    * - C9
-     - At fast the trim's steps are uneven: 1.45 nominal steps where t0 turns on, down to -0.12
-       where t4 turns on and the lower bits off (code 15 to 16); a part of about 0.41 steps comes
-       with each pair turned on, whatever its weight.
-     - low
-     - None yet: the cause lies in the steering switches, not in the units (``notes/failures.md``).
-       The search replays the real curve, so the kept code is still within about one step.
-     - ``window`` at fast (``iout_code.txt``, the datasheet's plot); ``cal`` at fast 100.07 nA
-       after trim.
+     - At fast the trim's steps were uneven: 1.45 nominal steps where t0 turns on, down to -0.12
+       where t4 turns on and the lower bits off (code 15 to 16); a part of about 0.41 steps came
+       with each pair turned on, whatever its weight: the on switch's gate tunnelling into d.
+     - medium
+     - The steering switches L 0.4u (from 1u), 0.4 times the gate area (``notes/failures.md``).
+     - ``window`` at fast: every step 0.66-1.20 nominal steps, monotonic; ``trim_dnl`` (model
+       bench, cb_corr alone).

@@ -150,16 +150,17 @@ Each entry is a failure met in a simulation of this project, with the run that s
 
 ## cb_corr: trim steps uneven at fast (a fixed part in every switched pair)
 - Seen: `window` (I_OUT at every code, drawn core extracted) at fast: the step of I_OUT from one
-  code to the next is 1.45 nominal steps where only t0 turns on, 1.04 where t1 turns on and t0
-  off, 0.63, 0.23 and -0.12 where t2, t3 and t4 turn on (code 15 to 16 falls by 0.2 nA). At typ
-  every step lies within 0.90-1.04 nominal steps.
+  code to the next was 1.45 nominal steps where only t0 turns on, 1.04 where t1 turns on and t0
+  off, 0.63, 0.23 and -0.12 where t2, t3 and t4 turn on (code 15 to 16 fell by 0.2 nA). At typ
+  every step lay within 0.90-1.04 nominal steps.
 - Cause: the steps fit w_k + 0.41 nominal steps for each pair turned on (about 0.6 nA a pair at
-  ff 70 C, about 0.05 at typ): a part that does not scale with the pair's weight, so it is in
-  the steering (the pairs' W 0.15u L 1u switches, whose off device sits 55 mV from the dump at
-  fast), not in the units. Not taken apart further.
-- Fix: none yet. The search replays the real curve, so the trim still lands within a step:
-  I_OUT after trim at fast 100.07 nA (`cal`); the worst step error, 1.1 nominal steps (1.7 %),
-  is inside the 6 % row. Stated in the datasheet's plot of I_OUT against code.
+  ff 70 C): a part that does not scale with the pair's weight. Scratch DC runs of cb_corr alone
+  at fast with other switch sizes (W 0.15u: L 1u, 0.5u, 0.25u, 4u; W 0.3u L 0.5u) gave a part
+  that follows the on switch's gate area (0.41, 0.19, 0.05, 1.41; 0.30 steps), not its W/L:
+  the gate of an on switch, at VDD, tunnels into its pair's drain and so into d.
+- Fix: the switches W 0.15u L 0.4u, the least length whose gate line still clears the source and
+  drain Metal1 of the switch to dn in the drawing: at fast every step within 0.66-1.20 nominal
+  steps, monotonic (`window`); the search's code at fast moved from 5 to 6 (`cal`, 100.48 nA).
 
 ## cb_sar flow: the core 98.3 um high, under the power ring's 100 um
 - Seen: first run of `flow/run.sh` with CORE_AREA 20.16 20.16 120.96 122.22: the floorplan
