@@ -11,7 +11,7 @@ GDS     := build/gds
 CELLS   ?=
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review test signoff model layout margins layout-png \
-        pex datasheet crossings clean
+        pex datasheet crossings model-range clean
 
 all: rtl
 
@@ -74,7 +74,18 @@ crossings: layout
 pex: layout
 	for cell in cb_nsplit cb_psplit cb_corr; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
-model datasheet:
+# the behavioural model, compiled by OpenVAF for ngspice (OSDI)
+model: build/model/cushion_bias.osdi
+build/model/cushion_bias.osdi: model/cushion_bias.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the model against the transistor core at a few points, and the model's sweep, at typ, once,
+# outside CI: doc/model_range.md and doc/model_range.csv
+model-range: model layout
+	python3 benches/model_range.py
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

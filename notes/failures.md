@@ -147,3 +147,15 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: bounded, not removed: the cal bench prints the reverse charge (done_rev_fc) and the time
   from DONE to I_OUT within 1 % (valid_us, 2.3-2.5 us), and the README states it as when IOUT is
   valid.
+
+## model: the ripple passed the model's averaging filter
+- Seen: the first cushion_bias.va, alpha_n = alpha_p = 0, shifted I_OUT by -0.40 % at 100 MHz;
+  the N path's averaged output carried the pin's ripple unfiltered (37 nA peak-to-peak).
+- Cause: eps_N = 2 alpha_N ((v_N - mean v_N)/U_T)^2 written into the contribution of the
+  averaged output node (pow() or a product alike) made that node follow the pin in ngspice's
+  OSDI; with eps_N = 0 written out, or linear in v_N, the filter held. Not taken further apart.
+- Fix: the squared ripple gets a node of its own, its mean (q_N), and eps_N = 2 alpha_N q_N enters
+  the output linearly: shift 0 with alpha = 0, and a mean square ripple of 0.2700 U_T^2
+  against 0.2701 from the node's R and C (a test deck, 400 time points a period).
+- Also: ngspice's integration of the squared ripple reads 9 % low at 20 time points a period;
+  the model runs at 100 points a period (0.4 % low).
