@@ -7,8 +7,8 @@ models) and $SIGNOFF_NETLIST (the blocks, the drawn ones extracted):
        its ratio K_X and pin voltage; AC (1 A into the pin, the bench's 1 pF left out): R_X, C_X
        and the pole of the input node; a transient with 50 uA peak at 100 MHz on the pin (1 pF):
        the output's signed shift and the node's ripple, alpha_X = shift / (ripple/U_T)^2;
-     - corr: cb_corr as in benches/corr_kcc.sp, K_CC at each code with out_en: K_CC(12), the
-       trim step and the worst code step;
+     - corr: cb_corr as in benches/corr_kcc.sp, K_CC at each of the 32 codes with out_en:
+       K_CC(12), the trim step and the worst code step;
   2. the model (build/model/cushion_bias.osdi, `make model`) in the circuit of benches/emi.sp,
      50 uA peak at 100 MHz and at 1 GHz on both inputs;
   3. the transistor core at 100 MHz, 50 uA peak: benches/emi.sp with the corner's header and
@@ -43,14 +43,13 @@ F_LOW = 1e3                       # Re Y of the input node
 BLOCK_ON, BLOCK_RUN = 1e-6, 3e-6  # block transients: settled within 1e-5 2 us after t_on
 MODEL_ON, MODEL_RUN = 0.2e-6, 1.5e-6  # the model's means settle in 1 us (f_avg 1 MHz)
 MODEL_STEPS = 100                 # time points a period: the squared ripple within 0.4 %
-# the core: 1 us quiet (its baseline moves by 1e-6 of I_OUT over 2 us) and 6 us of wave, started
-# with half its amplitude for half a period. At typ this read 0.00521 %, emi.sp's 12 us wave
-# 0.00485 % (signoff sim emi, typ): the same within 0.001 % of I_OUT; its tail settles with a
-# time constant near 1 us.
-CORE_ON, CORE_RUN = 1e-6, 6e-6
-# K_CC at code 0 and at each bit alone gives every code (the pairs are in parallel); 12 and 31
-# measured too: 12 is the model's, 31 checks the sum
-CORR_CODES = (0, 1, 2, 4, 8, 16, 12, 31)
+# the core: 1 us quiet (its baseline moves by 1e-6 of I_OUT over 2 us) and 5.5 us of wave,
+# started with half its amplitude for half a period. At typ this read 0.00546 % (the first 5.5 us
+# of a 6 us run), emi.sp's 12 us wave 0.00485 % (signoff sim emi, typ): the same within 0.001 %
+# of I_OUT; the tail settles with a time constant near 1 us.
+CORE_ON, CORE_RUN = 1e-6, 5.5e-6
+# K_CC at every code: from code 0 and each bit alone, the sum read 3 % high at code 31 (fast)
+CORR_CODES = range(model_fit.CODES)
 
 
 def expand(path, leaves=LEAVES):
@@ -156,7 +155,7 @@ def split_deck(kind):
 
 
 def corr_deck():
-    """benches/corr_kcc.sp's circuit, K_CC with out_en at code 0, each bit alone, 12 and 31"""
+    """benches/corr_kcc.sp's circuit, K_CC with out_en at every code"""
     lines = head("model: cb_corr, K_CC at its codes") + [".csparam vdd_cs={vdd}"]
     lines += circuit_of(ROOT / "benches" / "corr_kcc.sp")
     lines += [".control", "set num_threads=1"]
@@ -257,13 +256,12 @@ def main():
                         f"ripple_{kind}_ut": wave["ripple_ut"], f"alpha_{kind}": a})
     log = ngspice(corr_deck(), "corr", folder)
     got = model_fit.read_prints(log, [f"kcc_{c}" for c in CORR_CODES])
-    kcc = model_fit.codes_from_bits(got["kcc_0"], [got[f"kcc_{1 << k}"] for k in range(5)])
-    tr = model_fit.trim(kcc)
+    tr = model_fit.trim([got[f"kcc_{c}"] for c in CORR_CODES])
     params.update({"kcc12": got["kcc_12"], "dk": tr.step, "code": 12})
     figures.update({"kcc_0": got["kcc_0"], "kcc_12": got["kcc_12"], "kcc_31": got["kcc_31"],
-                    "kcc_sum_err_31_pct": 100 * (kcc[31] / got["kcc_31"] - 1),
                     "trim_step": tr.step, "trim_step_pct": 100 * tr.step / got["kcc_12"],
-                    "trim_dnl_lsb": tr.dnl_lsb, "trim_dnl_code": tr.worst_code})
+                    "trim_dnl_lsb": tr.dnl_lsb, "trim_dnl_code": tr.worst_code,
+                    "trim_step_max_lsb": tr.max_step_lsb, "trim_step_min_lsb": tr.min_step_lsb})
 
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     shifts = {}

@@ -6,11 +6,10 @@
   C_X = Im Y / (2 pi f) at the wave's frequency, and its pole f_X = 1 / (2 pi R_X C_X).
 - ``alpha``: a path's rectification coefficient from one block transient, eps = alpha (v / U_T)^2
   with eps its output's signed shift and v/U_T its input node's ripple amplitude.
-- ``codes_from_bits``: K_CC at every code from K_CC at code 0 and at each bit alone, the pairs
-  being in parallel: K(code) = K(0) + sum of the set bits' K(2^k) - K(0).
 - ``trim``: K_CC at each code: K_CC(12), the trim step (least-squares slope over the codes) and
   the worst code step against the nominal one, 1/64 of K_CC(12) (K_CC = (52 + code)/32), in
-  nominal steps: max |(K(c+1) - K(c)) / (K(12)/64) - 1|.
+  nominal steps: max |(K(c+1) - K(c)) / (K(12)/64) - 1|, and the largest and least code step in
+  nominal steps.
 - ``agree``: |model's shift - transistors' shift| in % of I_OUT.
 """
 
@@ -87,14 +86,8 @@ class Trim:
     step: float          # least-squares slope of K_CC against the code
     dnl_lsb: float       # worst |code step / nominal step - 1|
     worst_code: int      # the step from worst_code to worst_code + 1
-
-
-def codes_from_bits(k0: float, kbits: Sequence[float]) -> list[float]:
-    """K_CC at codes 0..31 from K_CC at code 0 and at codes 1, 2, 4, 8, 16."""
-    if len(kbits) != 5:
-        raise MeasurementError(f"K_CC at {len(kbits)} single-bit codes, need 5")
-    weights = [k - k0 for k in kbits]
-    return [k0 + sum(w for b, w in enumerate(weights) if (code >> b) & 1) for code in range(CODES)]
+    max_step_lsb: float  # largest code step / nominal step
+    min_step_lsb: float  # least code step / nominal step
 
 
 def trim(kcc: Sequence[float]) -> Trim:
@@ -109,9 +102,10 @@ def trim(kcc: Sequence[float]) -> Trim:
     slope = (sum((c - mean_c) * (k - mean_k) for c, k in enumerate(kcc))
              / sum((c - mean_c) ** 2 for c in range(n)))
     nominal = kcc[12] / NOMINAL_STEPS_AT_12
-    dnl = [abs((kcc[c + 1] - kcc[c]) / nominal - 1) for c in range(n - 1)]
+    steps = [(kcc[c + 1] - kcc[c]) / nominal for c in range(n - 1)]
+    dnl = [abs(step - 1) for step in steps]
     worst = max(range(n - 1), key=lambda c: dnl[c])
-    return Trim(kcc[12], slope, dnl[worst], worst)
+    return Trim(kcc[12], slope, dnl[worst], worst, max(steps), min(steps))
 
 
 def agree(model_signed_pct: float, transistor_signed_pct: float) -> float:

@@ -9,7 +9,7 @@ from cushion_bias import model_fit
 from cushion_bias.report import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
-CORR = [f"kcc_{c}" for c in (0, 1, 2, 4, 8, 16, 12, 31)]
+CORR = [f"kcc_{c}" for c in (0, 1, 2, 4, 8, 16, 12, 31)]  # a part of the 32
 
 
 def ideal(code, scale=1.0):
@@ -55,25 +55,23 @@ def test_alpha_without_ripple_fails():
         model_fit.alpha(0.01, 0.0)
 
 
-def test_codes_from_bits_add_up():
-    kcc = model_fit.codes_from_bits(ideal(0), [ideal(1 << k) for k in range(5)])
-    assert kcc == pytest.approx([ideal(c) for c in range(32)])
-
-
 def test_trim_of_the_nominal_law():
     tr = model_fit.trim([ideal(c, 1.03) for c in range(32)])
     assert tr.kcc12 == pytest.approx(2.06)
     assert tr.step == pytest.approx(1.03 / 32)
     assert tr.dnl_lsb == pytest.approx(0, abs=1e-12)
+    assert tr.max_step_lsb == pytest.approx(1) and tr.min_step_lsb == pytest.approx(1)
 
 
 def test_trim_bits_2_and_3_swapped():
     weights = [1, 2, 8, 4, 16]
-    kcc = model_fit.codes_from_bits(ideal(0), [ideal(0) + w / 32 for w in weights])
+    kcc = [ideal(0) + sum(w for b, w in enumerate(weights) if (c >> b) & 1) / 32 for c in range(32)]
     tr = model_fit.trim(kcc)
     assert tr.kcc12 == pytest.approx(ideal(12))
     assert tr.dnl_lsb == pytest.approx(8)
     assert tr.worst_code == 7
+    assert tr.max_step_lsb == pytest.approx(5)
+    assert tr.min_step_lsb == pytest.approx(-7)
 
 
 @pytest.mark.parametrize("first, second", [(14, 25), (25, 14)])
@@ -87,17 +85,14 @@ def test_trim_picks_the_worse_step_in_both_orders(first, second):
     tr = model_fit.trim(kcc)
     assert tr.worst_code == first
     assert tr.dnl_lsb == pytest.approx(0.5, rel=1e-9)
+    assert tr.max_step_lsb == pytest.approx(1.5, rel=1e-9)
+    assert tr.min_step_lsb == pytest.approx(0.8, rel=1e-9)
 
 
 @pytest.mark.parametrize("kcc", [[2.0] * 31, [2.0] * 31 + [float("nan")], [2.0] * 31 + [-1.0]])
 def test_trim_bad_input_fails(kcc):
     with pytest.raises(MeasurementError):
         model_fit.trim(kcc)
-
-
-def test_codes_from_bits_needs_five():
-    with pytest.raises(MeasurementError):
-        model_fit.codes_from_bits(1.6, [1.7, 1.8, 1.9, 2.0])
 
 
 @pytest.mark.parametrize("model, tr, want", [(0.0006, 0.0049, 0.0043), (0.0049, 0.0006, 0.0043),
