@@ -41,7 +41,7 @@ F_WAVE = 100e6
 F_HIGH = 1e9
 F_LOW = 1e3                       # Re Y of the input node
 BLOCK_ON, BLOCK_RUN = 1e-6, 3e-6  # block transients: settled within 1e-5 2 us after t_on
-MODEL_ON, MODEL_RUN = 0.2e-6, 1.5e-6  # the model's means settle in 1 us (f_avg 1 MHz)
+MODEL_ON, MODEL_RUN = 0.2e-6, 2.5e-6  # the model's means settle in 1.5 us (f_avg 1 MHz)
 MODEL_STEPS = 100                 # time points a period: the squared ripple within 0.4 %
 # the core: 1 us quiet (its baseline moves by 1e-6 of I_OUT over 2 us) and 5.5 us of wave,
 # started with half its amplitude for half a period. At typ this read 0.00546 % (the first 5.5 us
@@ -183,7 +183,9 @@ def model_deck(params, f, amp=AMP, name=None):
         "vdd vdd 0 {vdd}",
         "iinn vdd inn 10u", "rinn vdd inn 1g", "cinn inn 0 1p",
         "iinp inp 0 10u", "rinp inp 0 1g", "cinp inp 0 1p",
-        "iemn 0 inn sin(0 {amp} {freq} {t_on})", "iemp 0 inp sin(0 {amp} {freq} {t_on})",
+        "* the wave as in the core's run, its first half period at half amplitude",
+        "iemn 0 inn sin(0 {amp/2} {freq} {t_on})", "iemnh 0 inn sin(0 {-amp/2} {freq} {t_on + 0.5/freq})",
+        "iemp 0 inp sin(0 {amp/2} {freq} {t_on})", "iemph 0 inp sin(0 {-amp/2} {freq} {t_on + 0.5/freq})",
         f".model cbm cushion_bias {card}",
         "ncb vdd 0 inn inp iout cbm",
         "xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u",

@@ -7,7 +7,8 @@
   2. the transistor core (benches/emi.sp as benches/model.py runs it) at 30, 100, 300 MHz and
      1 GHz with 50 uA peak, and at 100 MHz with 20 and 100 uA; two runs at a time, one thread each;
   3. the model at the same points, and its sweep at 50 uA from 10 MHz to 3 GHz;
-and writes doc/model_range.md and doc/model_range.csv. Exits non-zero when a run fails.
+and writes doc/model_range.md and doc/model_range.csv. A transistor run is redone only when its
+deck differs from the one left in build/model_range. Exits non-zero when a run fails.
 """
 
 import concurrent.futures
@@ -32,7 +33,7 @@ POINTS = [(30e6, 50e-6), (100e6, 50e-6), (300e6, 50e-6), (1e9, 50e-6), (100e6, 2
 # 300 MHz and 1 GHz, whose time steps are 3 and 10 times finer (emi's 20 a period)
 CORE_RUN = {30e6: 10e-6, 100e6: model.CORE_RUN, 300e6: 4e-6, 1e9: 3e-6}
 LONGEST_FIRST = sorted(POINTS, key=lambda p: -p[0] * CORE_RUN[p[0]])
-SWEEP = [m * 10 ** e for e in range(7, 10) for m in (1, 1.5, 2, 3, 5, 7)] + [3e9]
+SWEEP = [m * 10 ** e for e in (7, 8) for m in (1, 1.5, 2, 3, 5, 7)] + [1e9, 1.5e9, 2e9, 3e9]
 COMMAND = "make model-range"
 
 
@@ -45,9 +46,11 @@ def block_runs():
     done = subprocess.run(["signoff", "sim", "signoff/cushion_bias.toml", "model", "--corner", "typ",
                            "--at", "core=0"], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
+    # signoff sim exits 1 here: the rows that need the core run (model_agree) have no figure
+    bench_failed = "exited with" in done.stdout or "model typ core=0" not in done.stdout
     sim = ROOT / "build" / "signoff" / "cushion_bias.sim.model"
     runs = sorted((sim / "spec" / "model").glob("typ_core_0*"))
-    if done.returncode or len(runs) != 1 or not (runs[0] / "params.json").is_file():
+    if bench_failed or len(runs) != 1 or not (runs[0] / "params.json").is_file():
         sys.exit("model_range: the model bench's block runs failed:\n" + done.stdout + done.stderr)
     # the kit's device models (OSDI) as signoff loads them
     shutil.copy(sim / "spice" / ".spiceinit", runs[0] / ".spiceinit")
@@ -55,12 +58,19 @@ def block_runs():
 
 
 def core_point(run_dir, f, amp):
+    """one transistor run, redone only when its deck differs from the one in its folder"""
     folder = OUT / f"core_{f:.0f}_{amp * 1e6:.0f}u"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(run_dir / ".spiceinit", folder / ".spiceinit")
     on, run = core_window(f)
-    model.ngspice(model.core_deck(amp, f, on, run), "core", folder)
+    deck = model.core_deck(amp, f, on, run)
+    # the deck with the header and netlist that it includes
+    text = "\n".join(deck + [(run_dir / n).read_text() for n in ("header.spice", "cells.spice")])
+    done = [folder / n for n in ("inputs.txt", "core.log", "emi.txt")]
+    if not (all(p.is_file() for p in done) and done[0].read_text() == text):
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        shutil.copy(run_dir / ".spiceinit", folder / ".spiceinit")
+        model.ngspice(deck, "core", folder)
+        (folder / "inputs.txt").write_text(text)
     got = model.measure_emi(folder / "emi.txt", "i(vload)", on, f, "v(inn)")
     rp = model.measure_emi(folder / "emi.txt", "i(vload)", on, f, "v(inp)")["ripple_ut"]
     return got["shift_signed_pct"], got["ripple_ut"], rp

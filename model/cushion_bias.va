@@ -6,9 +6,8 @@
 //   eps_X   = alpha_X (A |Z_X(f)| / U_T)^2                 rectification of a wave of peak A
 //   I_A     = I_P / K_P (1 + eps_P),  I_B = I_N / K_N (1 + eps_N)
 //   I_OUT   = K_CC(code) I_A I_B / (I_A + I_B),  K_CC(code) = kcc12 + dk (code - 12)
-// Continuous time: the node's ripple v_X is squared as it comes and averaged by a first-order
-// filter, so eps_X = 2 alpha_X mean((v_X / U_T)^2) is the line above; first-order filters
-// take each mean.
+// Continuous time: each node's ripple v_X is squared as it comes, and first-order filters
+// (f_avg) take the means, so eps_X = 2 alpha_X mean((v_X / U_T)^2) is the line above.
 // Parameters come from block runs (benches/model.py).
 `include "disciplines.vams"
 `include "constants.vams"

@@ -176,6 +176,41 @@ The design review's findings, their runs and figures are in `doc/design_review.r
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
 `notes/failures.md`; what is open in `signoff/pending`.
 
+## Model
+
+`model/cushion_bias.va` (OpenVAF, `make model` writes `build/model/cushion_bias.osdi`; ngspice
+loads it with `pre_osdi`) is the core's law from the technique's Sections 3 and 4: each splitter
+divides its input by K_X and rectifies its input node's ripple, ε_X = α_X·(A·|Z_X(f)|/U_T)², with
+Z_X = R_X / (1 + j f/f_X); I_A = I_P/K_P·(1+ε_P), I_B = I_N/K_N·(1+ε_N);
+I_OUT = K_CC(code)·I_A·I_B/(I_A+I_B), K_CC(code) = K_CC(12) + s·(code − 12). It is continuous in
+time: the ripple is squared as it comes and averaged by first-order filters (1 MHz).
+
+The command bench `model` (`benches/model.py`) takes every parameter from block runs at its
+corner, never from the core run it is compared with: K_N, K_P and the pins' voltages from DC runs
+of each splitter with its next stage as its load; R_X and C_X (the node's pole) from an AC run of
+the same (the bench's 1 pF pin left out); α_X from one transient of the same with 50 uA peak at
+100 MHz on the pin, α_X = shift / (ripple/U_T)²; K_CC(12) and the step s from cb_corr's DC runs
+at all 32 codes (`benches/corr_kcc.sp`'s circuit). It then runs the model at 100 MHz and 1 GHz
+and the transistor core at 100 MHz (`benches/emi.sp`'s circuit, a 5.5 us wave started with half
+its amplitude for half a period; at typ the same shift within 0.001 % of I_OUT as the 12 us wave).
+With `core = 0` it skips the core run (the trim rows). `signoff sim signoff/cushion_bias.toml
+model --corner C` (extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
+
+CORNER_TABLE
+
+The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ):
+the block run holds the splitter and its loads only, so α_N misses what the correlator's ibn
+node adds. The model still meets model_agree, since every shift is a few thousandths of a
+percent. trim_dnl misses at fast: the trim's steps compress and 15 to 16 steps back
+(`notes/failures.md`).
+
+Range (`make model-range`, typ, `doc/model_range.md`, `doc/model_range.csv` with the model's
+sweep from 10 MHz to 3 GHz):
+
+RANGE_TABLE
+
+Not to be trusted: RANGE_TRUST
+
 ## Set-up
 
 Tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Python 3
@@ -191,8 +226,10 @@ Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `m
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
 `CELLS=cb_nsplit,cb_psplit` for some), `make pex` (`signoff extract` of the three drawn cells),
-`make margins`, `make layout-png`, `make crossings` (outside CI) and `make signoff` (every
-configuration). `make model` and `make datasheet` are not built yet and fail with that message.
+`make margins`, `make layout-png`, `make crossings` (outside CI), `make model` (the Verilog-A
+model), `make model-range` (the model against the transistors at a few points, outside CI) and
+`make signoff` (every configuration). `make datasheet` is not built yet and fails with that
+message.
 CI is `.ci/run`.
 
 ## Repository

@@ -159,3 +159,14 @@ Each entry is a failure met in a simulation of this project, with the run that s
   against 0.2701 from the node's R and C (a test deck, 400 time points a period).
 - Also: ngspice's integration of the squared ripple reads 9 % low at 20 time points a period;
   the model runs at 100 points a period (0.4 % low).
+
+## cb_corr: the trim's steps compress at fast, and 15 to 16 steps back
+- Seen: the model bench's corr block run (K_CC at all 32 codes, out_en, I_A = I_B = 100 nA,
+  extracted) at fast: code steps from 1.28 nominal steps (1/64 of K_CC(12)) at low codes to 0.69
+  at high codes, and the step 15 to 16 at -0.11 (K_CC falls). K_CC at 31 reads 3.2 % below
+  K_CC(0) plus the five bits' steps.
+- Cause: not taken apart. I_CORR grows by about 60 % from code 0 to 31; the output mirror's drain
+  sits 40-125 mV above its diode (typ to fast), an error that grows with the current.
+- Fix: none yet. The largest step stays under 1.5 nominal steps at every corner (trim_step_max,
+  binding: rounding error at most 1.2 % of I_OUT); the printed trim_dnl row (half a step) misses
+  at fast. iout_cal at fast is 100.07 nA with this trim.
