@@ -130,7 +130,8 @@ specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, 
 | emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0049 % | 0.0066 % | 0.0137 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
 | mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
-| emi_1g_model, model_agree | ≤ 15 %, ≤ 3 % | not built (model) | | | pending |
+| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model; signoff sim) |
+| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0048 | 0.0042 | 0.0016 | `model` (see Model; signoff sim) |
 | logic_bench, flow_setup, flow_hold, flow_violations | 0, ≥ 0 ns, ≥ 0 ns, 0 | not built | | | pending |
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
@@ -196,7 +197,23 @@ its amplitude for half a period; at typ the same shift within 0.001 % of I_OUT a
 With `core = 0` it skips the core run (the trim rows). `signoff sim signoff/cushion_bias.toml
 model --corner C` (extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
 
-CORNER_TABLE
+| figure | typ | slow | fast |
+|---|---|---|---|
+| K_N, K_P (DC) | 99.54, 100.73 | 101.46, 101.35 | 97.72, 99.92 |
+| N node: R_X, C_X, pole (AC) | 13.4 kΩ, 2.57 pF, 4.62 MHz | 12.3 kΩ, 2.53 pF, 5.13 MHz | 15.2 kΩ, 2.57 pF, 4.07 MHz |
+| P node: R_X, C_X, pole (AC) | 5.39 kΩ, 4.68 pF, 6.30 MHz | 5.08 kΩ, 4.63 pF, 6.77 MHz | 5.90 kΩ, 4.74 pF, 5.69 MHz |
+| N block transient: shift, ripple, α_N | +0.0057 %, 0.83 U_T, 8.4e-5 | +0.0069 %, 0.92 U_T, 8.2e-5 | +0.031 %, 0.72 U_T, 5.9e-4 |
+| P block transient: shift, ripple, α_P | −0.0045 %, 0.52 U_T, −1.7e-4 | −0.0017 %, 0.58 U_T, −5.2e-5 | −0.0061 %, 0.45 U_T, −3.0e-4 |
+| K_CC(12), trim step (32 codes) | 2.065, 1.49 % | 1.985, 1.50 % | 2.191, 1.38 % |
+| trim_step_max: largest step (≤ 1.5 steps) | 1.00 | 0.97 | 1.28 |
+| trim_dnl: worst step error (printed, ≤ 0.5) | 0.14 | 0.05 | 1.11 (15 to 16: −0.11 steps) |
+| shift_model_pct, model at 100 MHz | +0.00063 % | +0.0028 % | +0.0131 % |
+| shift_tr_pct, transistors at 100 MHz | +0.0055 % | +0.0070 % | +0.0148 % |
+| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0048 | 0.0042 | 0.0016 |
+| emi_1g_model: model at 1 GHz (stretch ≤ 15 %) | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % |
+
+The bench took 3 min 29 s, 3 min 49 s and 3 min 50 s (typ, slow, fast; wall time of `signoff
+sim`, one thread a run), of which the core run 2.6 min at typ.
 
 The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ):
 the block run holds the splitter and its loads only, so α_N misses what the correlator's ibn
@@ -207,9 +224,26 @@ percent. trim_dnl misses at fast: the trim's steps compress and 15 to 16 steps b
 Range (`make model-range`, typ, `doc/model_range.md`, `doc/model_range.csv` with the model's
 sweep from 10 MHz to 3 GHz):
 
-RANGE_TABLE
+| point | model | transistors | difference (% of I_OUT) | N / P ripple, transistors |
+|---|---|---|---|---|
+| 30 MHz, 50 uA | +0.0072 % | −0.032 % | 0.039 | 2.68 / 1.73 U_T |
+| 100 MHz, 50 uA | +0.0006 % | +0.0055 % | 0.0048 | 0.83 / 0.52 U_T |
+| 300 MHz, 50 uA | +0.0001 % | +0.038 % | 0.038 | 0.28 / 0.17 U_T |
+| 1 GHz, 50 uA | +0.00001 % | +0.112 % | 0.112 | 0.10 / 0.05 U_T |
+| 100 MHz, 20 uA | +0.0001 % | +0.050 % | 0.050 | 0.33 / 0.21 U_T |
+| 100 MHz, 100 uA | +0.0025 % | +0.025 % | 0.023 | 1.66 / 1.05 U_T |
 
-Not to be trusted: RANGE_TRUST
+Not to be trusted: the model's pins follow the transistors' ripple within 11 % at every
+point, but the core's shift does not follow the pins' ripple. Above the input nodes' poles
+(4-7 MHz) the model's ε falls as 1/f², while the transistors' shift grows, +0.038 % at 300 MHz
+and +0.11 % at 1 GHz (both still moving at the end of their 4 and 3 us waves): past 100 MHz
+something beyond the pins rectifies (presumably where the correlator's nodes see the wave; not
+taken apart), and the model holds none of it, so emi_1g_model is no estimate of the transistors at 1 GHz. At 30 MHz the
+ripple is 2.7 U_T, beyond the quadratic law, and the sign differs. In amplitude the transistors
+do not follow A² (+0.050 % at 20 uA, the run still rising at its end; +0.025 % at 100 uA). Every
+difference stays under 0.12 % of I_OUT. Not compared: above 1 GHz, at 300 MHz and 1 GHz with
+other than 50 uA, above 100 uA (where the ripple passes 1.7 U_T and a splitter may leave
+sub-threshold), or at slow and fast.
 
 ## Set-up
 
