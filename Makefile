@@ -11,7 +11,7 @@ GDS     := build/gds
 CELLS   ?=
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review logic test signoff model layout margins layout-png \
-        pex flow datasheet crossings clean
+        pex flow datasheet crossings model-range clean
 
 all: rtl
 
@@ -83,8 +83,16 @@ pex: layout
 flow:
 	signoff sim $(CONFIG) flow
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# the behavioural model, compiled by OpenVAF for ngspice (OSDI)
+model: build/model/cushion_bias.osdi
+build/model/cushion_bias.osdi: model/cushion_bias.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the model against the transistor core at a few points, and the model's sweep, at typ, once,
+# outside CI: doc/model_range.md and doc/model_range.csv
+model-range: model layout
+	python3 benches/model_range.py
 
 # doc/datasheet.md and its plots from the last `signoff run` of every configuration
 datasheet:

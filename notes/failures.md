@@ -161,6 +161,8 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: the switches W 0.15u L 0.4u, the least length whose gate line still clears the source and
   drain Metal1 of the switch to dn in the drawing: at fast every step within 0.66-1.20 nominal
   steps, monotonic (`window`); the search's code at fast moved from 5 to 6 (`cal`, 100.48 nA).
+- Also seen in the model bench's run of cb_corr alone (K_CC at all 32 codes): trim_dnl 1.11
+  nominal steps at fast before the change.
 
 ## cb_sar flow: the core 98.3 um high, under the power ring's 100 um
 - Seen: first run of `flow/run.sh` with CORE_AREA 20.16 20.16 120.96 122.22: the floorplan
@@ -168,3 +170,15 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Cause: rows start on the row grid of 3.78 um from the die's origin; 20.16 um is not on it.
 - Fix: the core from 22.68 to 124.74 um (27 rows, 102.06 um) and the die 147.42 um high, 22.68
   um above and below: no snapping in the next run, 27 rows.
+
+## model: the ripple passed the model's averaging filter
+- Seen: the first cushion_bias.va, alpha_n = alpha_p = 0, shifted I_OUT by -0.40 % at 100 MHz;
+  the N path's averaged output carried the pin's ripple unfiltered (37 nA peak-to-peak).
+- Cause: eps_N = 2 alpha_N ((v_N - mean v_N)/U_T)^2 written into the contribution of the
+  averaged output node (pow() or a product alike) made that node follow the pin in ngspice's
+  OSDI; with eps_N = 0 written out, or linear in v_N, the filter held. Not taken further apart.
+- Fix: the squared ripple gets a node of its own, its mean (q_N), and eps_N = 2 alpha_N q_N enters
+  the output linearly: shift 0 with alpha = 0, and a mean square ripple of 0.2700 U_T^2
+  against 0.2701 from the node's R and C (a test deck, 400 time points a period).
+- Also: ngspice's integration of the squared ripple reads 9 % low at 20 time points a period;
+  the model runs at 100 points a period (0.4 % low).
