@@ -330,30 +330,35 @@ def plots(models: Config, out: Path) -> list[str]:
     csv_path = ROOT / "doc" / "model_range.csv"
     if not csv_path.is_file():
         raise Missing("no doc/model_range.csv (make model-range)")
-    with open(csv_path, newline="") as handle:
-        rows = [r for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    need = {"kind", "corner", "freq_hz", "amp_a", "shift_signed_pct"}
-    if not rows or not need <= set(rows[0]):
-        raise Missing(f"doc/model_range.csv needs the columns {', '.join(sorted(need))}")
+    names = ["kind", "freq_hz", "amp_a", "model_shift_pct", "transistor_shift_pct"]
+    lines = csv_path.read_text().splitlines()
+    head = next((line.lstrip("# ").split(",") for line in lines if line.startswith("# kind,")), [])
+    if head[:len(names)] != names:
+        raise Missing(f"doc/model_range.csv: its header names no columns {', '.join(names)}")
+    try:
+        rows = [dict(zip(head, line.split(","))) for line in lines if line and not line.startswith("#")]
+        sweep = sorted((float(r["freq_hz"]), float(r["model_shift_pct"])) for r in rows
+                       if r["kind"] == "sweep" and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
+        points = sorted((float(r["freq_hz"]), float(r["model_shift_pct"]),
+                         float(r["transistor_shift_pct"])) for r in rows
+                        if r["kind"] == "point" and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
+    except (KeyError, ValueError) as err:
+        raise Missing(f"doc/model_range.csv: unreadable row ({err})") from err
+    if not sweep or not points:
+        raise Missing("doc/model_range.csv has no model sweep or no transistor point at 50 uA")
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    model = sorted((float(r["freq_hz"]), float(r["shift_signed_pct"])) for r in rows
-                   if r["kind"] == "model" and r["corner"] == "typ"
-                   and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
-    tran = [(float(r["freq_hz"]), float(r["shift_signed_pct"])) for r in rows
-            if r["kind"] == "transistor" and r["corner"] == "typ"
-            and abs(float(r["amp_a"]) - 50e-6) < 1e-9]
-    if not model or not tran:
-        raise Missing("doc/model_range.csv has no model sweep or no transistor point at typ")
-    ax.semilogx([m[0] for m in model], [m[1] for m in model], label="model, typ")
-    ax.semilogx([p[0] for p in tran], [p[1] for p in tran], "o", label="transistors, typ")
+    ax.plot([f for f, _ in sweep], [v for _, v in sweep], label="model, typ (sweep)")
+    ax.plot([f for f, _, _ in points], [t for _, _, t in points], "o",
+            label="transistors, typ (make model-range)")
     for corner, marker in (("slow", "v"), ("fast", "^")):
-        bench = printed(models, "model", corner, "shift_tr_pct") if (
-            models.out / "spec" / "model" / corner).is_dir() else None
-        if bench is not None:
-            ax.semilogx([1e8], [bench], marker, label=f"transistors, {corner} (model bench)")
+        tran = printed(models, "model", corner, "shift_tr_pct")
+        ax.plot([1e8], [tran], marker, label=f"transistors, {corner} (model bench)")
+    ax.set_xscale("log")
+    ax.set_yscale("symlog", linthresh=1e-4)
+    ax.axhline(0, color="grey", lw=0.5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("DC shift of I_OUT (%)")
-    ax.set_title("50 uA peak on both inputs")
+    ax.set_title("50 uA peak on both inputs (limit 15 %)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=6)
     fig.tight_layout()
@@ -479,8 +484,10 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "iout_code.png": "I_OUT at every code, as after DONE, typ / slow / fast (`window`).",
         "cal_transient.png": "The calibration at typ: I_OUT, the code and DONE (`cal`).",
         "emi_frequency.png": "DC shift of I_OUT against frequency, 50 uA peak: the model's sweep "
-                             "and transistor points (`make model-range`, doc/model_range.csv; "
-                             "the model bench at slow and fast).",
+                             "and transistor points at typ (`make model-range`, "
+                             "doc/model_range.csv), the transistors at 100 MHz at slow and fast "
+                             "(`model`). Above 100 MHz the model is no estimate of the "
+                             "transistors (README, Model).",
         "mc_hist.png": "I_OUT error after trim over the mismatch seeds (`mc`).",
         "layout_core.png": "The drawn core (`make layout-png`).",
     }
