@@ -9,7 +9,7 @@
 .param t_p={t_en + p_late}
 .param p_start={p_late > 0 ? 0 : 10u}
 .param t_pull={t_en + p_late + 70u}
-.param t_stop={pull > 0 ? t_pull + 20u : t_pull}
+.param t_stop={pull > 0 ? t_pull + 10u : t_pull}
 .csparam t_en_s={t_en}
 .csparam t_p_s={p_late > 0 ? t_en + p_late : 0}
 .csparam t_pull_s={t_pull}

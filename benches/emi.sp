@@ -1,11 +1,14 @@
 * emi: settled DC shift of I_OUT under a continuous wave on both input branches
 * cb_analog as after DONE: code 12 with out_en, cal_en, cmp_en, rst and strobe low (the
 * reference mirror and the comparator off, the copy branch idle). Both inputs 10 uA through
-* 1 GOhm and 1 pF of pin; from t_on a current of amp peak at freq rides on each of them. IOUT
-* into a kit PMOS diode from VDD, read by vload. cushion_bias.emi prints the shift from emi.txt.
+* 1 GOhm and 1 pF of pin; from t_on a current of amp peak at freq rides on each of them, its first
+* half period at half amplitude, so that the start leaves no net charge on the pins. IOUT into a
+* kit PMOS diode from VDD, read by vload. cushion_bias.emi prints the shift from emi.txt: the
+* last 100 periods against the 100 before t_on (5.5 us of wave: at typ within 0.001 % of I_OUT
+* of a 12 us wave).
 .include ../cells/cb_analog.spice
 
-.param amp=50u freq=100meg t_on=2u t_run=12u
+.param amp=50u freq=100meg t_on=1u t_run=5.5u
 .csparam freq_hz={freq}
 .csparam t_stop={t_on + t_run}
 
@@ -16,9 +19,11 @@ cinn inn 0 1p
 iinp inp 0 10u
 rinp inp 0 1g
 cinp inp 0 1p
-* the wave, into the N input and out of the P input, from t_on
-iemn 0 inn sin(0 {amp} {freq} {t_on})
-iemp 0 inp sin(0 {amp} {freq} {t_on})
+* the wave, into the N input and out of the P input, from t_on; half amplitude for half a period
+iemn 0 inn sin(0 {amp/2} {freq} {t_on})
+iemnh 0 inn sin(0 {-amp/2} {freq} {t_on + 0.5/freq})
+iemp 0 inp sin(0 {amp/2} {freq} {t_on})
+iemph 0 inp sin(0 {-amp/2} {freq} {t_on + 0.5/freq})
 xa vdd 0 inn inp iout oe ce cal rst stb t0 t1 t2 t3 t4 dec inok cb_analog
 .include done_state.inc
 * IOUT's next stage

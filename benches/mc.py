@@ -55,7 +55,8 @@ def core_deck(header, netlist):
     ]
     for name in ("oe", "ce", "t0", "t1", "t2", "t3", "t4"):
         lines += [f"v{name} {name}_s 0 0", f"r{name} {name}_s {name} 1k"]
-    lines += [".control", "set num_threads=1", "op",
+    # every operating point of this core needs gmin stepping: go to it at once
+    lines += [".option noopiter", ".control", "set num_threads=1", "op",
               "let iref = i(vref)", 'echo "iref = $&iref" > table.txt',
               'echo "code icorr iout" >> table.txt']
     for code in CODES:

@@ -44,9 +44,10 @@ BLOCK_ON, BLOCK_RUN = 1e-6, 3e-6  # block transients: settled within 1e-5 2 us a
 MODEL_ON, MODEL_RUN = 0.2e-6, 2.5e-6  # the model's means settle in 1.5 us (f_avg 1 MHz)
 MODEL_STEPS = 100                 # time points a period: the squared ripple within 0.4 %
 # the core: 1 us quiet (its baseline moves by 1e-6 of I_OUT over 2 us) and 5.5 us of wave,
-# started with half its amplitude for half a period. At typ this read 0.00546 % (the first 5.5 us
-# of a 6 us run), emi.sp's 12 us wave 0.00485 % (signoff sim emi, typ): the same within 0.001 %
-# of I_OUT; the tail settles with a time constant near 1 us.
+# started with half its amplitude for half a period, as benches/emi.sp runs it. At typ this read
+# 0.00546 % (the first 5.5 us of a 6 us run), a 12 us wave started at full amplitude 0.00485 %
+# (signoff sim emi, typ): the same within 0.001 % of I_OUT; the tail settles with a time
+# constant near 1 us.
 CORE_ON, CORE_RUN = 1e-6, 5.5e-6
 # K_CC at every code: from code 0 and each bit alone, the sum read 3 % high at code 31 (fast)
 CORR_CODES = range(model_fit.CODES)
@@ -207,19 +208,16 @@ def run_model(params, f, folder, amp=AMP, name="model"):
 
 
 def core_deck(amp=AMP, freq=F_WAVE, t_on=CORE_ON, t_run=CORE_RUN):
-    """benches/emi.sp with the corner's header and netlist in place of its includes, its wave's
-    amplitude, frequency, start and length set here, and its wave started with half its
-    amplitude for half a period: the two half waves leave no net charge on the pins"""
+    """benches/emi.sp with the corner's header and netlist in place of its includes, and its
+    wave's amplitude, frequency, start and length set here (its wave starts with half its
+    amplitude for half a period: the two half waves leave no net charge on the pins)"""
     lines = expand(ROOT / "benches" / "emi.sp")[1:]
     par = [i for i, line in enumerate(lines) if re.match(r"\.param\s+amp=.*t_run=", line)]
-    wave = [i for i, line in enumerate(lines) if "sin(0 {amp} {freq} {t_on})" in line]
-    if len(par) != 1 or len(wave) != 2:
-        sys.exit("model: benches/emi.sp has not one wave .param line and two waves")
+    wave = [line for line in lines if "sin(0 {amp/2} {freq} {t_on})" in line
+            or "sin(0 {-amp/2} {freq} {t_on + 0.5/freq})" in line]
+    if len(par) != 1 or len(wave) != 4:
+        sys.exit("model: benches/emi.sp has not one wave .param line and two half-started waves")
     lines[par[0]] = f".param amp={amp:g} freq={freq:g} t_on={t_on:g} t_run={t_run:g}"
-    for i in reversed(wave):
-        first = lines[i].replace("sin(0 {amp}", "sin(0 {amp/2}")
-        second = re.sub(r"^(\w+)", r"\1h", first).replace("sin(0 {amp/2}", "sin(0 {-amp/2}")
-        lines[i:i + 1] = [first, second.replace("{t_on})", "{t_on + 0.5/freq})")]
     return head("model: the transistor core, benches/emi.sp") + lines
 
 

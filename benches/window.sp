@@ -18,6 +18,8 @@ xa vdd 0 inn inp iout oe ce cal rst stb t0 t1 t2 t3 t4 dec inok cb_analog
 xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 vload ld iout 0
 .csparam vdd_cs={vdd}
+* every operating point of this core needs gmin stepping: go to it at once
+.option noopiter
 
 .control
 set num_threads=1
