@@ -300,34 +300,38 @@ sub-threshold), or at slow and fast.
 
 ## Set-up
 
-Tools on the machine: ngspice (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Python 3
-with NumPy, pytest and the klayout module, KLayout, GNU make, the IHP SG13G2 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool, which the project needs and does not
-contain. `signoff run` prints a last line; only **SIGNOFF PASS** is signed off (SIGNOFF OPEN
-means that all that failed is listed in `signoff/pending`).
+Tools on the machine: ngspice (with d_cosim, OSDI and Icarus Verilog's libvvp), Icarus Verilog,
+OpenVAF, OpenROAD and Yosys with OpenROAD-flow-scripts at `$FLOW_HOME` (its ihp-sg13g2 platform),
+GNU make and time, KLayout, Python 3 with NumPy, matplotlib, PyYAML, pytest and the klayout
+module, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off tool,
+which the project needs and does not contain. `signoff run` prints a last line; only
+**SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is listed in
+`signoff/pending`).
 
     make sim CORNER=typ      # the whole circuit at transistor level, calibrating itself
     make test                # the project's tests (pytest)
 
 Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
-review's block runs), `make logic` (the logic's bench and reset test), `make layout` (the core's blocks into `build/gds`, one GDS a cell;
-`CELLS=cb_nsplit,cb_psplit` for some), `make pex` (`signoff extract` of the three drawn cells),
-`make margins`, `make layout-png`, `make crossings` (outside CI), `make flow` (the search logic
-through the stock OpenROAD flow, NUM_CORES=4 unless set) and `make signoff` (every
-configuration). `make model` and `make datasheet` are not built yet and fail with that message.
+review's block runs), `make logic` (the logic's bench and reset test), `make flow` (the search
+logic through the stock OpenROAD flow, NUM_CORES=4 unless set), `make model` (the Verilog-A
+model, compiled), `make model-range` (the model against the transistors at a few points, outside
+CI), `make layout` (the core's blocks into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_psplit`
+for some), `make pex` (`signoff extract` of the three drawn cells), `make margins`, `make
+layout-png`, `make crossings` (outside CI), `make signoff` (every configuration, one after
+another) and `make datasheet` (`doc/datasheet.md` and its plots from the last sign-off run).
 
-`make margins`, `make layout-png`, `make crossings` (outside CI), `make model` (the Verilog-A
-model), `make model-range` (the model against the transistors at a few points, outside CI) and
-`make signoff` (every configuration). `make datasheet` is not built yet and fails with that
-message.
-CI is `.ci/run`.
+CI is `.ci/run`: it installs what it uses, builds the logic, the drawn core and the model, runs
+`make test`, then `signoff run` on every configuration (the drawn blocks' three beside the whole
+IP's), then `make datasheet`, and prints `signoff/pending`.
 
 ## Repository
 
-`cells/` subcircuits · `rtl/` SystemVerilog · `flow/` the logic's OpenROAD flow · `layout/` the drawing script, the rule margins and
-the picture · `benches/` decks, the mismatch command and the crossings runner ·
-`cushion_bias/` Python measurements · `tests/` pytest (`tests/cases/`, `tests/faults/`) ·
-`signoff/` configurations (the models configuration, one a drawn block, the crossings'), the
-lock's copy, `pending` · `doc/` the design review (`design_review.rst`), the crossings, the layout
-picture · `notes/failures.md`.
+`cells/` subcircuits · `rtl/` SystemVerilog (`rtl/tb/` the logic's benches) · `model/` the
+Verilog-A model · `flow/` the logic's OpenROAD flow · `layout/` the drawing script, the rule
+margins and the picture · `benches/` decks and command benches (mismatch, model, logic, the
+crossings and the model's range) · `cushion_bias/` Python measurements · `tests/` pytest
+(`tests/cases/`, `tests/faults/`) · `signoff/` configurations (the models configuration, one a
+drawn block, the crossings'), the lock's copy, `pending` · `doc/` the datasheet and its plots
+(`make_datasheet.py` writes them), the design review (`design_review.rst`), the crossings, the
+model's range, the layout picture · `notes/failures.md`.
