@@ -2,11 +2,12 @@ cushion-bias: the design review
 ===============================
 
 One table of every case raised against the design: the first review of the plan (R1-R9), the
-second (S1-S2), and the cases met while closing the corners and drawing the core (C1-C8). Each
+second (S1-S2), and the cases met while closing the corners and drawing the core (C1-C9). Each
 row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
 medium: a budget term lost; low: a margin or a figure's clarity), the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/cushion_bias.toml``
-with the drawn core extracted (README, Results) unless another run is named; corners typ / slow
+in the CI run of commit d8748fd, with the drawn core extracted (README, Results), unless another
+run is named; corners typ / slow
 / fast.
 
 .. list-table::
@@ -23,15 +24,15 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - high
      - A half pair on only with out_en: the comparisons are made half a step low and the kept code
        rounds to nearest.
-     - ``cal``: 100.12 / 99.34 / 100.07 nA; ``mc``: mean error -0.07 % over 40 seeds.
+     - ``cal``: 100.01 / 99.33 / 100.48 nA; ``mc``: mean error -0.07 % over 40 seeds.
    * - R2
      - The trim window could not correct the plan's pre-trim spread, and its sizes could not be
        drawn from one unit.
      - high
      - One unit: outer 32u, fixed 51u plus a half pair, binary 1-16u; window -22.9 % to +23.1 %.
-     - ``window`` (I_OUT at every code, in the sign-off run): window -22.0 % to +22.1 % at typ;
+     - ``window`` (I_OUT at every code, in the sign-off run): window -22.0 % to +22.0 % at typ;
        trim_headroom, the least further error of either sign that the window takes beyond each
-       corner's pre-trim error, 18.9 / 20.0 / 11.1 % (limit 10 %: mismatch 8 % at 3 sigma and
+       corner's pre-trim error, 18.9 / 20.0 / 11.5 % (limit 10 %: mismatch 8 % at 3 sigma and
        2 %); ``mc`` codes 6-14 of 0-31.
    * - R3
      - The copy for the reference and the 100:1 output worked at other drain voltages than their
@@ -39,20 +40,20 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - high
      - The copy twice cascoded, the second input cascode stacked on the pin (C1); the comparator
        node reset to the mirror's gate.
-     - ``refmirror`` row ref_ratio: +0.026 / -0.058 / +0.121 % (limit 0.5 %); V_DS(copy) -
+     - ``refmirror`` row ref_ratio: +0.025 / -0.058 / +0.114 % (limit 0.5 %); V_DS(copy) -
        V_DS(diode) 0.15 / -0.60 / 0.80 mV (``doc/crossings.md``).
    * - R4
      - cb_nsplit's dump had no destination: I_OUT 68 % high.
      - high
      - The N dump goes to VDD through cb_bias's vpn diode (it also feeds inok).
      - ``nsplit_ratio`` 99.84 / 101.94 / 98.70 (own configuration, extracted); ``cal`` pre-trim at
-       typ +3.3 %.
+       typ +3.2 %.
    * - R5
      - The reference mirror's gate slewed into the first comparison.
      - high
      - cal_en rises at EN; a 10-cycle preset window before the first comparison.
      - ``cal`` iref_settle_pct (I_REF's error at the first integration, bound from the gate):
-       0.20 / 0.08 / 0.33 %.
+       0.20 / 0.08 / 0.32 %.
    * - R6
      - With IOUT off before EN, the load's node starts near VDD; a 4-cycle window read it wrong.
      - medium
@@ -64,7 +65,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - high
      - inok in cb_bias (both dumps compared, high while the currents are within a factor of about 2
        of each other); the logic holds the preset code, DONE low and IOUT off until inok returns.
-     - ``cal`` with IIN_P 20 us after EN: 100.12 / 99.34 / 100.06 nA, inok 1.30-1.37 us after the
+     - ``cal`` with IIN_P 20 us after EN: 100.01 / 99.33 / 100.48 nA, inok 1.30-1.37 us after the
        edge; ``cal_no_n``: DONE low from EN on at every corner; ``inok_threshold`` at five corners.
    * - R8
      - With the comparator off, dec floated to mid-rail and its buffer drew 10-30 uA.
@@ -76,7 +77,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - A ripple of a few U_T at the inputs rectifies into more than 15 % of shift.
      - high
      - Each path's shift measured with its sign; the input nodes' capacitance kept.
-     - ``emi`` 0.0049 / 0.0066 / 0.0137 % (limit 15 %, stretch 5 %), with the reference mirror and
+     - ``emi`` 0.0054 / 0.0071 / 0.0145 % (limit 15 %, stretch 5 %), with the reference mirror and
        comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make emi-paths``, README).
    * - S1
      - A brief dip of inok after DONE would erase the trim.
@@ -103,7 +104,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - high
      - Each pair steered to the common drain or to a dump diode, the mirror diode's twin; to VSS
        the off switches leaked 2.7 nA each at fast.
-     - ``cal`` iout_cal_typ 100.12 nA, extracted; a code-step test of the extracted cb_corr,
+     - ``cal`` iout_cal_typ 100.01 nA, extracted; a code-step test of the extracted cb_corr,
        I_CORR over the integration within 0.012 % of its settled value at tt and ff (outside CI).
    * - C3
      - The emi benches loaded the copy with a diode that carried 10 uA and held the comparator
@@ -114,12 +115,12 @@ with the drawn core extracted (README, Results) unless another run is named; cor
    * - C4
      - I_OUT after DONE: a reverse spike, then a 13 % dip for 2.4 us.
      - medium
-     - Bounded: the spike is the output cascode's gate step (-0.50 fC, 0.5 mV on 1 pF); the dip is
+     - Bounded: the spike is the output cascode's gate step (-0.49 fC, 0.5 mV on 1 pF); the dip is
        the copy branch switching off (``notes/failures.md``). IOUT is stated valid 2.4 us
        after DONE.
-     - ``cal`` done_rev_fc -0.50 / -0.39 / -0.62 fC, valid_us 2.39 / 2.46 / 2.28 us.
+     - ``cal`` done_rev_fc -0.49 / -0.39 / -0.66 fC, valid_us 2.39 / 2.45 / 2.28 us.
    * - C5
-     - K_CC at code 12 is 2.065 / 1.985 / 2.191, outside a 2 % target.
+     - K_CC at code 12 is 2.063 / 1.985 / 2.170, outside a 2 % target.
      - low
      - None in the circuit: the output mirror's drain sits above its diode's and the middle pairs
        see more V_SD than the outer diodes; the trim takes it. The block's row holds the trim
@@ -129,7 +130,7 @@ with the drawn core extracted (README, Results) unless another run is named; cor
      - With IIN_N absent, I_OUT was 9.8 nA at fast in the hold state (out_en on).
      - low
      - The hold state turns IOUT off.
-     - ``cal_no_n`` iout_end_na 0.13 / 0.011 / 2.19 nA (printed).
+     - ``cal_no_n`` iout_end_na 0.11 / 0.011 / 1.95 nA (printed).
    * - C7
      - The bench could find no operating point with IIN_P absent at a full supply.
      - low

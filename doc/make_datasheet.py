@@ -141,8 +141,15 @@ def printed(config: Config, bench: str, where: str, name: str) -> float:
 # ---------------------------------------------------------------- the rows
 
 def row_corners(config: Config, spec: dict) -> list[str]:
-    corners = [c["name"] for c in load_toml(config.path).get("corner", [])]
-    return spec.get("corners", corners)
+    listed = load_toml(config.path).get("corner", [])
+    corners = [c["name"] for c in listed]
+    if "corners" in spec:
+        return spec["corners"]
+    if "samples" in spec and corners:
+        # mismatch rows: the typical corner alone
+        typical = [c["name"] for c in listed if c.get("process") == "tt"]
+        return typical[:1] or corners[:1]
+    return corners
 
 
 def source(config: Config, bench: str) -> str:
@@ -171,12 +178,17 @@ def fmt(value: float) -> str:
         return "0"
     mag = abs(value)
     if mag >= 100:
-        return f"{value:.2f}"
+        return f"{value:.5g}"
     if mag >= 1:
         return f"{value:.3g}" if mag < 10 else f"{value:.4g}"
     if mag >= 1e-3:
         return f"{value:.3g}"
     return f"{value:.2g}"
+
+
+def span(values: list[float]) -> str:
+    low, high = f"{min(values):.1f}", f"{max(values):.1f}"
+    return low if low == high else f"{low} to {high}"
 
 
 def limit_text(spec: dict) -> str:
@@ -397,6 +409,13 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
     valid = [printed(models, "cal", c, "valid_us") for c in CORNERS]
     done_us = [printed(models, "cal", c, "t_done_us") for c in CORNERS]
     cycles = [(t - T_EN_US) / PERIOD_US for t in done_us]
+    by_name = {c.name: c for c in configs}
+    pins = {}
+    for cell, bench in (("cb_nsplit", "nsplit_ratio"), ("cb_psplit", "psplit_ratio")):
+        if cell not in by_name:
+            raise Missing(f"no sign-off run of {cell}: the pins' voltages come from it")
+        pins[cell] = " / ".join(f"{printed(by_name[cell], bench, c, 'pin_v'):.2f}"
+                                for c in CORNERS)
     flow = {}
     for name in ("cells", "area_um2", "die_um2"):
         folders = sorted((models.out / "spec" / "flow").glob("*"))
@@ -436,8 +455,10 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "| pin | direction | what it is |",
         "|---|---|---|",
         "| VDD, VSS | supply | 1.08 to 1.32 V |",
-        "| IIN_N | current in | 10 uA from the user's reference |",
-        "| IIN_P | current out | 10 uA to the user's sink |",
+        "| IIN_N | current in | 10 uA from the user's reference; the pin sits at "
+        f"{pins['cb_nsplit']} V at typ / slow / fast (`nsplit_ratio` pin_v, cb_nsplit extracted) |",
+        "| IIN_P | current out | 10 uA to the user's sink; the pin sits at "
+        f"{pins['cb_psplit']} V at typ / slow / fast (`psplit_ratio` pin_v, cb_psplit extracted) |",
         "| IOUT | current in | sinks 100 nA from a load at 0.3 to 0.8 V |",
         "| CLK | digital in | 1 MHz |",
         "| EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |",
@@ -447,7 +468,7 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "",
         "- Both input currents present, within 1 % of their final values, before EN rises: the "
         "trim is found once, against the currents present then.",
-        f"- DONE rises {min(cycles):.1f} to {max(cycles):.1f} clock cycles after EN (`cal`, "
+        f"- DONE rises {span(cycles)} clock cycles after EN (`cal`, "
         "t_done_us at typ, slow, fast). IOUT is valid "
         f"{max(valid):.2f} us after DONE ({' / '.join(f'{v:.2f}' for v in valid)} us at typ / "
         "slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, "

@@ -1,5 +1,6 @@
 """doc/make_datasheet.py: it reads a run's figures and fails on a missing or stale one."""
 
+import csv
 import hashlib
 import importlib.util
 import json
@@ -20,9 +21,11 @@ kit = "ihp-sg13g2"
 cells = ["blk"]
 layout = "build/gds/{cell}.gds"
 [[corner]]
-name = "typ"
-[[corner]]
 name = "slow"
+process = "ss"
+[[corner]]
+name = "typ"
+process = "tt"
 [[bench]]
 name = "b"
 deck = "benches/b.sp"
@@ -39,6 +42,14 @@ figure = "b.gain"
 min = 14
 max = 15
 stretch = true
+[[spec]]
+name = "gain_mc"
+about = "gain over mismatch"
+figure = "b.gain"
+min = 5
+max = 25
+samples = 4
+statistic = "3sigma"
 """
 
 
@@ -51,38 +62,53 @@ def tree(tmp_path, monkeypatch, values, status="pass", deck="* b\n"):
     (tmp_path / "benches" / "b.sp").write_text(deck)
     spec = tmp_path / "build" / "signoff" / "blk" / "spec"
     spec.mkdir(parents=True)
-    rows = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},,layout" for r, w, v in values]
-    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+    with (spec / "values.csv").open("w", newline="") as out:
+        rows = csv.writer(out)
+        rows.writerow(["row", "where", "value", "unit", "netlist"])
+        rows.writerows([r, w, v, "", "layout"] for r, w, v in values)
     (spec / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
         "| gain within 1 | at least 14 | 12 | | typ | 12 | 16 | missed on the layout (stretch) |\n")
     report = {"verdict": "PASS", "inputs": {"benches/b.sp": hashlib.sha256(b"* b\n").hexdigest()},
-              "checks": {"spec": {"items": [{"name": "gain", "status": status, "text": ""}]}}}
+              "checks": {"spec": {"items": [{"name": "gain", "status": status, "text": ""},
+                                          {"name": "gain_mc", "status": "pass", "text": ""}]}}}
     (spec.parent / "report.json").write_text(json.dumps(report))
     return ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
 
 
 def test_rows_with_figures_at_every_corner(tmp_path, monkeypatch):
     config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 16),
-                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16)])
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16),
+                                          ("gain_mc", "typ, 3sigma of 4 samples", -7), ("gain_mc", "typ, 3sigma of 4 samples", 9)])
     ds.check_sources(config)
     lines = ds.results(config)
     gain = next(line for line in lines if line.startswith("| gain |"))
     assert "| 10 to 20 |" in gain and "| 12 | 16 | - |" in gain and gain.endswith("| met |")
     stretch = next(line for line in lines if line.startswith("| gain_stretch |"))
     assert stretch.endswith("| stretch: missed |")
+    mc = next(line for line in lines if line.startswith("| gain_mc |"))
+    assert "| -7 to 9 | - | - |" in mc and "(3sigma of 4 samples)" in mc
+
+
+def test_a_mismatch_row_without_its_typical_figure_fails(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 16),
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16),
+                                          ("gain_mc", "slow, 3sigma of 4 samples", 9)])
+    with pytest.raises(ds.Missing, match="gain_mc at typ"):
+        ds.results(config)
 
 
 def test_a_missed_row_says_so(tmp_path, monkeypatch):
     config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 26),
-                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16)],
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16),
+                                          ("gain_mc", "typ, 3sigma of 4 samples", -7), ("gain_mc", "typ, 3sigma of 4 samples", 9)],
                   status="fail")
     assert next(line for line in ds.results(config) if line.startswith("| gain |")).endswith("| missed |")
 
 
 def test_a_corner_without_figure_fails(tmp_path, monkeypatch):
     config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain_stretch", "typ", 12),
-                                          ("gain_stretch", "slow", 16)])
+                                          ("gain_stretch", "slow", 16), ("gain_mc", "typ, 3sigma of 4 samples", -7), ("gain_mc", "typ, 3sigma of 4 samples", 9)])
     with pytest.raises(ds.Missing, match="gain at slow"):
         ds.results(config)
 
@@ -118,6 +144,7 @@ def test_printed_figures_and_tables(tmp_path, monkeypatch):
 
 def test_figures_keep_their_sign_and_size():
     assert ds.fmt(100.1172) == "100.12"
+    assert ds.fmt(109.99999) == "110"
     assert ds.fmt(-2.977868) == "-2.98"
     assert ds.fmt(0.0049537) == "0.00495"
     assert ds.fmt(22.43192) == "22.43"

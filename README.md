@@ -129,76 +129,94 @@ netlist simulated at typ, slow and fast on one row of that block alone.
 |---|---|---|---|---|---|---|---|
 | cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | 99.84 | 101.94 | 98.70 | 15.2 um | 0.66 / 0.34 / 0.80 |
 | cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | 100.73 | 101.35 | 99.92 | no N+ outside the well | 0.38 / 0.58 / 0.58 |
-| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %) | 2.065 | 1.985 | 2.191 | 10.3 um | 0.61 / none beside / none beside |
+| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %) | 2.063 | 1.985 | 2.170 | 10.3 um | 0.61 / none beside / none beside |
 
 cb_corr's K_CC at code 12 misses the printed 2 % target (1.96-2.04) at typ and fast: its output
 mirror's drain sits 40-125 mV above its diode's, which the trim takes (`notes/failures.md`).
-The figures of the table come from `signoff run signoff/cb_*.toml` and `make margins`.
+The figures of the table come from `signoff run signoff/cb_*.toml` in the CI run of commit d8748fd
+and from `make margins` on the same commit.
 
 ## Results
 
 Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
-74e3ea8 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder). cb_nsplit, cb_psplit and cb_corr are simulated from their
-**extracted layouts** (capacitance); cb_bias, cb_refmirror, cb_cmp and the kit's buffers from
-their schematics with junction areas and estimated wire loads (signoff marks such a figure
-"schematic", since not every block is drawn). The mismatch row is the schematic's, as the
-specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff,
-1.32 V, 70 C, bcs).
+d8748fd (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
+`doc/datasheet.md` holds the same run's figures, written by `make datasheet`. cb_nsplit,
+cb_psplit and cb_corr are simulated from their **extracted layouts** (capacitance); cb_bias,
+cb_refmirror, cb_cmp and the kit's buffers from their schematics with junction areas and
+estimated wire loads (signoff marks such a figure "schematic", since not every block is drawn).
+The mismatch row is the schematic's, as the specification states it. Corners: typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run
+ended SIGNOFF PASS on all four configurations.
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.12 nA | - | - | `cal` |
-| iout_cal: I_OUT after trim | 94-106 nA | 100.12 nA | 99.34 nA | 100.07 nA | `cal` |
-| iout_pretrim: I_OUT at the preset code 12 | printed | 103.25 nA | 97.91 nA | 111.06 nA | `cal` |
-| code kept by the search | printed | 10 | 13 | 5 | `cal` |
+| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.01 nA | - | - | `cal` |
+| iout_cal: I_OUT after trim | 94-106 nA | 100.01 nA | 99.33 nA | 100.48 nA | `cal` |
+| iout_pretrim: I_OUT at the preset code 12 | printed | 103.15 nA | 97.90 nA | 110.00 nA | `cal` |
+| code kept by the search | printed | 10 | 13 | 6 | `cal` |
 | cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 45 | 45 | 45 | `cal` (cushion_bias.settle) |
-| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.43 uA | (22.39) | (22.63) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0049 % | 0.0066 % | 0.0137 % | `emi` (cushion_bias.emi) |
+| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.43 uA | (22.39) | (22.62) | `cal` |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0054 % | 0.0071 % | 0.0145 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
-| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.98 % to +2.84 % (mean −0.07 %, σ 0.97 %, codes 6-14) | - | - | `mc` |
-| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model; signoff sim) |
-| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0048 | 0.0042 | 0.0016 | `model` (see Model; signoff sim) |
-| logic_bench: failures of the logic's bench and reset test | 0 | 0 (`make logic`, not the run above) | - | - | `logic` |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | see the flow's section below | | | `flow` |
+| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −3.03 % to +2.90 % (mean −0.07 %, σ 0.99 %, codes 6-14) | - | - | `mc` |
+| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model) |
+| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0047 | 0.0043 | 0.0014 | `model` (see Model) |
+| logic_bench: failures of the logic's bench and reset test | 0 | 0 | - | - | `logic` |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 8.742 ns, 0.0729 ns, 0 | | | `flow` (its own slow and fast corners; see below) |
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.026 % | −0.058 % | +0.121 % | `refmirror` |
-| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.12 nA | 99.34 nA | 100.06 nA | `cal`, p_late = 20u |
-| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.30 us | 1.31 us | 1.37 us | `cal`, p_late = 20u |
+| ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.025 % | −0.058 % | +0.114 % | `refmirror` |
+| trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 10 % | 18.9 % | 20.0 % | 11.5 % | `window` |
+| window_low, window_high: the pre-trim errors that codes 31 and 0 correct | printed | −22.0 %, +22.0 % | −22.2 %, +22.1 % | −19.9 %, +21.5 % | `window` |
+| trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 0.97 | 0.97 | 1.05 | `model`, core = 0 |
+| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.089 | 0.044 | 0.419 | `model`, core = 0 |
+| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.01 nA | 99.33 nA | 100.48 nA | `cal`, p_late = 20u, pull = 50u |
+| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.30 us | 1.31 us | 1.37 us | `cal`, p_late = 20u, pull = 50u |
 | no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 66 nV | 3.6 nV | 2.7 uV | `cal_no_n` |
-| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.13 nA | 0.011 nA | 2.19 nA | `cal_no_n` |
-| pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, pull = 50u |
-| pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, pull = 50u |
-| pull_back: I_OUT at the end against before the pull | ±1 % | 0.00 % | +0.00002 % | 0.00 % | `cal`, pull = 50u |
-| pull_settle: the pull to I_OUT within 1 % | printed | 1.91 us | 1.83 us | 2.03 us | `cal`, pull = 50u |
+| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.11 nA | 0.011 nA | 1.95 nA | `cal_no_n` |
+| pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, p_late = 20u, pull = 50u |
+| pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, p_late = 20u, pull = 50u |
+| pull_back: I_OUT 5-10 us after the pull against the 5 us before it | ±1 % | +0.0018 % | +0.0014 % | +0.0023 % | `cal`, p_late = 20u, pull = 50u |
+| pull_settle: the pull to I_OUT within 1 % | printed | 1.91 us | 1.83 us | 2.03 us | `cal`, p_late = 20u, pull = 50u |
+
+The late input and the pull share one run a corner: IIN_P arrives 20 us after EN, the search
+runs once inok is high, and 70 us after the input's arrival 50 uA is drawn from IIN_N for 25 ns;
+the run ends 10 us after the pull. In it the search keeps the same code as the plain `cal` run at
+every corner (10, 13, 6), and DONE rises 63.5 cycles after EN. The window's figures come from
+I_OUT at all 32 codes as after DONE (`benches/window.sp`); the headroom is the least of
+window_high − e and e − window_low for the pre-trim error e at each corner (+3.1 %, −2.1 %,
++10.0 %), and fast, where the preset code sits highest, has the least.
 
 At DONE the output cascode's gate steps from VSS to vcas and couples a spike of up to −3.9 uA
-for under 1 ns into IOUT, a reverse charge of −0.50 fC (typ; −0.39 slow, −0.62 fast,
+for under 1 ns into IOUT, a reverse charge of −0.49 fC (typ; −0.39 slow, −0.66 fast,
 `done_rev_fc`, the negative part of I_OUT in the 100 ns after DONE): 0.5 mV on the 1 pF load.
-The time until IOUT is valid, above, is set by another charge: cal_en falls with DONE, the
-reference mirror's copy switch opens, and the copy's node falls from 0.78 V to 0 in about 0.5 us;
-its two cascodes (W 200u L 2u each) draw their gate charge from cb_nsplit's input, whose common
-gate g dips by 30 mV (typ), so I_B and I_OUT dip by 13 % at 0.75 us and are back within 1 % by
-2.4 us, the time of the correlator's diode node ibn (a transient of `cal` at typ with those nodes
-saved, outside CI).
+The time until IOUT is valid (2.39, 2.45, 2.28 us at typ, slow, fast, `cal` valid_us) is set by
+another charge: cal_en falls with DONE, the reference mirror's copy switch opens, and the copy's
+node falls from 0.78 V to 0 in about 0.5 us; its two cascodes (W 200u L 2u each) draw their gate
+charge from cb_nsplit's input, whose common gate g dips by 30 mV (typ), so I_B and I_OUT dip by
+13 % at 0.75 us and are back within 1 % by 2.4 us, the time of the correlator's diode node ibn
+(a transient of `cal` at typ with those nodes saved, outside CI, before the steering switches
+were shortened).
 
-Each splitter alone under 50 uA peak at 100 MHz (`emi_n`, `emi_p`, `signoff sim signoff/cushion_bias.toml emi_n emi_p`, all three corners),
-the reference mirror and comparator as after DONE: signed shift of its 100 nA output and the
-input node's ripple (peak-to-peak, and its amplitude in U_T):
+Each splitter alone under 50 uA peak at 100 MHz, with the reference mirror and comparator as
+after DONE (`emi_n`, `emi_p`; `signoff sim signoff/cushion_bias.toml emi_n emi_p` on commit
+d8748fd, all three corners, 7 min wall): signed shift of its 100 nA output and the input node's
+ripple (peak-to-peak, and its amplitude in U_T); the whole core from the CI run above:
 
 | path | typ | slow | fast |
 |---|---|---|---|
 | N (cb_nsplit) | +0.040 %, 42.8 mV (0.83 U_T) | +0.011 %, 43.2 mV (0.92 U_T) | +0.041 %, 42.7 mV (0.72 U_T) |
 | P (cb_psplit) | −0.0045 %, 26.9 mV (0.52 U_T) | −0.0016 %, 27.2 mV (0.58 U_T) | −0.0061 %, 26.7 mV (0.45 U_T) |
-| whole core (`emi`) | +0.0049 % | +0.0066 % | +0.0137 % |
+| whole core (`emi`) | +0.0054 % | +0.0071 % | +0.0145 % |
 
-The two paths now shift with opposite signs: the N path's is positive since its input carries
+The two paths shift with opposite signs: the N path's is positive since its input carries
 two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
 correlator passes less than either. What sets the N path's sign has not been taken apart. The
-wave lasts 12 us in these runs; a 25 us run of `emi` gave 0.0137 % at fast as well.
+splitters' runs hold 12 us of wave; `emi` holds 5.5 us from 1 us, its first half period at half
+amplitude, which at typ gives the 12 us run's shift within 0.001 % of I_OUT.
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
@@ -247,8 +265,8 @@ the same (the bench's 1 pF pin left out); α_X from one transient of the same wi
 at all 32 codes (`benches/corr_kcc.sp`'s circuit). It then runs the model at 100 MHz and 1 GHz
 and the transistor core at 100 MHz (`benches/emi.sp`'s circuit, a 5.5 us wave started with half
 its amplitude for half a period; at typ the same shift within 0.001 % of I_OUT as the 12 us wave).
-With `core = 0` it skips the core run (the trim rows). `signoff sim signoff/cushion_bias.toml
-model --corner C` (extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
+With `core = 0` it skips the core run (the trim rows). Figures from the CI run of commit d8748fd
+(`model` at each corner, extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -257,22 +275,23 @@ model --corner C` (extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
 | P node: R_X, C_X, pole (AC) | 5.39 kΩ, 4.68 pF, 6.30 MHz | 5.08 kΩ, 4.63 pF, 6.77 MHz | 5.90 kΩ, 4.74 pF, 5.69 MHz |
 | N block transient: shift, ripple, α_N | +0.0057 %, 0.83 U_T, 8.4e-5 | +0.0069 %, 0.92 U_T, 8.2e-5 | +0.031 %, 0.72 U_T, 5.9e-4 |
 | P block transient: shift, ripple, α_P | −0.0045 %, 0.52 U_T, −1.7e-4 | −0.0017 %, 0.58 U_T, −5.2e-5 | −0.0061 %, 0.45 U_T, −3.0e-4 |
-| K_CC(12), trim step (32 codes) | 2.065, 1.49 % | 1.985, 1.50 % | 2.191, 1.38 % |
-| trim_step_max: largest step (≤ 1.5 steps) | 1.00 | 0.97 | 1.28 |
-| trim_dnl: worst step error (printed, ≤ 0.5) | 0.14 | 0.05 | 1.11 (15 to 16: −0.11 steps) |
+| K_CC(12), trim step (32 codes) | 2.063, 1.49 % | 1.985, 1.50 % | 2.170, 1.39 % |
+| trim_step_max: largest step (≤ 1.5 steps) | 0.97 | 0.97 | 1.05 |
+| trim_dnl: worst step error (≤ 0.5 steps) | 0.089 (code 30) | 0.044 (code 30) | 0.419 (code 15) |
 | shift_model_pct, model at 100 MHz | +0.00063 % | +0.0028 % | +0.0131 % |
-| shift_tr_pct, transistors at 100 MHz | +0.0055 % | +0.0070 % | +0.0148 % |
-| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0048 | 0.0042 | 0.0016 |
+| shift_tr_pct, transistors at 100 MHz | +0.0054 % | +0.0071 % | +0.0145 % |
+| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0047 | 0.0043 | 0.0014 |
 | emi_1g_model: model at 1 GHz (stretch ≤ 15 %) | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % |
 
-The bench took 3 min 29 s, 3 min 49 s and 3 min 50 s (typ, slow, fast; wall time of `signoff
-sim`, one thread a run), of which the core run 2.6 min at typ.
+`signoff sim signoff/cushion_bias.toml model --corner typ` took about 3.8 min (one thread a
+run), of which the core run, `emi`'s deck, 2.4 min.
 
-The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ):
-the block run holds the splitter and its loads only, so α_N misses what the correlator's ibn
-node adds. The model still meets model_agree, since every shift is a few thousandths of a
-percent. trim_dnl misses at fast: the trim's steps compress and 15 to 16 steps back
-(`notes/failures.md`).
+The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ,
+7 times the block run's +0.0057 %): the block run holds the splitter and its loads only, so α_N
+misses what the correlator's ibn node adds. The model still meets model_agree, since every shift
+is a few thousandths of a percent. At fast the trim's steps are uneven (0.58 to 1.05 nominal
+steps, `trim_step_min_lsb`), the worst where bit 4 takes over from bits 0-3 at code 15 to 16,
+but monotonic and within trim_dnl (`notes/failures.md`: the steering switches' gate current).
 
 Range (`make model-range`, typ, `doc/model_range.md`, `doc/model_range.csv` with the model's
 sweep from 10 MHz to 3 GHz):
