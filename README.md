@@ -147,7 +147,7 @@ estimated wire loads (signoff marks such a figure "schematic", since not every b
 The mismatch row is the schematic's, as the specification states it. Corners: typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run
 ended SIGNOFF PASS on all four configurations. A second `.ci/run` on a clean clone of commit
-d9ab2a3 (the same circuits and benches) ended the same, with the same values.csv and plots, in
+d9ab2a3 (the same circuits and benches) ended the same, its datasheet tables and plots the same, in
 19 min wall (8 cores).
 
 | row (lock) | limit | typ | slow | fast | bench |
