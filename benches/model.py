@@ -101,7 +101,8 @@ def ngspice(lines, name, folder):
 
 
 def tran_lines(f, on, run, steps, save, out):
-    return [f"tran {1 / (steps * f):.6g} {on + run:.6g} 0 {1 / (steps * f):.6g}",
+    return [f"save {' '.join(save)}",
+            f"tran {1 / (steps * f):.6g} {on + run:.6g} 0 {1 / (steps * f):.6g}",
             f"wrdata {out} {' '.join(save)}"]
 
 

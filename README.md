@@ -218,7 +218,10 @@ The two paths shift with opposite signs: the N path's is positive since its inpu
 two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
 correlator passes less than either. What sets the N path's sign has not been taken apart. The
 splitters' runs hold 12 us of wave; `emi` holds 5.5 us from 1 us, its first half period at half
-amplitude, which at typ gives the 12 us run's shift within 0.001 % of I_OUT.
+amplitude, which at typ gives the 12 us run's shift within 0.001 % of I_OUT. Its I_OUT is still
+falling at the end of the wave (the CI run's `emi.txt`, means of 0.5 us windows read outside CI:
++0.0060, +0.0055, +0.0052 % over the last three at typ, +0.0152, +0.0147, +0.0143 % at fast), so
+the row reads somewhat above the settled shift.
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
