@@ -146,9 +146,10 @@ cb_refmirror, cb_cmp and the kit's buffers from their schematics with junction a
 estimated wire loads (signoff marks such a figure "schematic", since not every block is drawn).
 The mismatch row is the schematic's, as the specification states it. Corners: typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run
-ended SIGNOFF PASS on all four configurations. A second `.ci/run` on a clean clone of commit
-d9ab2a3 (the same circuits and benches) ended the same, its datasheet tables and plots the same, in
-19 min wall (8 cores).
+ended SIGNOFF PASS on all four configurations. Later `.ci/run`s on clean clones of commits
+d9ab2a3 and 8a81e6f (the same circuits; the second with the model bench saving only what it
+measures) ended the same, their datasheet tables and plots the same, in 19 and 18.5 min wall
+(8 cores).
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
