@@ -8,7 +8,14 @@ FREQ    ?= 100meg
 SEEDS   ?= 40
 VVP     := build/rtl/cb_sar.vvp
 GDS     := build/gds
+OSDI    := build/model/cushion_bias.osdi
 CELLS   ?=
+# the drawn cells, one file each in layout/
+DRAWN   := cb_nsplit cb_psplit cb_corr cb_refmirror cb_cmp cb_bias
+DRAW    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py \
+           -rd out=$(GDS)
+# what every simulation of the IP needs: the logic for d_cosim and every drawn cell's layout
+BUILT   := rtl layout
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review logic test signoff model layout margins layout-png \
         pex flow datasheet crossings model-range clean
@@ -23,26 +30,26 @@ $(VVP): rtl/cb_sar.sv rtl/cb_sar_cosim.sv
 
 # the whole circuit at transistor level, calibrating itself: prints the code and I_OUT before
 # and after trim, the cycles to settle and the supply current
-sim cal: rtl
+sim cal: $(BUILT)
 	signoff sim $(CONFIG) cal --corner $(CORNER)
 
 # settled DC shift of I_OUT under a continuous wave on both inputs
-emi:
+emi: $(BUILT)
 	signoff sim $(CONFIG) emi --corner $(CORNER) --at amp=$(AMP) --at freq=$(FREQ)
 
 # each splitter alone under the wave: its signed shift and its input node's ripple (R9)
-emi-paths:
+emi-paths: $(BUILT)
 	signoff sim $(CONFIG) emi_n emi_p --corner $(CORNER) --at amp=$(AMP) --at freq=$(FREQ)
 
-swing:
+swing: $(BUILT)
 	signoff sim $(CONFIG) swing --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),slow)
 
 # mismatch: per seed, DC runs at every code and the comparator's offset, the search replayed
-mc: rtl
+mc: $(BUILT)
 	signoff sim $(CONFIG) mc --samples $(SEEDS)
 
 # block runs of the design review (doc/design_review.rst)
-review:
+review: $(BUILT)
 	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z inok_threshold --corner $(CORNER)
 
 # the search logic's self-checking bench and reset test (Icarus), from rtl/cb_sar.sv
@@ -52,31 +59,37 @@ logic:
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: $(BUILT) model
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# the core's blocks with the kit's PCells, one GDS a cell: every block that draw_core.py knows,
-# or CELLS=a,b
+# the drawn cells with the kit's PCells and standard cells, one GDS a cell (layout/CELL.py and
+# layout/common.py); CELLS=a,b draws those again whatever their age
+ifdef CELLS
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py \
-	  -rd out=$(GDS) $(if $(CELLS),-rd cells=$(CELLS))
+	$(DRAW) -rd cells=$(CELLS)
+else
+layout: $(DRAWN:%=$(GDS)/%.gds)
+endif
+
+$(GDS)/%.gds: layout/%.py layout/common.py layout/draw.py
+	$(DRAW) -rd cells=$*
 
 # LU.b tie distance and wide-metal spaces of the drawn cells, as datasheet margins
 margins: layout
-	python3 layout/rule_margins.py $(GDS)/*.gds
+	python3 layout/rule_margins.py $(DRAWN:%=$(GDS)/%.gds)
 
 # the datasheet's picture of the drawn cells
 layout-png: layout
-	python3 layout/plot_core.py -o doc/layout_core.png $(GDS)/*.gds
+	python3 layout/plot_core.py -o doc/layout_core.png $(DRAWN:%=$(GDS)/%.gds)
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
-crossings: layout
+crossings: $(BUILT)
 	python3 benches/crossings.py
 
 # the drawn blocks' extracted netlists (build/extracted), as the sign-off simulates them
 pex: layout
-	for cell in cb_nsplit cb_psplit cb_corr; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # the search logic through the stock OpenROAD flow (flow/), routed; slack at the slow and fast
 # corners, violations, cells, area. NUM_CORES=2 make flow while the machine is shared.
@@ -84,14 +97,14 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # the behavioural model, compiled by OpenVAF for ngspice (OSDI)
-model: build/model/cushion_bias.osdi
-build/model/cushion_bias.osdi: model/cushion_bias.va
+model: $(OSDI)
+$(OSDI): model/cushion_bias.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
 # the model against the transistor core at a few points, and the model's sweep, at typ, once,
 # outside CI: doc/model_range.md and doc/model_range.csv
-model-range: model layout
+model-range: $(BUILT) model
 	python3 benches/model_range.py
 
 # doc/datasheet.md and its plots from the last `signoff run` of every configuration

@@ -19,6 +19,7 @@ PURPOSE = {"drawing": 0, "pin": 2, "text": 25}
 
 VIA = 0.19      # Via1 to Via4, square
 VIA_SP = 0.22   # their spacing
+V1_PAD = (0.21, 0.29)   # Metal1 under a Via1 on a 0.16 um strip (V1.c1)
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
