@@ -15,8 +15,4 @@ xpu vg cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 * calb
 xin calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xip calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* estimated wire loads
-xcparasitic_vg vg vdd cparasitic c=30f
-xcparasitic_copy copy vdd cparasitic c=20f
-xcparasitic_ref ref vdd cparasitic c=10f
 .ends cb_refmirror
