@@ -32,10 +32,4 @@ xln nn vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * inok = nn and not np
 xinv nnb nn vdd vss sg13g2_inv_1
 xnor inok np nnb vdd vss sg13g2_nor2_1
-
-* estimated wire loads
-xcparasitic_vcas vcas vss cparasitic c=20f
-xcparasitic_ndump ndump vss cparasitic c=20f
-xcparasitic_np np vss cparasitic c=5f
-xcparasitic_nn nn vss cparasitic c=5f
 .ends cb_bias
