@@ -23,13 +23,10 @@ xrn vs sw vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u p
 xrp vs swb vg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- integrating capacitors
-* node: 55 fF, 72 fF with gate, switches, wire and neighbours
+* node: 55 fF, 72 fF with gate, switches, wire and neighbours (72.7 fF extracted, typ)
 xcn node vss cap_cmim w=6u l=6u
-* vs: 64 fF, node's MIM plus its neighbours' drains
+* vs: 64 fF, node's MIM plus its neighbours' drains (MIM and wiring 69.4 fF extracted, node's 59.6)
 xcs vs vss cap_cmim w=6.5u l=6.5u
-* estimated wire loads
-xcparasitic_node node vss cparasitic c=2f
-xcparasitic_vs vs vss cparasitic c=2f
 
 * ---- StrongARM, NMOS input: vg is only 0.33-0.47 V below VDD
 * input pair: 3.2 mV sigma for the pair
@@ -48,8 +45,6 @@ xm7 outn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xm8 outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm9 x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm10 y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcparasitic_outp outp vss cparasitic c=1f
-xcparasitic_outn outn vss cparasitic c=1f
 
 * ---- NOR latch, equal loads on outp and outn; cal low forces q low
 xis s outn vdd vss sg13g2_inv_1
