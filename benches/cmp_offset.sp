@@ -4,6 +4,9 @@ cushion-bias cb_cmp offset bench: the current difference at which dec flips
 * while node sits at vg) from -3 to +3 nA in 12 steps (1.5 pA) gives ios_na: dec = 1 exactly
 * when I_REF - I_CORR > ios. The deck sets no seed: under mismatch the run's sample stays
 * across alterparam and reset.
+* cnode_ff: the node's whole capacitance (MIM, wiring, input gate, switches, the neighbours'
+* drains), from its slope over 1 us of integration with di = 1 nA, less the two resistors'
+* share.
 
 .include ../cells/cb_cmp.spice
 .include sg13g2_stdcell.spice
@@ -47,10 +50,18 @@ rcal cal cal_i 1k
 
 .control
 set num_threads=1
-save v(dec) v(vdd) v(vg)
+save v(dec) v(vdd) v(vg) v(node)
 op
 let irc_a = (v(vdd) - 2*v(vg))/1e9
 alterparam irc = $&irc_a
+alterparam di = 1e-9
+reset
+tran 2n 2.2u
+meas tran vgv find v(vg) at=1.1u
+meas tran vn1 find v(node) at=1.1u
+meas tran vn2 find v(node) at=2.1u
+let cnode_ff = (1e-9 - 2*((vn1 + vn2)/2 - vgv)/1e9)*1e-6/(vn2 - vn1)*1e15
+print cnode_ff
 set lo = -3e-9
 set hi = 3e-9
 repeat 12
