@@ -2,15 +2,14 @@
 * "A Current Generator Robust to EMI for Ultra-Low-Voltage ICs", Section 3.2, Figure 4, and
 * Section 4. PMOS translinear core of one unit u: outer diodes A (pa, I_A turned round by an NMOS
 * 1:1 mirror) and B (ibn, I_B sunk by cb_nsplit), 32u each; middle pairs, bottom gate on pa, top
-* gate on ibn, into the common drain d: a fixed 51u pair, a fixed half pair (two units in series
-* a side), binary pairs 1, 2, 4, 8, 16u on t0..t4 and a second half pair on out_en, each switched
-* pair with its own middle node and NMOS drain switch. Searching, K = (51.5 + code)/32; at IOUT,
-* K = (52 + code)/32: 2.000 at code 12, a step 1.56 %. An NMOS 1:1 mirror under two cascodes on
-* vcas steers I_CORR to out or to cmp.
+* gate on ibn, into the common drain dc: a fixed 51u pair, a fixed half pair (two units in
+* series a side), binary pairs 1, 2, 4, 8, 16u on t0..t4 and a second half pair on out_en, each
+* switched pair with its own middle node and NMOS drain switch. Searching, K = (51.5 + code)/32;
+* at IOUT, K = (52 + code)/32: 2.000 at code 12, a step 1.56 %. dc is the top of an NMOS diode d
+* under a diode-connected cascode; the output device on d carries two cascodes, that one's
+* twins, with their gates on dc, so the output's drain e sits at d: I_CORR to out or to cmp.
 * The core is PMOS because the lv NMOS at 3 nA sits below 4 U_T of V_GS at ff 70 C whatever its
-* width, and NMOS outer diodes left saturation (K_CC 17 % high at fast). The output mirror's drain
-* e sits 40-125 mV above d (typ to fast): K_CC at code 12 reads 2.07 (typ) to 2.19 (fast), which
-* the trim takes.
+* width, and NMOS outer diodes left saturation (K_CC 17 % high at fast).
 
 * core unit: 3 nA, 0.1 uA/sq, V_SG 0.24-0.41 V; sigma(Vt) 1.3 mV, 0.7 % over 32 units
 .subckt cb_corr_u d g s b
@@ -92,54 +91,60 @@ xfb0 xf pa vdd vdd cb_corr_u32
 xfb1 xf pa vdd vdd cb_corr_u16
 xfb2 xf pa vdd vdd cb_corr_u2
 xfb3 xf pa vdd vdd cb_corr_u
-xft0 d ibn xf vdd cb_corr_u32
-xft1 d ibn xf vdd cb_corr_u16
-xft2 d ibn xf vdd cb_corr_u2
-xft3 d ibn xf vdd cb_corr_u
+xft0 dc ibn xf vdd cb_corr_u32
+xft1 dc ibn xf vdd cb_corr_u16
+xft2 dc ibn xf vdd cb_corr_u2
+xft3 dc ibn xf vdd cb_corr_u
 * fixed half pair
-xh0 d pa ibn vdd cb_corr_half
+xh0 dc pa ibn vdd cb_corr_half
 * out_en half pair: the kept code rounds to nearest
 xh1 yh pa ibn vdd cb_corr_half
-xsh yh out_en out_enb d dn vss cb_corr_steer
+xsh yh out_en out_enb dc dnc vss cb_corr_steer
 
 * binary pairs 1, 2, 4, 8, 16u
 xb0b x0 pa vdd vdd cb_corr_u
 xb0t y0 ibn x0 vdd cb_corr_u
-xs0 y0 t0 tb0 d dn vss cb_corr_steer
+xs0 y0 t0 tb0 dc dnc vss cb_corr_steer
 xi0 tb0 t0 vdd vss cb_corr_inv
 xb1b x1 pa vdd vdd cb_corr_u2
 xb1t y1 ibn x1 vdd cb_corr_u2
-xs1 y1 t1 tb1 d dn vss cb_corr_steer
+xs1 y1 t1 tb1 dc dnc vss cb_corr_steer
 xi1 tb1 t1 vdd vss cb_corr_inv
 xb2b x2 pa vdd vdd cb_corr_u4
 xb2t y2 ibn x2 vdd cb_corr_u4
-xs2 y2 t2 tb2 d dn vss cb_corr_steer
+xs2 y2 t2 tb2 dc dnc vss cb_corr_steer
 xi2 tb2 t2 vdd vss cb_corr_inv
 xb3b0 x3 pa vdd vdd cb_corr_u4
 xb3b1 x3 pa vdd vdd cb_corr_u4
 xb3t0 y3 ibn x3 vdd cb_corr_u4
 xb3t1 y3 ibn x3 vdd cb_corr_u4
-xs3 y3 t3 tb3 d dn vss cb_corr_steer
+xs3 y3 t3 tb3 dc dnc vss cb_corr_steer
 xi3 tb3 t3 vdd vss cb_corr_inv
 xb4b x4 pa vdd vdd cb_corr_u16
 xb4t y4 ibn x4 vdd cb_corr_u16
-xs4 y4 t4 tb4 d dn vss cb_corr_steer
+xs4 y4 t4 tb4 dc dnc vss cb_corr_steer
 xi4 tb4 t4 vdd vss cb_corr_inv
 
-* output mirror: 0.33 uA/sq, saturated at e = 0.2 V; d settles in 0.3 us after a trial code.
-* Its mismatch is inside the trim: the comparator sees this very output device.
+* output mirror: 0.33 uA/sq; d settles in 0.3 us after a trial code. Its mismatch is inside
+* the trim: the comparator sees this very output device.
 xmd d d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* dump diode, the mirror diode's twin: dn sits tens of mV below d, so an off switch to it from
-* d has its V_GS below zero and little V_DS; to VSS each leaked 2.7 nA at fast
+* diode cascode, the output cascodes' twin: e sits within 10 mV of d (vcas held e 40-125 mV
+* above it); L 16u for little DIBL against out; dc 0.6 V at slow leaves the switches on
+xmc dc dc d vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dump, the same stack: dnc near dc, so a pair keeps its operating point when steered
 xdn dn dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* output cascodes: L 2u, the off one leaks little; IOUT down to 0.3 V
-xco out go e vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcc cmp gc e vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cascode gate steering: vcas passed, or VSS
-xpo vcas out_en go vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdnc dnc dnc dn vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dump keeper, about 12 nA on pa: with no pair dumped (code 31) dnc fell toward VSS and the off
+* switches leaked from dc into it (a code 30-31 step of half a step at ff 70 C)
+xkp dnc pa vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* output cascodes, gates from dc; IOUT down to 0.3 V
+xco out go e vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcc cmp gc e vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode gate steering: dc passed, or VSS
+xpo dc out_en go vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xno go out_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc vcas cmp_en gc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpc dc cmp_en gc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc gc cmp_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xion out_enb out_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xiop out_enb out_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

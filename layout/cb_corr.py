@@ -45,13 +45,13 @@ CORE_X1 = 5 * CORE_U + 10.78                                          # right en
 # Metal2 tracks in a cell's own x: over the pa plate (< 10.68) and over the ibn plate
 CORE_TRACK = {"pa": 1.0, "vdd_a": 1.6, "x1": 7.0, "x2": 7.6, "x3": 8.2, "x4": 8.8, "xf": 9.4,
               "vdd_b": 11.9, "yh": 16.1, "y0": 16.7, "y1": 17.3, "y2": 17.9, "y3": 18.5,
-              "y4": 19.1, "d": 19.7, "ibn": 20.3}
+              "y4": 19.1, "dc": 19.7, "ibn": 20.3}
 # cell kind: nets of its left end, middle (both inner ends) and right end
-CORE_CELL = {"O": ("pa", "vdd_b", "ibn"), "F": ("vdd_a", "xf", "d"), "B0": ("vdd_a", None, "y0"),
+CORE_CELL = {"O": ("pa", "vdd_b", "ibn"), "F": ("vdd_a", "xf", "dc"), "B0": ("vdd_a", None, "y0"),
              "B1": ("vdd_a", "x1", "y1"), "B2": ("vdd_a", "x2", "y2"), "B3": ("vdd_a", "x3", "y3"),
              "B4": ("vdd_a", "x4", "y4")}
 CORE_LO, CORE_LI, CORE_RI, CORE_RO = (0.07, 0.23), (10.45, 10.61), (10.97, 11.13), (21.35, 21.51)
-CORE_BUSES = ["pa", "xf", "x1", "x2", "x3", "x4", "ibn", "d", "y1", "y2", "y3", "y4"]
+CORE_BUSES = ["pa", "xf", "x1", "x2", "x3", "x4", "ibn", "dc", "y1", "y2", "y3", "y4"]
 
 
 def core_plan():
@@ -97,7 +97,7 @@ def core_cell(dr, top, unit, kind, c, y, yn):
             fbox("GatPoly", lx + 0.34, min(y, yn) + 0.48, lx + 10.34, max(y, yn) - 0.18)
     elif kind.startswith("Ha"):          # half pair, upper units: vdd-n1 and n2-drain
         stub(CORE_LO, "vdd_a")
-        stub(CORE_RO, "d" if kind == "Ha0" else "yh")
+        stub(CORE_RO, "dc" if kind == "Ha0" else "yh")
         for ct in (CORE_LI, CORE_RI):    # n1 and n2 down to the other half
             fbox("Metal1", ct[0], min(y, yn), ct[1], max(y, yn) + 0.3)
     elif kind.startswith("Hb"):          # half pair, lower units: n1-x and x-n2
@@ -175,7 +175,7 @@ def corr_core(dr, top):
             if cc == c and kind in CORE_CELL:
                 nets |= {n for n in CORE_CELL[kind] if n}
             if cc == c and kind.startswith("Ha"):
-                nets.add("d" if c == 0 else "yh")
+                nets.add("dc" if c == 0 else "yh")
         for net in nets:
             x = core_track_x(c, net)
             dr.box(top, "Metal2", x - 0.15, CORE_BARS[0][0], x + 0.15, CORE_BARS[-1][1])
@@ -196,7 +196,7 @@ TA_ROWS = [TA_Y + 1.7 * (r + 1) for r in range(8)]
 TA_DIODE = (0, 3, 4, 7)             # rows of diode stacks; the others are copies (ABBA ABBA)
 TA_IA, TA_TX = 40.8, 40.2           # Metal2 tracks at the stacks' drain ends
 SW_X, SW_Y = 31.3, -3.2             # steering pairs, one a row, 1.2 um apart: to d
-SW2_X = 38.8                        # and to dn, beyond the bundle
+SW2_X = 38.8                        # and to dnc, beyond the bundle
 SW_L = 0.4                          # switch length: gate tunnelling against off leakage
 SW_G = 0.37 + SW_L / 2              # gate centre, from the source contact
 SW_D = 0.51 + SW_L                  # drain Metal1, left edge
@@ -206,7 +206,12 @@ DN_X = MR_X - 0.6                   # dump diode: 1.2 um slot to the diode for i
 LG_X, LG_N, LG_P = 48.0, -14.7, -13.2   # gate steering: x, NMOS row, PMOS row
 IV_N, IV_P = -3.1, -4.6             # trim inverters: NMOS row under the core's tie, PMOS row
 IV_XS = [50.0 + 1.8 * i for i in range(5)]  # one column a bit, t0..t4
-CC_X, CC_Y = LG_X + 1.315, -18.0    # output cascodes
+CS_X = 47.6                         # cascode stack: Activ's left edge
+CS_ROWS = [-25.0, -27.4, -29.8, -32.2]  # xco, xcc, xmc, xdnc: Activ's bottom edges
+CS_M4 = {"e": 43.5, "d": 44.1, "dn": 44.7}  # Metal4 down to the stack's sources
+CS_M3 = {"e": -11.9, "d": -12.6, "dn": -13.3}  # Metal3 from the mirror
+YDC, YDNC = -10.25, -11.0           # Metal3 lines of dc and dnc toward the stack
+XDC, XDNC = 60.0, 61.0              # and their Metal2 down to it
 TC_X, TC_Y = 43.0, TA_Y + 4.4       # turnaround cascode
 BLK_X1 = CORE_X1                    # right edge of the block
 BLK_Y0 = TA_Y - 1.25                # bottom edge
@@ -262,9 +267,9 @@ def corr_turnaround(dr, top):
 
 def corr_switches(dr, top):
     """steering pairs of the binary pairs and of the second half pair, a ladder under the bundle
-    of their Metal2 tracks: left of it the switches to d, sources on a strap that is d, gates out
-    on Metal3 to the right edge; right of it the switches to dn, sources on a strap that is dn,
-    gates on a Metal3 line above each row to the inverters"""
+    of their Metal2 tracks: left of it the switches to dc, sources on a strap that is dc, gates
+    out on Metal3 to the right edge; right of it the switches to dnc, sources on a strap that is
+    dnc, gates on a Metal3 line above each row to the inverters"""
     sw = dr.pcell("nmos", w="0.15u", l=f"{SW_L}u", ng=1)
     for k, (net, gate) in enumerate(SW_ROWS):
         y = SW_Y - 1.2 * k
@@ -285,15 +290,21 @@ def corr_switches(dr, top):
         xb = (LG_X if k == 0 else IV_XS[k - 1]) + 0.66           # over its inverter's drain
         dr.box(top, "Metal3", xg - 0.2, yb - 0.15, xb + 0.2, yb + 0.15)
     yd = SW_Y - 1.2 * len(SW_ROWS)
-    td = core_track_x(1, "d")
+    td = core_track_x(1, "dc")
     dr.box(top, "Metal1", SW_X - 0.07, yd, SW_X + 0.23, SW_Y + 0.28)
-    dr.box(top, "Metal1", SW2_X + SW_D, yd - 0.4, SW2_X + SW_D + 0.3, SW_Y + 0.28)   # dn
-    via_tower(dr, top, SW2_X + SW_D + 0.15, yd - 0.2, 1, 3)
-    dr.label(top, "Metal1", "dn", SW2_X + SW_D + 0.15, yd + 2.0)
-    dr.box(top, "Metal1", MR_X + 3.6, yd, td + 0.145, yd + 0.3)
+    # dnc: its strap down to a Metal3 line toward the stack
+    xn = SW2_X + SW_D + 0.15
+    dr.box(top, "Metal1", xn - 0.15, YDNC - 0.15, xn + 0.15, SW_Y + 0.28)
+    via_tower(dr, top, xn, YDNC, 1, 3)
+    dr.box(top, "Metal3", xn - 0.2, YDNC - 0.15, XDNC + 0.2, YDNC + 0.15)
+    dr.label(top, "Metal1", "dnc", xn, yd + 2.0)
+    # dc: the strap and the core's track, then a Metal3 line toward the stack
+    dr.box(top, "Metal1", SW_X - 0.07, yd, td + 0.145, yd + 0.3)
     via(dr, top, 1, td, yd + 0.15)
-    dr.box(top, "Metal2", td - 0.15, yd + 0.005, td + 0.15, 0.03)
-    dr.label(top, "Metal2", "d", td, yd + 2.0)
+    dr.box(top, "Metal2", td - 0.15, YDC - 0.145, td + 0.15, 0.03)
+    via(dr, top, 2, td, YDC)
+    dr.box(top, "Metal3", td - 0.2, YDC - 0.15, XDC + 0.2, YDC + 0.15)
+    dr.label(top, "Metal2", "dc", td, yd + 2.0)
     return yd
 
 
@@ -329,7 +340,7 @@ def corr_inverters(dr, top):
     dr.box(top, "Metal2", xv - 0.15, IV_P - 1.245, xv + 0.15, 1.045)
 
 
-def corr_mirror(dr, top, yd):
+def corr_mirror(dr, top):
     """output mirror standing, W 3u L 10u: dummy, dump diode (dn), diode (d), output (e), dummy;
     the diode and output share one poly plate, contacted in the slot between them; the dump
     diode has a plate of its own, contacted alike on its right"""
@@ -346,12 +357,6 @@ def corr_mirror(dr, top, yd):
             dr.box(top, "Cont", xg - 0.08, MR_Y + 0.8 + i, xg + 0.08, MR_Y + 0.96 + i)
         dr.box(top, "Metal1", xg - 0.12, MR_Y + 0.5, xg + 0.12, ytop + 0.16)
         dr.box(top, "Metal1", x + 3.0, ytop, xg, ytop + 0.16)
-    dr.box(top, "Metal1", xs[2], ytop, xs[2] + 0.3, yd + 0.3)               # d, up to the strap
-    # dn, up and over the d strap on Metal3 to the switches' strap
-    yn = yd - 0.2
-    dr.box(top, "Metal1", xs[1], ytop, xs[1] + 0.3, yn + 0.2)
-    via_tower(dr, top, xs[1] + 0.15, yn, 1, 3)
-    dr.box(top, "Metal3", xs[1] - 0.05, yn - 0.15, SW2_X + SW_D + 0.35, yn + 0.15)
     # dummies' gates, sources and drains on VSS; the sources' bar down to the substrate tie
     for x, xc in ((xs[0], xs[0] - 0.38), (xs[4], xs[4] + 3.38)):
         dr.box(top, "GatPoly", min(xc - 0.15, x), MR_Y + 0.34, max(xc + 0.15, x + 3.0), MR_Y + 10.34)
@@ -360,15 +365,21 @@ def corr_mirror(dr, top, yd):
         dr.box(top, "Metal1", xc - 0.12, MR_Y, xc + 0.12, ytop + 0.16)
         dr.box(top, "Metal1", min(xc, x), ytop, max(xc, x + 3.0), ytop + 0.16)
     dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[4] + 3.5, MR_Y + 0.3)
-    # e, up to Metal3 toward the cascodes
-    dr.box(top, "Metal1", xs[3] + 1.3, ytop - 0.07, xs[3] + 1.7, ytop + 0.23)
-    via_tower(dr, top, xs[3] + 1.5, ytop + 0.08, 1, 3)
-    return xs[3] + 1.5, ytop + 0.08
+    # dn, d and e up to Metal3 and over to the stack's Metal4
+    for x, net in zip(xs[1:4], ("dn", "d", "e")):
+        xc, yc = x + 1.5, ytop + 0.08
+        dr.box(top, "Metal1", xc - 0.2, ytop - 0.07, xc + 0.2, ytop + 0.23)
+        via_tower(dr, top, xc, yc, 1, 3)
+        yl, xl = CS_M3[net], CS_M4[net]
+        dr.box(top, "Metal3", xc - 0.2, yl - 0.15, xc + 0.2, yc + 0.2)
+        dr.box(top, "Metal3", xc - 0.2, yl - 0.15, xl + 0.2, yl + 0.15)
+        via(dr, top, 3, xl, yl)
+        dr.label(top, "Metal3", net, xc, yl)
 
 
-def corr_steering(dr, top, ye):
+def corr_steering(dr, top):
     """cascode gate steering and the enables' local inverters, a row of NMOS under two PMOS;
-    then the output cascodes on e, their gates from the row above"""
+    the pass devices take dc to go or gc"""
     nm = dr.pcell("nmos", w="0.3u", l="0.13u", ng=1)
     pm = dr.pcell("pmos", w="0.6u", l="0.13u", ng=1)
     x = LG_X
@@ -401,7 +412,7 @@ def corr_steering(dr, top, ye):
     for xd, xp in ((x + 0.58, pads[1]), (x + 7.57, pads[4])):
         dr.box(top, "Metal1", xd, LG_N, xd + 0.16, LG_P + 0.6)
         dr.box(top, "Metal1", min(xd, xp - 0.15), ym - 0.15, max(xd + 0.16, xp + 0.15), ym + 0.15)
-    # go, vcas, gc: jumpers between the pass devices, down on Metal2
+    # go, dc, gc: jumpers between the pass devices, down on Metal2
     for i in range(1, 4):
         dr.box(top, "Metal1", x + 1.5 * i + 0.58, LG_N, x + 1.5 * i + 1.73, LG_N + 0.3)
     xgo, xvc, xgc = x + 2.655, x + 4.6, x + 5.2
@@ -415,46 +426,73 @@ def corr_steering(dr, top, ye):
     tie(dr, top, "ptap1", x - 1.2, BLK_X1, LG_N - 1.3, 0.78)
     tie(dr, top, "ntap1", 42.0, x + 9.7, LG_P + 1.2, 1.0)
     dr.box(top, "NWell", 41.76, LG_P - 0.31, x + 9.94, LG_P + 2.44)
-    # output cascodes xco (out, go) and xcc (cmp, gc) on a shared source e
-    cc = dr.pcell("nmos", w="1u", l="2u", ng=1)
-    dr.place(top, cc, CC_X, CC_Y)
-    dr.place(top, cc, CC_X + 2.38, CC_Y)
-    ygo = gate_pad(dr, top, CC_X + 1.34, CC_Y + 1.0, 1)
-    ygc = gate_pad(dr, top, CC_X + 3.72, CC_Y + 1.0, 1)
-    dr.box(top, "Metal1", CC_X + 3.72, ygc - 0.15, xgc + 0.145, ygc + 0.15)
-    via(dr, top, 1, xgo, ygo)
-    via(dr, top, 1, xgc, ygc)
-    for xv in (xgo, xgc):
-        dr.box(top, "Metal2", xv - 0.15, ygo - 0.145, xv + 0.15, LG_N + 0.295)
-    # e: down from the mirror's Metal3 onto the shared source
-    xe = x + 4.0
-    via_tower(dr, top, xe, ye, 2, 3)
-    dr.box(top, "Metal2", xe - 0.15, CC_Y + 0.355, xe + 0.15, ye + 0.2)
-    dr.box(top, "Metal1", CC_X + 2.45, CC_Y + 0.35, xe + 0.15, CC_Y + 0.65)
-    via(dr, top, 1, xe, CC_Y + 0.5)
-    for xc, yo, net in ((CC_X + 0.15, CC_Y + 0.2, "out"), (CC_X + 4.91, CC_Y + 0.8, "cmp")):
-        dr.box(top, "Metal1", xc - 0.15, yo - 0.15, xc + 0.15, yo + 0.15)
-        via_tower(dr, top, xc, yo, 1, 3)
-        dr.box(top, "Metal3", xc - 0.2, yo - 0.15, BLK_X1, yo + 0.15)
-        dr.pin(top, "Metal3", net, BLK_X1 - 0.6, yo - 0.15, BLK_X1, yo + 0.15)
-    return xvc, x - 0.45, x + 8.76, ym
+    # go, gc and dc down to the stack's gates
+    for xv, r in ((xgo, 0), (xgc, 1), (xvc, 2)):
+        dr.box(top, "Metal2", xv - 0.15, CS_ROWS[r] - 0.575, xv + 0.15, LG_N + 0.295)
+        via(dr, top, 1, xv, CS_ROWS[r] - 0.43)
+    return x - 0.45, x + 8.76, ym
+
+
+def corr_stack(dr, top):
+    """the four long cascodes, W 1u L 16u, lying in a column: the output's two (xco on go, xcc on
+    gc) with their sources on e, the diode's (xmc) on d and the dump's (xdnc) on dn, sources at
+    the left end from the mirror's Metal4 lines, gates on pads under each device, dc and dnc
+    down on Metal2 onto their own devices' gates and drains"""
+    cs = dr.pcell("nmos", w="1u", l="16u", ng=1)
+    xl, xr = CS_X + 0.15, CS_X + 16.53                 # source and drain strips
+    for y, net in zip(CS_ROWS, ("e", "e", "d", "dn")):
+        dr.place(top, cs, CS_X, y)
+        xm, yc = CS_M4[net], y + 0.5
+        dr.box(top, "Metal4", xm - 0.15, yc - 0.2, xm + 0.15, CS_M3[net] + 0.2)
+        via_tower(dr, top, xm, yc, 2, 4)
+        dr.box(top, "Metal2", xm - 0.2, yc - 0.15, xl + 0.2, yc + 0.15)
+        dr.box(top, "Metal1", xl - 0.15, yc - 0.15, xl + 0.15, yc + 0.15)
+        via(dr, top, 1, xl, yc)
+    dr.label(top, "Metal2", "e", xl - 1.0, CS_ROWS[0] + 0.5)
+    # gates: go, gc, dc (from the steering row), dnc
+    for y, xg in zip(CS_ROWS, (LG_X + 2.655, LG_X + 5.2, LG_X + 4.6, XDNC)):
+        gate_pad(dr, top, xg, y, -1)
+    # out and cmp: drains to the pins
+    for y, net in zip(CS_ROWS[:2], ("out", "cmp")):
+        yc = y + 0.5
+        dr.box(top, "Metal1", xr - 0.15, yc - 0.15, xr + 0.15, yc + 0.15)
+        via_tower(dr, top, xr, yc, 1, 3)
+        dr.box(top, "Metal3", xr - 0.2, yc - 0.15, BLK_X1, yc + 0.15)
+        dr.pin(top, "Metal3", net, BLK_X1 - 0.6, yc - 0.15, BLK_X1, yc + 0.15)
+    # the diode cascodes: gate onto drain, and down from dc's and dnc's Metal3 lines
+    for y, xg, xt, yt in ((CS_ROWS[2], LG_X + 4.6, XDC, YDC), (CS_ROWS[3], XDNC, XDNC, YDNC)):
+        dr.box(top, "Metal1", xg - 0.15, y - 0.58, xr + 0.08, y - 0.28)
+        dr.box(top, "Metal1", xr - 0.08, y - 0.58, xr + 0.08, y)
+        dr.box(top, "Metal2", xt - 0.15, y - 0.575, xt + 0.15, yt + 0.145)
+        via(dr, top, 1, xt, y - 0.43)
+        via(dr, top, 2, xt, yt)
+
+
+def corr_keeper(dr, top):
+    """the dump's keeper, PMOS W 0.6u L 5u at the left of the steering row's well: gate on pa's
+    Metal4, source on the well tie, drain up to dnc's Metal3 line"""
+    x0, xpa = 41.95, TC_X + 2.53
+    dr.place(top, dr.pcell("pmos", w="0.6u", l="5u", ng=1), x0, LG_P)
+    dr.box(top, "pSD", x0 + 5.7, LG_P - 0.3, LG_X + 0.2, LG_P + 0.9)          # one with xiop's
+    yg = gate_pad(dr, top, xpa, LG_P, -1)
+    via_tower(dr, top, xpa, yg, 1, 4)
+    dr.box(top, "Metal1", x0 + 0.07, LG_P + 0.6, x0 + 0.23, LG_P + 1.7)      # vdd
+    xd, yd = x0 + 5.53, LG_P + 0.3
+    dr.box(top, "Metal1", xd - 0.15, yd - 0.15, xd + 0.15, yd + 0.15)
+    via_tower(dr, top, xd, yd, 1, 3)
+    dr.box(top, "Metal3", xd - 0.15, yd - 0.2, xd + 0.15, YDNC + 0.15)
 
 
 def draw(dr):
     top = dr.ly.create_cell("cb_corr")
     corr_core(dr, top)
-    yd = corr_switches(dr, top)
+    corr_switches(dr, top)
     corr_inverters(dr, top)
-    xe, ye = corr_mirror(dr, top, yd)
-    xvc, xoe, xce, ym = corr_steering(dr, top, ye)
+    corr_mirror(dr, top)
+    xoe, xce, ym = corr_steering(dr, top)
+    corr_stack(dr, top)
+    corr_keeper(dr, top)
     yvc = corr_turnaround(dr, top)
-
-    # e from the mirror to the cascodes
-    dr.box(top, "Metal3", xe - 0.2, ye - 0.15, LG_X + 4.2, ye + 0.15)
-    dr.label(top, "Metal3", "e", xe + 5.0, ye)
-    # vcas: the steering row to the turnaround cascode's gate and the pin
-    dr.box(top, "Metal2", xvc - 0.15, yvc - 0.145, xvc + 0.15, LG_N + 0.295)
-    via(dr, top, 2, xvc, yvc)
     dr.pin(top, "Metal3", "vcas", BLK_X1 - 0.6, yvc - 0.15, BLK_X1, yvc + 0.15)
     # out_en up to the row of its switch; cmp_en out to the right edge
     y_oe = SW_Y + 0.075 - 0.43
