@@ -46,6 +46,8 @@ class Config:
     specs: list[dict]
     benches: dict[str, dict]
     layouts: set[str]
+    kit_cells: set[str] = field(default_factory=set)
+    all_drawn: bool = False
     report: dict = field(default_factory=dict)
     values: list[dict] = field(default_factory=list)
     table: dict[str, str] = field(default_factory=dict)
@@ -75,9 +77,13 @@ def load_config(path: Path, runs: Path) -> Config:
     layouts = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
     if "layout" in data.get("library", {}):
         layouts |= set(data["library"].get("cells", []))
+    kit = {cell["name"] for cell in data.get("cell", [])
+           if cell["name"].startswith("sg13g2_") and cell.get("parasitics")}
+    library = set(data.get("library", {}).get("cells", []))
     config = Config(name=data.get("name", path.stem), path=path, kind=data.get("kind", ""),
                     specs=data.get("spec", []),
-                    benches={b["name"]: b for b in data.get("bench", [])}, layouts=layouts)
+                    benches={b["name"]: b for b in data.get("bench", [])}, layouts=layouts,
+                    kit_cells=kit, all_drawn=bool(library) and library <= layouts)
     out = runs / config.name
     report = out / "report.json"
     values = out / "spec" / "values.csv"
@@ -90,8 +96,11 @@ def load_config(path: Path, runs: Path) -> Config:
         config.values = list(csv.DictReader(handle))
     for line in table.read_text().splitlines()[2:]:
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            config.table[cells[0]] = cells[7]
+        if len(cells) != 8:
+            raise Missing(f"{config.name}: spec/table.md has a line of {len(cells)} columns: {line}")
+        if cells[0] in config.table:
+            raise Missing(f"{config.name}: spec/table.md has two rows called {cells[0]!r}")
+        config.table[cells[0]] = cells[7]
     return config
 
 
@@ -153,24 +162,23 @@ def row_corners(config: Config, spec: dict) -> list[str]:
 
 
 def source(config: Config, bench: str) -> str:
-    """Where a bench's figure comes from: schematic, extracted layout, model, logic or flow."""
+    """The project's finer mark of a bench's figure: which netlists it simulates."""
     if config.kind == "analog":
-        return "extracted"
+        return "extracted block"
     entry = config.benches.get(bench, {})
     if bench == "model":
-        return "model; transistors with the core extracted"
+        return "model; transistors extracted"
     if bench == "logic":
         return "RTL in Icarus"
     if bench == "flow":
         return "routed layout (OpenROAD)"
     cells = entry.get("cell")
+    cells = [cells] if isinstance(cells, str) else cells
+    if cells is not None and not set(cells) - config.layouts - config.kit_cells:
+        return "extracted"
     if cells is not None:
-        cells = [cells] if isinstance(cells, str) else cells
-        drawn = sorted(set(cells) & config.layouts)
-        return "extracted core" if drawn else "schematic"
-    if not config.layouts:
         return "schematic"
-    return "extracted core"
+    return "extracted" if config.all_drawn else "extracted core"
 
 
 def fmt(value: float) -> str:
@@ -203,15 +211,12 @@ def limit_text(spec: dict) -> str:
 
 
 def status(config: Config, spec: dict) -> str:
-    if spec.get("stretch"):
-        words = config.table.get(spec.get("about", spec["name"]), "")
-        state = words.split(" on ")[0] if words else "printed"
-        return f"stretch: {state}"
-    items = {i["name"]: i["status"] for i in config.report["checks"]["spec"]["items"]}
-    state = items.get(spec["name"])
-    if state is None:
-        raise Missing(f"{config.name}: report.json has no status for row {spec['name']}")
-    return {"pass": "met", "fail": "missed"}.get(state, state)
+    """signoff's own words for the row, as its spec/table.md prints them"""
+    key = spec.get("about", spec["name"])
+    words = config.table.get(key)
+    if not words:
+        raise Missing(f"{config.name}: spec/table.md has no status for row {spec['name']}")
+    return words
 
 
 def results(config: Config) -> list[str]:
@@ -432,12 +437,13 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "",
         f"Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit "
         f"{head} (each source that the run read has the hash that report.json records): {runs}. "
-        "Source of a figure: *extracted core* means cb_nsplit, cb_psplit and cb_corr simulated "
-        "from their extracted layouts (capacitance) and cb_bias, cb_refmirror, cb_cmp and the kit's "
-        "buffers from their schematics, with junction areas and estimated wire loads (signoff's own "
-        "mark for such a figure is 'schematic', since not every block is drawn); *extracted* a "
-        "drawn block alone; *schematic* every block from its schematic; *model* the Verilog-A "
-        "model with parameters from block runs at the same corner.",
+        "The status column is signoff's own, as its table of each configuration prints it; the "
+        "column *from* is the project's finer mark: *extracted* means every analog block of the "
+        "bench simulated from its extracted layout (capacitance) and the kit's buffers from the "
+        "kit's layouts, extracted; *extracted block* a drawn block alone in its own "
+        "configuration; *schematic* the blocks from their schematics (the mismatch row, as the "
+        "specification states it); *model* the Verilog-A model with parameters from block runs "
+        "at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.",
         "",
         "## What it is",
         "",

@@ -1,5 +1,5 @@
-"""plot_core: the drawn cells side by side in one PNG, in the kit's layer colours, each titled
-with its name and size.
+"""plot_core: the drawn cells in one PNG at one scale, in rows of three, in the kit's layer
+colours, each titled with its name and size.
 
     python3 layout/plot_core.py -o doc/layout_core.png CELL.gds [CELL.gds ...]
 """
@@ -24,7 +24,8 @@ from rule_margins import Cell, MeasurementError  # noqa: E402
 LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 TITLE_LAYER = (255, 0)     # not in the kit's layer table
 MAX_W, MAX_H = 1200, 600   # pixels
-GAP = 0.08                 # between cells, of the row's width
+GAP = 0.06                 # between cells, of the widest row's width
+COLUMNS = 3                # cells a row
 TITLE_H = 0.07             # title height, of the tallest cell's
 MAX_BYTES = 300_000
 
@@ -33,34 +34,40 @@ def um(x: float) -> str:
     return f"{x:.1f}"
 
 
-def compose(cells: list[Cell]) -> tuple[kdb.Layout, list[str]]:
-    """one layout: the cells in a row on a common baseline, a title over each"""
+def compose(cells: list[Cell], columns: int = COLUMNS) -> tuple[kdb.Layout, list[str]]:
+    """one layout at one scale: the cells in rows of `columns`, each row on a common baseline,
+    a title over each cell, its slot as wide as the cell or its title"""
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("layout_core")
     title = ly.layer(*TITLE_LAYER)
     boxes = [c.top.dbbox() for c in cells]
-    width = sum(b.width() for b in boxes)
-    height = max(b.height() for b in boxes)
-    gap = GAP * width
-    text_h = TITLE_H * height
+    text_h = TITLE_H * max(b.height() for b in boxes)
     gen = kdb.TextGenerator.default_generator()
-    x = 0.0
-    titles = []
-    for cell, box in zip(cells, boxes):
-        copy = ly.create_cell(cell.name)
-        copy.copy_tree(cell.top)
-        top.insert(kdb.DCellInstArray(copy.cell_index(),
-                                      kdb.DTrans(x - box.left, -box.bottom)))
-        words = f"{cell.name}  {um(box.width())} x {um(box.height())} um"
-        text = gen.text(words, ly.dbu, text_h)
-        tb = text.bbox()
-        dx = round((x + box.width() / 2) / ly.dbu) - tb.center().x
-        dy = round((height + 0.6 * text_h) / ly.dbu) - tb.bottom
-        top.shapes(title).insert(text.moved(dx, dy))
-        titles.append(words)
-        x += box.width() + gap
-    return ly, titles
+    words = [f"{c.name}  {um(b.width())} x {um(b.height())} um" for c, b in zip(cells, boxes)]
+    texts = [gen.text(w, ly.dbu, text_h) for w in words]
+    slots = [max(b.width(), t.bbox().width() * ly.dbu) for b, t in zip(boxes, texts)]
+    gap = GAP * max(sum(slots[i:i + columns]) for i in range(0, len(cells), columns))
+    base = 0.0
+    for first in range(0, len(cells), columns):
+        row = range(first, min(first + columns, len(cells)))
+        height = max(boxes[i].height() for i in row)
+        base -= height + 2.0 * text_h
+        x = 0.0
+        for i in row:
+            box = boxes[i]
+            copy = ly.create_cell(cells[i].name)
+            copy.copy_tree(cells[i].top)
+            left = x + (slots[i] - box.width()) / 2
+            top.insert(kdb.DCellInstArray(copy.cell_index(),
+                                          kdb.DTrans(left - box.left, base - box.bottom)))
+            tb = texts[i].bbox()
+            dx = round((x + slots[i] / 2) / ly.dbu) - tb.center().x
+            dy = round((base + height + 0.6 * text_h) / ly.dbu) - tb.bottom
+            top.shapes(title).insert(texts[i].moved(dx, dy))
+            x += slots[i] + gap
+        base -= gap / 2
+    return ly, words
 
 
 def image_size(box: kdb.DBox) -> tuple[int, int]:
@@ -134,7 +141,7 @@ def plot(gds: list[str], out: Path) -> str:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="plot_core", description=__doc__.splitlines()[0])
     parser.add_argument("-o", "--out", required=True, type=Path, help="PNG to write")
-    parser.add_argument("gds", nargs="+", help="one GDS a cell, left to right")
+    parser.add_argument("gds", nargs="+", help="one GDS a cell, left to right, row by row")
     args = parser.parse_args(argv)
     try:
         print(plot(args.gds, args.out))

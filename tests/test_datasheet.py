@@ -66,9 +66,12 @@ def tree(tmp_path, monkeypatch, values, status="pass", deck="* b\n"):
         rows = csv.writer(out)
         rows.writerow(["row", "where", "value", "unit", "netlist"])
         rows.writerows([r, w, v, "", "layout"] for r, w, v in values)
+    words = {"pass": "met", "fail": "missed"}[status]
     (spec / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-        "| gain within 1 | at least 14 | 12 | | typ | 12 | 16 | missed on the layout (stretch) |\n")
+        f"| gain of blk | at least 10, at most 20 | 16 | | slow | 12 | 16 | {words} |\n"
+        "| gain within 1 | at least 14 | 12 | | typ | 12 | 16 | missed on the layout (stretch) |\n"
+        "| gain over mismatch | at least 5, at most 25 | 9 | | typ | -7 | 9 | met on the schematic |\n")
     report = {"verdict": "PASS", "inputs": {"benches/b.sp": hashlib.sha256(b"* b\n").hexdigest()},
               "checks": {"spec": {"items": [{"name": "gain", "status": status, "text": ""},
                                           {"name": "gain_mc", "status": "pass", "text": ""}]}}}
@@ -85,9 +88,27 @@ def test_rows_with_figures_at_every_corner(tmp_path, monkeypatch):
     gain = next(line for line in lines if line.startswith("| gain |"))
     assert "| 10 to 20 |" in gain and "| 12 | 16 | - |" in gain and gain.endswith("| met |")
     stretch = next(line for line in lines if line.startswith("| gain_stretch |"))
-    assert stretch.endswith("| stretch: missed |")
+    assert stretch.endswith("| missed on the layout (stretch) |")
     mc = next(line for line in lines if line.startswith("| gain_mc |"))
     assert "| -7 to 9 | - | - |" in mc and "(3sigma of 4 samples)" in mc
+    assert mc.endswith("| extracted block | met on the schematic |")
+
+
+def test_a_row_missing_from_signoffs_table_fails(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 16),
+                                          ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16),
+                                          ("gain_mc", "typ, 3sigma of 4 samples", -7), ("gain_mc", "typ, 3sigma of 4 samples", 9)])
+    del config.table["gain over mismatch"]
+    with pytest.raises(ds.Missing, match="no status for row gain_mc"):
+        ds.results(config)
+
+
+def test_a_garbled_table_line_fails(tmp_path, monkeypatch):
+    tree(tmp_path, monkeypatch, [("gain", "typ", 12)])
+    table = tmp_path / "build" / "signoff" / "blk" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| gain cut | at least 1 |\n")
+    with pytest.raises(ds.Missing, match="columns"):
+        ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
 
 
 def test_a_mismatch_row_without_its_typical_figure_fails(tmp_path, monkeypatch):

@@ -17,7 +17,11 @@ from wavegen import ROOT
 SCRIPT = ROOT / "layout" / "plot_core.py"
 LYP = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-pytestmark = pytest.mark.skipif(not LYP.is_file(), reason="the kit's layer properties")
+
+@pytest.fixture(autouse=True)
+def kit_layers():
+    """the picture needs the kit's layer properties: without them every test here fails"""
+    assert LYP.is_file(), f"no layer properties of the kit at {LYP} (is PDK_ROOT set?)"
 
 
 def block(path, name, w, h):
