@@ -7,7 +7,7 @@ the rows, its bottom plate on vss. vcas stays in the right half (Metal3 at y 4.2
 top plate), np and nn come up the left edge (np Metal3, nn Metal2), and the kit gates' lines
 stay at the top left."""
 
-from common import Placed, poly_contact, snap, tie, via, via_tower
+from common import Placed, gate_contact, snap, tie, via, via_tower
 
 XR = 75.3                                   # right edge
 ROW1, ROW2 = 1.2, 3.6                       # xnd; xnb and xd (Activ bottoms)
@@ -23,27 +23,7 @@ Y_IN = KIT_Y + 1.685                        # kit gates' input pads
 MIM_X, MIM_Y = XR - 18.9, 0.6               # MIM's lower left corner (its Metal5 0.6 beyond)
 
 
-def strip_via(dr, cell, x, y):
-    """Via1 on a contact strip, its Metal1 padded to V1.c1"""
-    dr.box(cell, "Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
-    via(dr, cell, 1, x, y)
-
-
-def gate_pad(dr, cell, gate, y_gate, yc, xc=None):
-    """a gate contact at (xc, yc), by default the gate's middle; its poly neck, no wider than
-    the gate, from the gate's edge at y_gate"""
-    g0, g1 = gate
-    xc = snap((g0 + g1) / 2) if xc is None else xc
-    dr.box(cell, "GatPoly", max(g0, xc - 0.15), min(y_gate, yc), min(g1, xc + 0.15),
-           max(y_gate, yc))
-    poly_contact(dr, cell, xc, yc)
-    return xc
-
-
-def ptap_row(dr, cell, x0, x1, y):
-    """a substrate tie 0.6 tall, Metal1 over all of it"""
-    tie(dr, cell, "ptap1", x0, x1, y, 0.6)
-    dr.box(cell, "Metal1", x0 + 0.07, y + 0.07, x1 - 0.07, y + 0.53)
+STRIP_PAD = (0.21, 0.45)    # Metal1 under a Via1 on a contact strip: V1.c1 and M1.d
 
 
 def mim_top_via(dr, cell, x, y, x_plate):
@@ -60,17 +40,17 @@ def draw(dr):
 
     # substrate ties, joined at the right edge
     for y in TIES:
-        ptap_row(dr, top, 0.0, XR - 0.6, y)
+        tie(dr, top, "ptap1", 0.0, XR - 0.6, y, 0.6, cover=True)
     dr.box(top, "Metal1", XR - 0.9, TIES[0] + 0.02, XR, TIES[2] + 0.58)
 
     # xnd: W 0.15u L 72u, nn on the left, vss on the right, gate contacted under the vcas line
     nd = Placed(dr, top, dr.pcell("nmos", w="0.15u", l="72u", ng=1), XL, ROW1)
     xs, xdr = nd.strips
     dr.box(top, "Metal1", xdr - 0.08, TIES[0] + 0.5, xdr + 0.08, ROW1 + 0.28)
-    strip_via(dr, top, xs, ROW1 + 0.15)
+    via(dr, top, 1, xs, ROW1 + 0.15, pad=STRIP_PAD)
     dr.box(top, "Metal2", X_NN - 0.15, ROW1, xs + 0.15, ROW1 + 0.3)
     x_gnd = 46.5                                   # right of the vcas diode
-    gate_pad(dr, top, nd.gates[0], ROW1 + 0.3, ROW1 + 0.5, x_gnd)
+    gate_contact(dr, top, nd.gates[0], ROW1 + 0.3, ROW1 + 0.5, x_gnd)
     via_tower(dr, top, x_gnd, ROW1 + 0.5, 1, 3)
     dr.box(top, "Metal3", x_gnd - 0.15, ROW1 + 0.35, x_gnd + 0.15, Y_VCAS)
 
@@ -78,10 +58,10 @@ def draw(dr):
     nb = Placed(dr, top, dr.pcell("nmos", w="0.15u", l="36u", ng=1), XL, ROW2)
     xs, xdr = nb.strips
     dr.box(top, "Metal1", xdr - 0.08, TIES[1] + 0.5, xdr + 0.08, ROW2 + 0.28)
-    strip_via(dr, top, xs, ROW2 + 0.15)
+    via(dr, top, 1, xs, ROW2 + 0.15, pad=STRIP_PAD)
     via_tower(dr, top, xs, ROW2 + 0.15, 1, 3)
     x_gnb = nb.gates[0][1] - 0.45
-    gate_pad(dr, top, nb.gates[0], ROW2 + 0.3, ROW2 + 0.5, x_gnb)
+    gate_contact(dr, top, nb.gates[0], ROW2 + 0.3, ROW2 + 0.5, x_gnb)
     via_tower(dr, top, x_gnb, ROW2 + 0.5, 1, 3)
 
     # xd, the vcas diode, W 0.3u L 4u: gate onto its right (drain) strip
@@ -89,7 +69,7 @@ def draw(dr):
     xs, xdr = d.strips
     dr.box(top, "Metal1", xs - 0.08, TIES[1] + 0.5, xs + 0.08, ROW2 + 0.3)
     x_gd = d.gates[0][1] - 0.85
-    gate_pad(dr, top, d.gates[0], ROW2 + 0.3, Y_VCAS, x_gd)
+    gate_contact(dr, top, d.gates[0], ROW2 + 0.3, Y_VCAS, x_gd)
     dr.box(top, "Metal1", x_gd - 0.15, Y_VCAS - 0.15, xdr + 0.08, Y_VCAS + 0.15)
     dr.box(top, "Metal1", xdr - 0.08, ROW2, xdr + 0.08, Y_VCAS + 0.15)
     via_tower(dr, top, x_gd, Y_VCAS, 1, 3)
@@ -115,7 +95,7 @@ def draw(dr):
     dr.box(top, "Cont", xs - 0.08, 5.87, xs + 0.08, 6.03)
     dr.box(top, "Metal1", xs - 0.15, 5.8, xs + 0.15, 6.1)
     dr.box(top, "Metal1", xs - 0.08, TIES[2] + 0.5, xs + 0.08, 6.2)
-    strip_via(dr, top, xdr, 7.2)
+    via(dr, top, 1, xdr, 7.2, pad=STRIP_PAD)
     dr.box(top, "Metal2", X_NN - 0.15, 7.05, xdr + 0.15, 7.35)
 
     # PMOS in one well: xpd (ndump diode), xpc (nn), xpa (np), xlp (np); gates on the ndump bus
@@ -131,23 +111,23 @@ def draw(dr):
         dr.box(top, "Metal1", xs - 0.08, p[k].y1, xs + 0.08, NTAP_Y + 0.5)
     bus_x1 = 0.0
     for k in ("xpd", "xpc", "xpa"):                # gates down onto the bus
-        xc = gate_pad(dr, top, p[k].gates[0], PM_Y, PM_Y - 0.25)
+        xc = gate_contact(dr, top, p[k].gates[0], PM_Y, PM_Y - 0.25)
         bus_x1 = xc + 0.15
     dr.box(top, "Metal1", 0.0, BUS[0], bus_x1, BUS[1])
     dr.pin(top, "Metal1", "ndump", 0.0, BUS[0], 0.5, BUS[1])
     xdd = p["xpd"].strips[1]                       # the diode's drain onto the bus
     dr.box(top, "Metal1", xdd - 0.08, BUS[0], xdd + 0.08, PM_Y)
     xdc = p["xpc"].strips[1]                       # nn
-    strip_via(dr, top, xdc, PM_Y + 0.5)
+    via(dr, top, 1, xdc, PM_Y + 0.5, pad=STRIP_PAD)
     dr.box(top, "Metal2", X_NN - 0.15, PM_Y + 0.35, xdc + 0.15, PM_Y + 0.65)
     y_np = PM_Y + 0.25                             # np, Metal3
     for k in ("xpa", "xlp"):
         x = p[k].strips[1]
-        strip_via(dr, top, x, y_np)
+        via(dr, top, 1, x, y_np, pad=STRIP_PAD)
         via_tower(dr, top, x, y_np, 1, 3)
     dr.box(top, "Metal3", X_NP - 0.15, y_np - 0.15, p["xlp"].strips[1] + 0.2, y_np + 0.15)
     # xlp's gate up onto its source
-    xc = gate_pad(dr, top, p["xlp"].gates[0], p["xlp"].y1, p["xlp"].y1 + 0.45)
+    xc = gate_contact(dr, top, p["xlp"].gates[0], p["xlp"].y1, p["xlp"].y1 + 0.45)
     xs = p["xlp"].strips[0]
     dr.box(top, "Metal1", xs - 0.08, p["xlp"].y1 + 0.3, xc, p["xlp"].y1 + 0.6)
     # the well tie over the PMOS and the well under them all, joined to the kit gates' well

@@ -11,7 +11,7 @@ plates on VSS through a Metal5 tab at the axis, their top plates brought out on 
 landings at the ends of the node and vs lines. Sizes in um, u the distance from the axis.
 """
 
-from common import Placed, boxes, poly_contact, tie, via, via_tower
+from common import Placed, boxes, gate_contact, tie, via, via_tower
 
 AX = 9.3                  # the axis; the cell spans 0 .. 2 AX
 TOP = 16.4                # top edge, where the digital pins are
@@ -73,23 +73,11 @@ def hbox(dr, top, layer, s, u0, y0, u1, y1):
     dr.box(top, layer, X(s, u0), y0, X(s, u1), y1)
 
 
-def stack(dr, top, x, y, lo, hi, w=PAD):
-    """vias from Metal<lo> to Metal<hi> at (x, y), a pad on every metal between; the end metals
-    are the caller's"""
-    via_tower(dr, top, x, y, lo, hi, pad=w)
-
-
 def mos(dr, top, dev, s, u, y, src_inner):
     """a MOS PCell on side s, its Activ from u outward, the source strip toward the axis or away"""
     w = boxes(dr, dev, "Activ")[0][2]
     return Placed(dr, top, dev, X(s, u) if s > 0 else X(s, u) - w, y,
                   flip=src_inner if s < 0 else not src_inner)
-
-
-def gate_pad(dr, top, x, gate, y_act, y):
-    """a gate contact at (x, y) below its channel: a neck of the gate's poly down to the pad"""
-    dr.box(top, "GatPoly", gate[0], y, gate[1], y_act)
-    poly_contact(dr, top, x, y)
 
 
 def draw_rails(dr, top):
@@ -114,7 +102,7 @@ def draw_tail(dr, top):
         hbox(dr, top, "GatPoly", s, 0.33, ym - 0.15, 0.63, ym + 0.15)
         hbox(dr, top, "Cont", s, 0.40, ym - 0.08, 0.56, ym + 0.08)
     dr.box(top, "Metal1", AX - 0.63, ym - 0.15, AX + 0.63, ym + 0.15)
-    stack(dr, top, AX, ym, 1, 3)
+    via_tower(dr, top, AX, ym, 1, 3, pad=PAD)
     dr.box(top, "Metal3", AX - 0.15, ym - 0.15, AX + 0.15, TRACKS3["clk"] + 0.15)
     dr.label(top, "Metal3", "clk", AX, Y_CLK + 1.0)
     # p: the tail's drain and the pair's sources
@@ -163,12 +151,12 @@ def draw_switch(dr, top, s, dev, y, y_gate, drive):
     m = mos(dr, top, dev, s, 4.8, y, src_inner=True)
     yc = y + 0.15
     hbox(dr, top, "Metal1", s, U_VG - 0.145, y, 5.03, y + 0.3)
-    stack(dr, top, X(s, U_VG), yc, 1, 3)
+    via_tower(dr, top, X(s, U_VG), yc, 1, 3, pad=PAD)
     hbox(dr, top, "Metal1", s, 5.38, y, U_NODE + 0.145, y + 0.3)
     via(dr, top, 1, X(s, U_NODE), yc)
     xg = X(s, 5.205)
-    gate_pad(dr, top, xg, m.gates[0], y, y_gate)
-    stack(dr, top, xg, y_gate, 1, 4)
+    gate_contact(dr, top, m.gates[0], y, y_gate, xg)
+    via_tower(dr, top, xg, y_gate, 1, 4, pad=PAD)
     u_drive = U_SW if drive == "sw" else U_SWB
     hbox(dr, top, "Metal4", s, 5.055, y_gate - 0.15, u_drive + 0.15, y_gate + 0.15)
 
@@ -194,8 +182,8 @@ def draw_pmos_row(dr, top, s):
     # clk on the precharge gates
     for m in (m7, m9):
         xg = (m.gates[0][0] + m.gates[0][1]) / 2
-        gate_pad(dr, top, xg, m.gates[0], Y_P + 1.0, Y_CLK)
-        stack(dr, top, xg, Y_CLK, 1, 3)
+        gate_contact(dr, top, m.gates[0], Y_P + 1.0, Y_CLK, xg)
+        via_tower(dr, top, xg, Y_CLK, 1, 3, pad=PAD)
     # sources into the VDD rail
     for u in (0.59, 2.38, 2.98):
         hbox(dr, top, "Metal1", s, u - 0.08, Y_P + 1.4, u + 0.08, Y_S)
@@ -219,7 +207,7 @@ def draw_node_lines(dr, top, s, net, mim):
     hbox(dr, top, "Metal2", s, 1.54, Y_LINE - 0.15, U_EDGE + 0.15, Y_LINE + 0.15)
     hbox(dr, top, "Metal2", s, U_NODE - 0.1, Y_LINE - 0.15, U_NODE + 0.1, Y_P + 1.5)
     xl = X(s, U_NODE)
-    stack(dr, top, xl, Y_LINE, 2, 5, w=0.4)
+    via_tower(dr, top, xl, Y_LINE, 2, 5, pad=0.4)
     dr.box(top, "Metal5", xl - 0.31, Y_LINE - 0.31, xl + 0.31, Y_LINE + 0.31)
     dr.box(top, "TopVia1", xl - 0.21, Y_LINE - 0.21, xl + 0.21, Y_LINE + 0.21)
     plate = boxes(dr, mim, "TopMetal1")[0]
@@ -246,7 +234,7 @@ def draw_mims(dr, top):
         mims[name] = cap
     dr.box(top, "Metal5", AX - 1.2, 0.1, AX + 1.2, MIM_C[1] - 2.4)
     for s in (-1, 1):
-        stack(dr, top, X(s, 1.0), 0.3, 1, 5, w=0.4)
+        via_tower(dr, top, X(s, 1.0), 0.3, 1, 5, pad=0.4)
     return mims
 
 
@@ -286,7 +274,7 @@ def draw_routes(dr, top, spots):
             via(dr, top, 1, x, y)
             y0, y1 = min(y, yt) - 0.145, max(y, yt) + 0.145
             dr.box(top, "Metal2", x - STUB / 2, y0, x + STUB / 2, max(y1, y0 + 0.56))
-            stack(dr, top, x, yt, 2, 4 if metal == "Metal4" else 3)
+            via_tower(dr, top, x, yt, 2, 4 if metal == "Metal4" else 3, pad=PAD)
             xs.append(x)
         if net == "clk":
             xs.append(AX - 0.15)

@@ -5,7 +5,7 @@ gate net; below it the NMOS periphery: the steering switches under the bundle of
 drain tracks, the trim inverters, the output mirror standing, the cascode gate steering, the
 output cascodes and the I_A turnaround (four stacks of four W 1u L 10u units a side)."""
 
-from common import contact_row, poly_contact, tie, via, via_tower
+from common import contact_row, gate_contact, tie, via, via_tower
 
 
 def plate_contacts(dr, cell, x0, x1, yc):
@@ -15,11 +15,10 @@ def plate_contacts(dr, cell, x0, x1, yc):
 
 
 def gate_pad(dr, cell, xc, ye, side):
-    """a gate contact 0.43 um beyond the Activ edge ye (side +1 above, -1 below), its poly neck
-    from the gate's end; returns the pad's centre y"""
+    """a wide gate's contact at xc, 0.43 um beyond its Activ edge ye (side +1 above, -1 below);
+    returns the pad's centre y"""
     yc = ye + side * 0.43
-    dr.box(cell, "GatPoly", xc - 0.15, ye + side * 0.17, xc + 0.15, yc)
-    poly_contact(dr, cell, xc, yc)
+    gate_contact(dr, cell, (xc - 0.15, xc + 0.15), ye + side * 0.17, yc, xc)
     return yc
 
 

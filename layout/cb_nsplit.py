@@ -16,8 +16,7 @@ def gate_head(dr, cell, x0, x1, y, pitch=1.0):
 
 def tie_row(dr, cell, x0, x1, y, x_trunk):
     """substrate tie 0.6 um high, strapped on Metal2 to the vss trunk at x_trunk"""
-    tie(dr, cell, "ptap1", x0, x1, y, 0.6)
-    dr.box(cell, "Metal1", x0 + 0.07, y + 0.07, x1 - 0.07, y + 0.53)
+    tie(dr, cell, "ptap1", x0, x1, y, 0.6, cover=True)
     dr.box(cell, "Metal2", x0 + 0.07, y + 0.1, x_trunk + 0.4, y + 0.5)
     n = int((x1 - x0 - 1.0) / 5.0)
     for i in range(n + 1):

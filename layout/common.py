@@ -171,7 +171,21 @@ def poly_contact(dr, cell, x, y):
     dr.box(cell, "Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
-def tie(dr, cell, kind, x0, x1, y0, h):
-    """a well tie (ntap1) or substrate tie (ptap1) from x0 to x1, h tall, bottom at y0"""
+def gate_contact(dr, cell, gate, y_edge, yc, xc=None):
+    """a gate's contact at (xc, yc), xc the gate's middle by default: a poly neck no wider than
+    the gate or the pad, from the gate's end at y_edge to the pad; returns xc"""
+    g0, g1 = gate
+    xc = snap((g0 + g1) / 2) if xc is None else xc
+    dr.box(cell, "GatPoly", max(g0, xc - 0.15), min(y_edge, yc), min(g1, xc + 0.15),
+           max(y_edge, yc))
+    poly_contact(dr, cell, xc, yc)
+    return xc
+
+
+def tie(dr, cell, kind, x0, x1, y0, h, cover=False):
+    """a well tie (ntap1) or substrate tie (ptap1) from x0 to x1, h tall, bottom at y0; cover:
+    Metal1 over all of it (the PCell's own Metal1 leaves its edges bare)"""
     dr.place(cell, dr.pcell(kind, w=f"{snap(x1 - x0):.3f}u", l=f"{snap(h):.3f}u"), x0, y0)
+    if cover:
+        dr.box(cell, "Metal1", x0 + 0.07, y0 + 0.07, x1 - 0.07, y0 + h - 0.07)
 

@@ -182,3 +182,58 @@ Each entry is a failure met in a simulation of this project, with the run that s
   against 0.2701 from the node's R and C (a test deck, 400 time points a period).
 - Also: ngspice's integration of the squared ripple reads 9 % low at 20 time points a period;
   the model runs at 100 points a period (0.4 % low).
+
+## cb_corr: e above d, three attempts to make the output follow its diode
+- Seen: corr_kcc, K_CC at code 12: 2.063 / 1.985 / 2.171 (typ / slow / fast), e 44 / -15 / 126 mV
+  from d; the pre-trim I_OUT at fast +10 %, trim_headroom 11.5 % there (the limit then 10 %).
+- Attempt 1, a cascode on vcas over the diode, as the outputs' (read from the DC run's operating
+  points, not simulated): with its source held by the diode at d (0.13-0.25 V) its gate drive
+  exceeds what 100 nA needs, so it sinks into triode and e stays at vcas less a V_GS; as a
+  wide-swing mirror (gates from the cascode's top) the diode's drain would sit at e, above the
+  gate's own 0.13 V at fast.
+- Attempt 2, a diode-connected cascode W 1u L 2u on d, the output cascodes its twins with their
+  gates on its top dc (scratch DC runs of cb_corr alone): 2.022 / 2.001 / 2.050, e 9 / 1.5 / 16 mV
+  above d. Cause: the cascodes' DIBL, out at 0.6-0.99 V against the diode cascode's 0.2 V.
+- Attempt 3, the same at L 8u and 16u, W 0.3u to 1u: L 8u W 1u 2.018 / 2.000 / 2.041; W 0.5u
+  2.038 at fast but dc 0.64 V at slow, where the on steering switches (NMOS, gate at VDD) dropped
+  27 mV at code 31; W 0.3u put dc at 0.68 V and turned them off (K_CC 2.42 for 2.59 at code 31).
+- Fix: W 1u L 16u (dc 0.60 V at slow, 12 mV across the switches at code 31): 2.016 / 1.999 /
+  2.037, extracted 2.016 / 1.999 / 2.037 (`signoff run signoff/cb_corr.toml`). The rest at fast
+  is the I_A turnaround's copy, 2 % high (the core alone on its own I_A: 2.019). trim_headroom
+  22.3 / 21.4 / 19.9 % (`window`), and the row's limit is now 15 %. IOUT's low end moved: at
+  slow e sits at d, 0.246 V, 16 mV above vcas's old e (scratch swing of cb_corr alone 1.00 %,
+  0.81 % before).
+
+## cb_corr: the last trim step halved at fast once e followed d
+- Seen: model bench, core = 0, at fast: trim_dnl 0.51 (limit 0.5), the code 30 to 31 step
+  0.49 nominal steps, the steps falling from code 27 on (0.98, 0.90, 0.87, 0.73, 0.49).
+- Cause: the dump stack carries only the off pairs; at code 31 none, so dnc fell toward VSS
+  while dc sat at 0.36 V. The dump switches of the on pairs (gate at VSS) then had V_GS near 0
+  and 0.36 V of V_DS, and leaked I_CORR into the dump at ff 70 C. The old dump diode sat tens of
+  mV under d, so its switches saw little V_DS.
+- Fix: a keeper, PMOS W 0.6u L 5u on pa (about 12 nA), into dnc: every step at fast within
+  0.89-1.03 nominal steps (scratch DC runs at all 32 codes; two unit pairs as the keeper gave
+  0.85, four 0.97).
+
+## cb_bias layout: open VSS and Metal1 notches at the substrate ties
+- Seen: the first DRC and LVS of cb_bias: vss open, M1.b notches, Gat.d and Cnt.f at xlp, M1.d
+  (minimum area) at the W 0.15u devices' drains.
+- Cause: the kit's ptap1 at 0.6 um has Metal1 only from 0.17 to 0.43 um, under the straps'
+  reach; a 0.3 um poly neck on a 0.13 um gate came within 0.07 um of Activ; 0.21 x 0.29 um via
+  pads on the narrow strips.
+- Fix: Metal1 over the whole tie, a neck no wider than the gate until clear of Activ, pads of
+  0.21 x 0.45 um.
+
+## cb_cmp layout: the first DRC
+- Seen: via pads under the minimum Metal area, notches where pads met narrower stubs, Metal3 at
+  0.2 um spacing, a Metal4 stub, a via without end cap, TopMetal1 under its 1.64 um width.
+- Fix: pads of 0.4 um (0.26 x 0.56 um at the standard cells), stubs as wide as their pads,
+  Metal3 tracks 0.26 um wide, the landing strip over the MIM's whole height. LVS had refused
+  the schematic while it carried its estimated wire loads (ideal capacitors); a drawn block
+  loses them.
+
+## cb_refmirror bench: the copy pin at -4.9 V with cal low
+- Seen: the block bench's cal-low run, the ideal 10 uA source on the open copy pin.
+- Cause: in the IP cb_nsplit's copy goes to triode near 0 V and carries nothing; an ideal source
+  forces its current.
+- Fix: the cal-low run sets the copy source to 0, so the pin rests near 0 V.
