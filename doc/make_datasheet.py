@@ -516,7 +516,7 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
                              "(`model`). Above 100 MHz the model is no estimate of the "
                              "transistors (README, Model).",
         "mc_hist.png": "I_OUT error after trim over the mismatch seeds (`mc`).",
-        "layout_core.png": "The drawn core (`make layout-png`).",
+        "layout_core.png": "The six drawn cells at one scale (`make layout-png`).",
     }
     for name in made + ["layout_core.png"]:
         out += [f"![{captions[name]}]({name})", "", captions[name], ""]
