@@ -1,7 +1,7 @@
 * bias_inok: cb_bias alone, where inok switches as ratios of the two dumps, and vcas
 * The P dump sources 0.9 uA into vcas, the N dump sinks 0.9 uA out of ndump, each a current
-* source with 1 GOhm across and 1 pF of pin. vcas carries cb_corr's cascode gates and its two
-* steering devices; inok drives the logic's input buffer.
+* source with 1 GOhm across and 1 pF of pin. vcas carries the gate of cb_corr's turnaround
+* cascode; inok drives the logic's input buffer.
 * One dump swept with the other at 0.9 uA: p_low, p_high are I_P / I_N where inok rises and
 * falls with I_P swept; n_low, n_high are I_N / I_P with I_N swept. margin_pct, once for each
 * threshold: how far it lies from equal dumps, (max(r, 1/r) - 1) * 100.
@@ -18,12 +18,8 @@ ind ndump 0 0.9u
 rnd ndump 0 1g
 cnd ndump 0 1p
 xdut vcas ndump inok vdd 0 cb_bias
-* vcas load: cb_corr's three cascodes (W 1u L 2u), two of them through its steering devices
+* vcas load: cb_corr's turnaround cascode (W 1u L 2u)
 xlt 0 vcas 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xso vcas vdd go 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsc vcas vdd gc 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlo 0 go 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlc 0 gc 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * inok into the logic's input buffer
 xbuf inokb inok vdd 0 sg13g2_buf_1
 

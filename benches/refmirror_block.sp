@@ -26,16 +26,15 @@ vswb swb_s 0 0
 rswb swb_s swb 1k
 xsn node sw vg 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp node swb vg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* I_CORR: 100 nA with 1 GOhm across into an NMOS diode W 3u L 10u, its twin under a cascode
-* W 1u L 2u on vcas sinks it from the node
-icr vdd ds 100n
-rcr vdd ds 1g
+* I_CORR: 100 nA with 1 GOhm across into cb_corr's output mirror as drawn, an NMOS diode
+* W 3u L 10u under a diode-connected cascode W 1u L 16u; the output device's cascode, gate on
+* the diode cascode's top, sinks it from the node
+icr vdd dc 100n
+rcr vdd dc 1g
+xmc dc dc ds 0 sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd ds ds 0 0 sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e ds 0 0 sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmc node vcas e 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* vcas: 0.9 uA into a kit NMOS diode W 0.3u L 4u, as in cb_bias
-ivc vdd vcas 0.9u
-xvd vcas vcas 0 0 sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcc node dc e 0 sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
