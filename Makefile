@@ -12,7 +12,10 @@ OSDI    := build/model/cushion_bias.osdi
 CELLS   ?=
 # the drawn cells, one file each in layout/
 DRAWN   := cb_nsplit cb_psplit cb_corr cb_refmirror cb_cmp cb_bias
-DRAW    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py \
+# the kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR, so two
+# drawings at once (the faults' builds) need a folder each
+DRAW    := t=$$(mktemp -d) && trap 'rm -rf "$$t"' EXIT && TMPDIR=$$t \
+           KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py \
            -rd out=$(GDS)
 # what every simulation of the IP needs: the logic for d_cosim and every drawn cell's layout
 BUILT   := rtl layout

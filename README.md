@@ -20,8 +20,8 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
                     │ dump 0.9u ─► cb_bias: vpn diode          │ PMOS translinear core,
                     │ copy 10u, twice cascoded (cal only)      │ K_CC·I_A·I_B/(I_A+I_B),
                     ▼                                          │ 5-bit trim on steered middle
-                 cb_refmirror 100:1 ──ref 100n (source)──┐     │ pairs, NMOS output mirror,
-                    │ vg (its gate)                       │     │ cascodes steered
+                 cb_refmirror 100:1 ──ref 100n (source)──┐     │ pairs, cascoded NMOS mirror,
+                    │ vg (its gate)                       │     │ output cascodes steered
  IIN_P (10u out) ◄─ cb_psplit ──out 100n (source)─► NMOS turnaround ─► outer diode A ──┘
                     │ dump 0.9u                           ▼                      ├──► IOUT (sinks 100 nA, 0.3-0.8 V)
                     ▼                               CMP node ◄── cmp cascode ────┘
@@ -69,10 +69,13 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 |---|---|---|
 | cb_nsplit | `cells/cb_nsplit.spice` | N splitter, N = 10, all gates common; two diode-connected cascodes stacked on the input bias cascodes on every drain; the 1:1 copy for the reference twice cascoded, so its drain follows the diode's within 1 mV |
 | cb_psplit | `cells/cb_psplit.spice` | P splitter, N = 10; stage-2 cascodes on VSS; its dump makes vcas |
-| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs steered to the common drain or to a dump diode, NMOS output mirror, two cascodes steered to IOUT or to the comparator |
+| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs steered to the common drain dc or to a dump; dc is an NMOS diode under a diode-connected cascode, whose twins on the output device steer I_CORR to IOUT or to the comparator with its drain at the diode's voltage; the dump the same stack, held up by a 12 nA keeper |
 | cb_bias | `cells/cb_bias.spice` | vcas from the P dump; inok from both dumps, two current-compare nodes and two kit gates |
 | cb_refmirror | `cells/cb_refmirror.spice` | 100:1 PMOS mirror, L 10 um, on only while calibrating |
 | cb_cmp | `cells/cb_cmp.spice` | integrating node reset to the mirror's gate, StrongARM, SR latch; dec held low after calibration |
+
+Every analog block is drawn (below) and every bench of the IP simulates the six from their
+extracted layouts, the kit's buffers from the kit's own layouts, extracted.
 | cb_logic | `cells/cb_logic.spice`, `rtl/cb_sar.sv` | the search and its sequence in SystemVerilog, simulated in ngspice through d_cosim (Icarus) with bridges and kit buffers |
 | cb_analog, cushion_bias | `cells/cb_analog.spice`, `cells/cushion_bias.spice` | the analog blocks wired; the whole IP with its logic |
 
@@ -113,28 +116,66 @@ a declaration alone, with no change from x, leaves the outputs unknown until the
 clock edge (a run outside the bench): the clear is written edge-triggered, as a flop's is, so
 the reset test drives EN to 0 at time zero.
 
-## The drawn core
+## The drawn blocks
 
-`layout/draw_core.py` (klayout.db with the kit's PCells) draws cb_nsplit, cb_psplit and cb_corr
-in common centroid, dummies at the ends of each array, substrate and well ties, every port
-labelled on metal; `make layout` writes `build/gds/*.gds` (not committed), `make layout-png` the
-picture below (written by `layout/plot_core.py`), `make margins` the margins of two kit rules
-(`layout/rule_margins.py`), `make pex` the extracted netlists. Each drawn block has a sign-off
-configuration of its own, which ends SIGNOFF PASS: zero DRC errors, an LVS match, the extracted
-netlist simulated at typ, slow and fast on one row of that block alone.
+Six cells, one file each in `layout/` (klayout.db with the kit's PCells; the kit's standard cells
+placed from the kit's own layout, not redrawn), on one small module of what they share,
+`layout/common.py` (the layout and its PCell and kit-cell calls, vias and via stacks, contact
+rows, gate contacts, ties, pins and labels); `layout/draw.py` runs them. `make layout` writes
+`build/gds/CELL.gds` (not committed) for each cell whose file changed, `make layout CELLS=a,b`
+draws those again, `make layout-png` the picture below (`layout/plot_core.py`), `make margins`
+the margins of two kit rules (`layout/rule_margins.py`), `make pex` the extracted netlists.
 
-![the drawn core](doc/layout_core.png)
+- cb_nsplit: three rows of W 8u L 8u units on one gate, the diode, the copy, Ma2 and Mf about
+  Mf's centre, Mb1 in two halves at the centre row's ends, dummies at the rows' ends; the
+  stacked input and copy cascodes (W 200u L 2u) below.
+- cb_psplit: three rows of W 16u L 4u units in one well, Mf at the centre, the diode in five
+  pairs about it, Ma2 in four pairs, Mb1 in two halves; the stage-2 cascodes in a row below.
+- cb_corr: the PMOS core in two mirrored columns of 60 cells, every kind of pair in images
+  through the array's centre, dummy rows and columns; below it the steering switches, the trim
+  inverters, the output mirror standing (dummy, dump diode, diode, output, dummy), the four long
+  cascodes (W 1u L 16u: the output's two, the diode's and the dump's) lying in a column, the
+  dump's keeper in the steering row's well, and the I_A turnaround of four stacks a side.
+- cb_refmirror: 101 PMOS units W 3u L 10u standing in seven rows of 23, the output unit at the
+  centre and the 100 diode units about it, a ring of 60 dummies; well ties in every source gap;
+  the copy switch, the gate pull-up and the cal inverter in a band below.
+- cb_cmp: the StrongARM mirrored about one axis (the input pair with a dummy outside each input,
+  the cross-coupled pairs, the precharge devices), the tail on the axis; the reset switches of
+  node and vs on the outer side of each half; the two MIMs over the analog rows; the nine kit
+  cells of the gating and the latch in one row above.
+- cb_bias: the long compare devices (W 0.15u, L 36u and 72u) each one kit device between
+  substrate ties, the vcas diode beside its 18.3 um MIM, the vpn diode and the PMOS compare
+  devices in one well, the two kit gates beside them.
 
-| cell | size (um) | own row (extracted) | typ | slow | fast | LU.b, farthest N+ from a tie (max 20 um) | least space beside a wide line, M1 / M2 / M3 (um) |
+Each cell has a sign-off configuration of its own (`signoff/CELL.toml`), which ends SIGNOFF
+PASS: zero DRC errors, an LVS match, the extracted netlist simulated at typ, slow and fast on one
+row of that block alone, with its next stage as its load and its inputs through source
+impedances.
+
+![the six drawn cells](doc/layout_core.png)
+
+| cell | size (um) | own row (extracted), limit | typ | slow | fast | LU.b, farthest N+ from a substrate tie (max 20 um) | least space beside a wide line, M1 / M2 / M3 (um) |
 |---|---|---|---|---|---|---|---|
-| cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | 99.84 | 101.94 | 98.70 | 15.2 um | 0.66 / 0.34 / 0.80 |
-| cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | 100.73 | 101.35 | 99.92 | no N+ outside the well | 0.38 / 0.58 / 0.58 |
-| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %) | 2.063 | 1.985 | 2.170 | 10.3 um | 0.61 / none beside / none beside |
+| cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | «ns_t» | «ns_s» | «ns_f» | 15.2 um | 0.66 / 0.34 / 0.80 |
+| cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | «ps_t» | «ps_s» | «ps_f» | no N+ outside the well | 0.33 / 0.58 / 0.58 |
+| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %); corr_kcc_2pct, 1.96-2.04, printed | «kc_t» | «kc_s» | «kc_f» | 10.3 um | 0.57 / none beside / 3.8 |
+| cb_refmirror | 84.2 × 98.5 | ref_ratio, I_REF / I_IN against 1/100, ±0.5 % | «rr_t» | «rr_s» | «rr_f» | 0.82 um | 0.31 / 4.0 / none beside |
+| cb_cmp | 18.6 × 16.4 | cmp_offset, input-referred offset of I_REF − I_CORR, ±0.3 nA | «co_t» | «co_s» | «co_f» | 7.4 um | 0.335 / none beside / none beside (M5 0.85) |
+| cb_bias | 75.3 × 20.0 | inok_margin, each of inok's four thresholds 25-200 % from equal dumps | «im_t» | «im_s» | «im_f» | 2.8 um | 0.52 / none beside / none beside |
 
-cb_corr's K_CC at code 12 misses the printed 2 % target (1.96-2.04) at typ and fast: its output
-mirror's drain sits 40-125 mV above its diode's, which the trim takes (`notes/failures.md`).
-The figures of the table come from `signoff run signoff/cb_*.toml` in the CI run of commit d8748fd
-and from `make margins` on the same commit.
+The block benches: `nsplit_ratio` and `psplit_ratio` (each output into its next stage's diode),
+`corr_kcc` (I_A and I_B 100 nA through 1 GOhm, out into a kit PMOS diode), `refmirror_block`
+(10 uA out of the copy pin through 1 GOhm and 1 pF; the output held at vg by the comparator's
+reset pair while cb_corr's output mirror, as drawn, sinks 100 nA from it), `cmp_offset` (a binary
+search over I_REF − I_CORR of one comparison each, the node's neighbours 100 nA through 1 GOhm,
+vg from a kit PMOS diode like the mirror's, the digital inputs through 1 kOhm with 2 ns edges)
+and `bias_inok` (the two 0.9 uA dumps through 1 GOhm, vcas loaded by the turnaround cascode,
+inok by the logic's input buffer). Printed beside the rows: cb_corr's K_CC within 2 % at every
+corner (corr_kcc_2pct); cb_refmirror's I_REF with cal low (ref_off, «ro» nA at most); cb_bias's
+designed thresholds, a factor of 2 within 25 % (inok_p_low «ipl», missed at slow by its 0.40
+bound; the others met) and vcas («vc» V). `make margins` measures N+ against substrate ties
+only; P+ against the well ties is not measured there. The table's figures come from the CI run
+below and from `make margins` on commit «mc».
 
 ## Results
 
@@ -336,25 +377,30 @@ which the project needs and does not contain. `signoff run` prints a last line; 
     make sim CORNER=typ      # the whole circuit at transistor level, calibrating itself
     make test                # the project's tests (pytest)
 
+On a fresh clone `make sim` first builds what its run needs: the search logic for d_cosim
+(Icarus) and the six drawn cells' layouts; signoff extracts them. Every target that simulates
+does the same, `model-range` and `signoff` also compile the model (`tests/test_make.py` runs
+`make -n` of each in a fresh clone and fails where a needed build step is missing).
+
 Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make logic` (the logic's bench and reset test), `make flow` (the search
 logic through the stock OpenROAD flow, NUM_CORES=4 unless set), `make model` (the Verilog-A
 model, compiled), `make model-range` (the model against the transistors at a few points, outside
-CI), `make layout` (the core's blocks into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_psplit`
-for some), `make pex` (`signoff extract` of the three drawn cells), `make margins`, `make
+CI), `make layout` (the six drawn cells into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_cmp`
+draws those again), `make pex` (`signoff extract` of the six), `make margins`, `make
 layout-png`, `make crossings` (outside CI), `make signoff` (every configuration, one after
 another) and `make datasheet` (`doc/datasheet.md` and its plots from the last sign-off run).
 
-CI is `.ci/run`: it installs what it uses, builds the logic, the drawn core and the model, runs
-`make test`, then `signoff run` on every configuration (the drawn blocks' three beside the whole
-IP's), then `make datasheet`, and prints `signoff/pending`.
+CI is `.ci/run`: it installs what it uses, builds the logic, the six layouts and the model, runs
+`make test`, then `signoff run` on every configuration (the six drawn blocks' own beside the
+whole IP's, side by side), then `make datasheet`, and prints `signoff/pending`. «citime»
 
 ## Repository
 
 `cells/` subcircuits · `rtl/` SystemVerilog (`rtl/tb/` the logic's benches) · `model/` the
-Verilog-A model · `flow/` the logic's OpenROAD flow · `layout/` the drawing script, the rule
-margins and the picture · `benches/` decks and command benches (mismatch, model, logic, the
+Verilog-A model · `flow/` the logic's OpenROAD flow · `layout/` one file a drawn cell, their
+common module and runner, the rule margins and the picture · `benches/` decks and command benches (mismatch, model, logic, the
 crossings and the model's range) · `cushion_bias/` Python measurements · `tests/` pytest
 (`tests/cases/`, `tests/faults/`) · `signoff/` configurations (the models configuration, one a
 drawn block, the crossings'), the lock's copy, `pending` · `doc/` the datasheet and its plots

@@ -237,3 +237,14 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Cause: in the IP cb_nsplit's copy goes to triode near 0 V and carries nothing; an ideal source
   forces its current.
 - Fix: the cal-low run sets the copy source to 0, so the pin rests near 0 V.
+
+## Makefile: two drawings at once, one failed
+- Seen: the CI run of commit 2b785d4, sign-off's faults check: the build of corr_t2_t3_swapped
+  (`make layout CELLS=cb_corr`) stopped with FileNotFoundError on /tmp/via_stack_code_pre.py
+  while the build of refmirror_99_units drew at the same time. Six drawings at once outside CI:
+  one of six failed the same way.
+- Cause: the kit's PCell library writes each preprocessed module as TMPDIR/NAME_pre.py, loads
+  it and deletes it; sign-off runs its tools with TMPDIR=/tmp, so concurrent drawings share the
+  names.
+- Fix: every drawing in the Makefile runs with a TMPDIR of its own (mktemp -d, removed after):
+  four drawings at once, none failed.
