@@ -2,13 +2,12 @@ cushion-bias: the design review
 ===============================
 
 One table of every case raised against the design: the first review of the plan (R1-R9), the
-second (S1-S2), and the cases met while closing the corners and drawing the core (C1-C9). Each
-row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
+second (S1-S2), and the cases met while closing the corners and drawing the blocks (C1-C13).
+Each row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
 medium: a budget term lost; low: a margin or a figure's clarity), the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/cushion_bias.toml``
-in the CI run of commit d8748fd, with the drawn core extracted (README, Results), unless another
-run is named; corners typ / slow
-/ fast.
+in the CI run of commit 201a944, every block extracted (README, Results), unless another run is
+named; corners typ / slow / fast.
 
 .. list-table::
    :header-rows: 1
@@ -24,60 +23,62 @@ run is named; corners typ / slow
      - high
      - A half pair on only with out_en: the comparisons are made half a step low and the kept code
        rounds to nearest.
-     - ``cal``: 100.01 / 99.33 / 100.48 nA; ``mc``: mean error -0.07 % over 40 seeds.
+     - ``cal``: 100.77 / 100.11 / 100.00 nA; ``mc``: mean error +0.16 % over 40 seeds.
    * - R2
      - The trim window could not correct the plan's pre-trim spread, and its sizes could not be
        drawn from one unit.
      - high
      - One unit: outer 32u, fixed 51u plus a half pair, binary 1-16u; window -22.9 % to +23.1 %.
-     - ``window`` (I_OUT at every code, in the sign-off run): window -22.0 % to +22.0 % at typ;
+     - ``window`` (I_OUT at every code, in the sign-off run): window -22.9 % to +23.0 % at typ;
        trim_headroom, the least further error of either sign that the window takes beyond each
-       corner's pre-trim error, 18.9 / 20.0 / 11.5 % (limit 10 %: mismatch 8 % at 3 sigma and
-       2 %); ``mc`` codes 6-14 of 0-31.
+       corner's pre-trim error, 22.3 / 21.4 / 19.9 % (limit 15 %: mismatch 8 % at 3 sigma and
+       7 %; C5); ``mc`` codes 8-15 of 0-31.
    * - R3
      - The copy for the reference and the 100:1 output worked at other drain voltages than their
        diodes: I_REF's error goes one for one into I_OUT.
      - high
      - The copy twice cascoded, the second input cascode stacked on the pin (C1); the comparator
        node reset to the mirror's gate.
-     - ``refmirror`` row ref_ratio: +0.025 / -0.058 / +0.114 % (limit 0.5 %); V_DS(copy) -
-       V_DS(diode) 0.15 / -0.60 / 0.80 mV (``doc/crossings.md``).
+     - ``refmirror`` row ref_ratio: +0.002 / -0.051 / +0.048 % (limit 0.5 %); V_DS(copy) -
+       V_DS(diode) 0.15 / -0.60 / 0.80 mV (``doc/crossings.md``); cb_refmirror alone, extracted
+       (``refmirror_block``): +0.0004 / +0.0004 / -0.004 %.
    * - R4
      - cb_nsplit's dump had no destination: I_OUT 68 % high.
      - high
      - The N dump goes to VDD through cb_bias's vpn diode (it also feeds inok).
      - ``nsplit_ratio`` 99.84 / 101.94 / 98.70 (own configuration, extracted); ``cal`` pre-trim at
-       typ +3.2 %.
+       typ +0.8 %.
    * - R5
      - The reference mirror's gate slewed into the first comparison.
      - high
      - cal_en rises at EN; a 10-cycle preset window before the first comparison.
      - ``cal`` iref_settle_pct (I_REF's error at the first integration, bound from the gate):
-       0.20 / 0.08 / 0.32 %.
+       0.003 / 0.08 / 0.03 %.
    * - R6
      - With IOUT off before EN, the load's node starts near VDD; a 4-cycle window read it wrong.
      - medium
      - A 10-cycle preset window; cal.cycles counted until I_OUT stays within 1 % with 1 pF and a
        kit PMOS diode on IOUT.
-     - ``cal`` cycles 45 / 45 / 45 (limit 64).
+     - ``cal`` cycles 46 / 46 / 46 (limit 64).
    * - R7
      - A missing or late input ended with DONE high and a code at a rail.
      - high
      - inok in cb_bias (both dumps compared, high while the currents are within a factor of about 2
        of each other); the logic holds the preset code, DONE low and IOUT off until inok returns.
-     - ``cal`` with IIN_P 20 us after EN: 100.01 / 99.33 / 100.48 nA, inok 1.30-1.37 us after the
-       edge; ``cal_no_n``: DONE low from EN on at every corner; ``inok_threshold`` at five corners.
+     - ``cal`` with IIN_P 20 us after EN: 100.77 / 100.11 / 100.00 nA, inok 1.29-1.36 us after the
+       edge; ``cal_no_n``: DONE low from EN on at every corner; ``inok_threshold`` at five corners;
+       cb_bias alone, extracted (``bias_inok``): every threshold 67-152 % from equal dumps.
    * - R8
      - With the comparator off, dec floated to mid-rail and its buffer drew 10-30 uA.
      - high
      - The SR latch stays on VDD and dec is held low while cal is low.
-     - ``cal`` idd 22.43 uA (typ, 20-25 us after DONE), dec 72 nV; ``cmp_block`` dec_off at five
+     - ``cal`` idd 22.44 uA (typ, 20-25 us after DONE), dec 70 nV; ``cmp_block`` dec_off at five
        corners (``doc/crossings.md``).
    * - R9
      - A ripple of a few U_T at the inputs rectifies into more than 15 % of shift.
      - high
      - Each path's shift measured with its sign; the input nodes' capacitance kept.
-     - ``emi`` 0.0054 / 0.0071 / 0.0145 % (limit 15 %, stretch 5 %), with the reference mirror and
+     - ``emi`` 0.0055 / 0.0074 / 0.0160 % (limit 15 %, stretch 5 %), with the reference mirror and
        comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make emi-paths``, README).
    * - S1
      - A brief dip of inok after DONE would erase the trim.
@@ -85,7 +86,7 @@ run is named; corners typ / slow
      - After DONE only EN clears the code; before DONE, inok acts after four consecutive low
        samples.
      - ``cal`` with 50 uA for 25 ns out of IIN_N after DONE: code and DONE hold at every corner,
-       I_OUT back within 1 % in 1.91 / 1.83 / 2.03 us.
+       I_OUT back within 1 % in 2.27 / 2.21 / 2.44 us.
    * - S2
      - Calibrating while an input still settles leaves I_OUT 22 % off until the next EN.
      - medium
@@ -104,7 +105,7 @@ run is named; corners typ / slow
      - high
      - Each pair steered to the common drain or to a dump diode, the mirror diode's twin; to VSS
        the off switches leaked 2.7 nA each at fast.
-     - ``cal`` iout_cal_typ 100.01 nA, extracted; a code-step test of the extracted cb_corr,
+     - ``cal`` iout_cal_typ 100.77 nA, extracted; a code-step test of the extracted cb_corr,
        I_CORR over the integration within 0.012 % of its settled value at tt and ff (outside CI).
    * - C3
      - The emi benches loaded the copy with a diode that carried 10 uA and held the comparator
@@ -113,24 +114,30 @@ run is named; corners typ / slow
      - The benches instantiate cb_refmirror and cb_cmp as after DONE (cal low).
      - ``emi`` at typ moved from +0.0069 % to the figures of R9.
    * - C4
-     - I_OUT after DONE: a reverse spike, then a 13 % dip for 2.4 us.
+     - I_OUT after DONE: a reverse spike, then a dip: 13 % for 2.4 us with the output cascodes on
+       vcas; 41 % at 0.2 us, back within 1 % by 3.0 us, since their gates take the core's drain
+       dc (C5), whose node carries I_CORR and shares its charge with the gate.
      - medium
-     - Bounded: the spike is the output cascode's gate step (-0.49 fC, 0.5 mV on 1 pF); the dip is
-       the copy branch switching off (``notes/failures.md``). IOUT is stated valid 2.4 us
-       after DONE.
-     - ``cal`` done_rev_fc -0.49 / -0.39 / -0.66 fC, valid_us 2.39 / 2.45 / 2.28 us.
+     - Bounded: the spike is the output cascode's gate step; the dip is that gate's charge taken
+       from dc, and the copy branch switching off (``notes/failures.md``). IOUT is stated valid
+       3.1 us after DONE.
+     - ``cal`` done_rev_fc -2.34 / -1.87 / -2.48 fC (2.5 mV on 1 pF at most), valid_us 2.94 /
+       3.04 / 3.02 us.
    * - C5
-     - K_CC at code 12 is 2.063 / 1.985 / 2.170, outside a 2 % target.
-     - low
-     - None in the circuit: the output mirror's drain sits above its diode's and the middle pairs
-       see more V_SD than the outer diodes; the trim takes it. The block's row holds the trim
-       window less 2 %; the 2 % target is printed.
-     - ``corr_kcc`` (own configuration, extracted).
+     - K_CC at code 12 was 2.063 / 1.985 / 2.170, outside a 2 % target: the output mirror's drain e
+       sat 40-125 mV above its diode d. The pre-trim I_OUT at fast was +10 % and the trim's
+       headroom there 11.5 %.
+     - medium
+     - The diode under a diode-connected cascode (W 1u L 16u) whose top dc is the core's drain;
+       the output cascodes its twins, gates on dc, so e sits at d (three attempts in
+       ``notes/failures.md``). trim_headroom's limit raised to 15 %.
+     - ``corr_kcc`` (own configuration, extracted) 2.016 / 1.999 / 2.036, the printed 2 % row
+       met; ``window`` trim_headroom 22.3 / 21.4 / 19.9 %.
    * - C6
      - With IIN_N absent, I_OUT was 9.8 nA at fast in the hold state (out_en on).
      - low
      - The hold state turns IOUT off.
-     - ``cal_no_n`` iout_end_na 0.11 / 0.011 / 1.95 nA (printed).
+     - ``cal_no_n`` iout_end_na 0.062 / 0.0069 / 0.84 nA (printed).
    * - C7
      - The bench could find no operating point with IIN_P absent at a full supply.
      - low
@@ -150,3 +157,35 @@ run is named; corners typ / slow
      - The steering switches L 0.4u (from 1u), 0.4 times the gate area (``notes/failures.md``).
      - ``window`` at fast: every step 0.66-1.20 nominal steps, monotonic; ``trim_dnl`` (model
        bench, cb_corr alone).
+   * - C10
+     - With e following d, the last trim step at fast fell to 0.49 nominal steps (trim_dnl 0.51):
+       at code 31 the dump carried no pair and fell toward VSS, and the dump switches of the on
+       pairs leaked I_CORR into it.
+     - high
+     - A keeper on the dump, PMOS W 0.6u L 5u on pa (about 12 nA).
+     - ``model`` (core = 0) trim_dnl 0.007 / 0.003 / 0.111 steps, trim_step_max 1.00 / 1.00 /
+       1.03.
+   * - C11
+     - Every figure of the IP was marked "met on the schematic" by signoff, iout_cal_typ and
+       emi_100m among them, which the specification states on the extracted layout: cb_bias,
+       cb_refmirror and cb_cmp were schematics in every bench.
+     - medium
+     - The three drawn, each with a configuration of its own; layout keys for the six leaves and
+       the kit's buffers in ``signoff/cushion_bias.toml``.
+     - signoff's table for cushion_bias reads "met" on every row but mc_trim ("met on the
+       schematic", as the specification states it); ``signoff run signoff/cb_refmirror.toml``,
+       ``cb_cmp.toml``, ``cb_bias.toml`` SIGNOFF PASS.
+   * - C12
+     - On a fresh clone ``make sim CORNER=typ`` stopped at once: the bench targets built the logic
+       but no layout.
+     - medium
+     - Every simulating target depends on the logic and on a GDS rule for each drawn cell.
+     - ``tests/test_make.py`` (``make -n --trace`` of each target in a fresh clone); ``make sim
+       CORNER=typ`` on a fresh clone (README).
+   * - C13
+     - Two fault builds that drew layouts at once: one failed, the kit's PCell library writing its
+       preprocessed modules under fixed names in TMPDIR (/tmp under signoff).
+     - low
+     - Each drawing in the Makefile with a TMPDIR of its own.
+     - signoff's faults check, 3 of 3, in the CI run; outside CI, four drawings at once, none
+       failed (with the old Makefile one of six had).

@@ -188,7 +188,7 @@ def fmt(value: float) -> str:
     if mag >= 100:
         return f"{value:.5g}"
     if mag >= 1:
-        return f"{value:.3g}" if mag < 10 else f"{value:.4g}"
+        return f"{value:#.3g}" if mag < 10 else f"{value:.4g}"
     if mag >= 1e-3:
         return f"{value:.3g}"
     return f"{value:.2g}"
@@ -237,7 +237,7 @@ def results(config: Config) -> list[str]:
             if not here:
                 missing.append(f"{spec['name']} at {corner}")
                 continue
-            per[corner] = " to ".join(fmt(v) for v in sorted(here)) if len(here) > 1 \
+            per[corner] = f"{fmt(min(here))} to {fmt(max(here))}" if len(here) > 1 \
                 else fmt(here[0])
         unit = spec.get("unit", "")
         cols = [per.get(c, "-") for c in CORNERS]

@@ -90,7 +90,7 @@ def test_rows_with_figures_at_every_corner(tmp_path, monkeypatch):
     stretch = next(line for line in lines if line.startswith("| gain_stretch |"))
     assert stretch.endswith("| missed on the layout (stretch) |")
     mc = next(line for line in lines if line.startswith("| gain_mc |"))
-    assert "| -7 to 9 | - | - |" in mc and "(3sigma of 4 samples)" in mc
+    assert "| -7.00 to 9.00 | - | - |" in mc and "(3sigma of 4 samples)" in mc
     assert mc.endswith("| extracted block | met on the schematic |")
 
 
@@ -170,3 +170,13 @@ def test_figures_keep_their_sign_and_size():
     assert ds.fmt(0.0049537) == "0.00495"
     assert ds.fmt(22.43192) == "22.43"
     assert ds.fmt(-1.0e-5) == "-1e-05"
+    assert ds.fmt(1.9989) == "2.00"
+
+
+def test_a_row_of_many_figures_at_a_corner_gives_its_span(tmp_path, monkeypatch):
+    config = tree(tmp_path, monkeypatch, [("gain", "typ", 13), ("gain", "typ", 19), ("gain", "typ", 11),
+                                          ("gain", "slow", 16), ("gain_stretch", "typ", 12),
+                                          ("gain_stretch", "slow", 16), ("gain_mc", "typ, 3sigma of 4 samples", -7),
+                                          ("gain_mc", "typ, 3sigma of 4 samples", 9)])
+    gain = next(line for line in ds.results(config) if line.startswith("| gain |"))
+    assert "| 11 to 19 | 16 | - |" in gain

@@ -46,9 +46,9 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 
 - Both input currents must be present, within 1 % of their final values and free of start-up
   transients, before EN rises: the trim is found once, against the currents present then.
-- IOUT is valid 2.4 us after DONE rises (2.28-2.46 us at the three corners, `cal`, 1 pF and a
-  kit PMOS diode on IOUT, the time until I_OUT stays within 1 % of its final value). DONE rises
-  42.5 cycles after EN.
+- IOUT is valid 3.1 us after DONE rises (2.94-3.04 us at the three corners, `cal` valid_us,
+  1 pF and a kit PMOS diode on IOUT, the time until I_OUT stays within 1 % of its final value).
+  DONE rises 42.5 cycles after EN.
 - A missing input: `inok` (in cb_bias) is high while the two input currents are within a factor
   of about 2 of each other (IIN_P from 4.0-5.0 uA up to 18.4-19.8 uA with IIN_N at 10 uA; IIN_N
   from 5.7-6.0 uA up to 18.8-21.7 uA with IIN_P at 10 uA; `inok_threshold` at five corners,
@@ -156,12 +156,12 @@ impedances.
 
 | cell | size (um) | own row (extracted), limit | typ | slow | fast | LU.b, farthest N+ from a substrate tie (max 20 um) | least space beside a wide line, M1 / M2 / M3 (um) |
 |---|---|---|---|---|---|---|---|
-| cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | «ns_t» | «ns_s» | «ns_f» | 15.2 um | 0.66 / 0.34 / 0.80 |
-| cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | «ps_t» | «ps_s» | «ps_f» | no N+ outside the well | 0.33 / 0.58 / 0.58 |
-| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %); corr_kcc_2pct, 1.96-2.04, printed | «kc_t» | «kc_s» | «kc_f» | 10.3 um | 0.57 / none beside / 3.8 |
-| cb_refmirror | 84.2 × 98.5 | ref_ratio, I_REF / I_IN against 1/100, ±0.5 % | «rr_t» | «rr_s» | «rr_f» | 0.82 um | 0.31 / 4.0 / none beside |
-| cb_cmp | 18.6 × 16.4 | cmp_offset, input-referred offset of I_REF − I_CORR, ±0.3 nA | «co_t» | «co_s» | «co_f» | 7.4 um | 0.335 / none beside / none beside (M5 0.85) |
-| cb_bias | 75.3 × 20.0 | inok_margin, each of inok's four thresholds 25-200 % from equal dumps | «im_t» | «im_s» | «im_f» | 2.8 um | 0.52 / none beside / none beside |
+| cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | 99.84 | 101.94 | 98.70 | 15.2 um | 0.66 / 0.34 / 0.80 |
+| cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | 100.73 | 101.35 | 99.92 | no N+ outside the well | 0.33 / 0.58 / 0.58 |
+| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %); corr_kcc_2pct, 1.96-2.04, printed | 2.016 | 1.999 | 2.036 | 10.3 um | 0.57 / none beside / 3.8 |
+| cb_refmirror | 84.2 × 98.5 | ref_ratio, I_REF / I_IN against 1/100, ±0.5 % | +0.0004 % | +0.0004 % | −0.0036 % | 0.82 um | 0.31 / 4.0 / none beside |
+| cb_cmp | 18.6 × 16.4 | cmp_offset, input-referred offset of I_REF − I_CORR, ±0.3 nA | 0.012 nA | 0.010 nA | 0.012 nA | 7.4 um | 0.335 / none beside / none beside (M5 0.85) |
+| cb_bias | 75.3 × 20.0 | inok_margin, each of inok's four thresholds 25-200 % from equal dumps | 72-142 % | 67-152 % | 72-104 % | 2.8 um | 0.52 / none beside / none beside |
 
 The block benches: `nsplit_ratio` and `psplit_ratio` (each output into its next stage's diode),
 `corr_kcc` (I_A and I_B 100 nA through 1 GOhm, out into a kit PMOS diode), `refmirror_block`
@@ -171,40 +171,37 @@ search over I_REF − I_CORR of one comparison each, the node's neighbours 100 n
 vg from a kit PMOS diode like the mirror's, the digital inputs through 1 kOhm with 2 ns edges)
 and `bias_inok` (the two 0.9 uA dumps through 1 GOhm, vcas loaded by the turnaround cascode,
 inok by the logic's input buffer). Printed beside the rows: cb_corr's K_CC within 2 % at every
-corner (corr_kcc_2pct); cb_refmirror's I_REF with cal low (ref_off, «ro» nA at most); cb_bias's
-designed thresholds, a factor of 2 within 25 % (inok_p_low «ipl», missed at slow by its 0.40
-bound; the others met) and vcas («vc» V). `make margins` measures N+ against substrate ties
+corner (corr_kcc_2pct); cb_refmirror's I_REF with cal low (ref_off, 0.0008 nA at most); cb_bias's
+designed thresholds, a factor of 2 within 25 % (inok_p_low 0.414 / 0.397 / 0.490, missed at slow by its 0.40
+bound; the others met) and vcas (0.479 / 0.539 / 0.420 V). `make margins` measures N+ against substrate ties
 only; P+ against the well ties is not measured there. The table's figures come from the CI run
-below and from `make margins` on commit «mc».
+below and from `make margins` on commit 2b785d4.
 
 ## Results
 
 Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
-d8748fd (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
-`doc/datasheet.md` holds the same run's figures, written by `make datasheet`. cb_nsplit,
-cb_psplit and cb_corr are simulated from their **extracted layouts** (capacitance); cb_bias,
-cb_refmirror, cb_cmp and the kit's buffers from their schematics with junction areas and
-estimated wire loads (signoff marks such a figure "schematic", since not every block is drawn).
-The mismatch row is the schematic's, as the specification states it. Corners: typ (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run
-ended SIGNOFF PASS on all four configurations. Later `.ci/run`s on clean clones of commits
-d9ab2a3 and 8a81e6f (the same circuits; the second with the model bench saving only what it
-measures) ended the same, their datasheet tables and plots the same, in 19 and 18.5 min wall
-(8 cores).
+201a944 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
+`doc/datasheet.md` holds the same run's figures, written by `make datasheet` in that run. Every
+analog block is simulated from its **extracted layout** (capacitance), the kit's buffers from the
+kit's layouts, extracted: signoff's own table (`spec/table.md`) reads "met" on every row but the
+mismatch row, which reads "met on the schematic": its bench simulates the trim path `cb_trim`
+from schematics, as the specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run ended SIGNOFF PASS on
+all seven configurations.
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.01 nA | - | - | `cal` |
-| iout_cal: I_OUT after trim | 94-106 nA | 100.01 nA | 99.33 nA | 100.48 nA | `cal` |
-| iout_pretrim: I_OUT at the preset code 12 | printed | 103.15 nA | 97.90 nA | 110.00 nA | `cal` |
-| code kept by the search | printed | 10 | 13 | 6 | `cal` |
-| cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 45 | 45 | 45 | `cal` (cushion_bias.settle) |
-| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.43 uA | (22.39) | (22.62) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0054 % | 0.0071 % | 0.0145 % | `emi` (cushion_bias.emi) |
-| swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.80 % | - | `swing` |
-| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −3.03 % to +2.90 % (mean −0.07 %, σ 0.99 %, codes 6-14) | - | - | `mc` |
-| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model) |
-| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0047 | 0.0043 | 0.0014 | `model` (see Model) |
+| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.77 nA | - | - | `cal` |
+| iout_cal: I_OUT after trim | 94-106 nA | 100.77 nA | 100.11 nA | 100.00 nA | `cal` |
+| iout_pretrim: I_OUT at the preset code 12 | printed | 100.84 nA | 98.62 nA | 103.23 nA | `cal` |
+| code kept by the search | printed | 12 | 13 | 10 | `cal` |
+| cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 46 | 46 | 46 | `cal` (cushion_bias.settle) |
+| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.44 uA | (22.40) | (22.63) | `cal` |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0055 % | 0.0074 % | 0.0160 % | `emi` (cushion_bias.emi) |
+| swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.97 % | - | `swing` |
+| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.88 % to +3.19 % (mean +0.16 %, σ 1.01 %, codes 8-15) | - | - | `mc` |
+| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.5e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model) |
+| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0048 | 0.0046 | 0.0027 | `model` (see Model) |
 | logic_bench: failures of the logic's bench and reset test | 0 | 0 | - | - | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 8.742 ns, 0.0729 ns, 0 | | | `flow` (its own slow and fast corners; see below) |
 
@@ -212,58 +209,59 @@ The project's own rows (`signoff/cushion_bias.toml`, same run):
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.025 % | −0.058 % | +0.114 % | `refmirror` |
-| trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 10 % | 18.9 % | 20.0 % | 11.5 % | `window` |
-| window_low, window_high: the pre-trim errors that codes 31 and 0 correct | printed | −22.0 %, +22.0 % | −22.2 %, +22.1 % | −19.9 %, +21.5 % | `window` |
-| trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 0.97 | 0.97 | 1.05 | `model`, core = 0 |
-| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.089 | 0.044 | 0.419 | `model`, core = 0 |
-| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.01 nA | 99.33 nA | 100.48 nA | `cal`, p_late = 20u, pull = 50u |
-| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.30 us | 1.31 us | 1.37 us | `cal`, p_late = 20u, pull = 50u |
-| no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 66 nV | 3.6 nV | 2.7 uV | `cal_no_n` |
-| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.11 nA | 0.011 nA | 1.95 nA | `cal_no_n` |
+| ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.002 % | −0.051 % | +0.048 % | `refmirror` |
+| trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 15 % | 22.3 % | 21.4 % | 19.9 % | `window` |
+| window_low, window_high: the pre-trim errors that codes 31 and 0 correct | printed | −22.9 %, +23.0 % | −22.9 %, +23.0 % | −22.8 %, +23.1 % | `window` |
+| trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 1.00 | 1.00 | 1.03 | `model`, core = 0 |
+| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.007 | 0.003 | 0.111 | `model`, core = 0 |
+| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.77 nA | 100.11 nA | 100.00 nA | `cal`, p_late = 20u, pull = 50u |
+| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.29 us | 1.29 us | 1.36 us | `cal`, p_late = 20u, pull = 50u |
+| no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 64 nV | 3.3 nV | 2.7 uV | `cal_no_n` |
+| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.062 nA | 0.0069 nA | 0.84 nA | `cal_no_n` |
 | pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, p_late = 20u, pull = 50u |
 | pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, p_late = 20u, pull = 50u |
-| pull_back: I_OUT 5-10 us after the pull against the 5 us before it | ±1 % | +0.0018 % | +0.0014 % | +0.0023 % | `cal`, p_late = 20u, pull = 50u |
-| pull_settle: the pull to I_OUT within 1 % | printed | 1.91 us | 1.83 us | 2.03 us | `cal`, p_late = 20u, pull = 50u |
+| pull_back: I_OUT 5-10 us after the pull against the 5 us before it | ±1 % | +0.0020 % | +0.0016 % | +0.0007 % | `cal`, p_late = 20u, pull = 50u |
+| pull_settle: the pull to I_OUT within 1 % | printed | 2.27 us | 2.21 us | 2.44 us | `cal`, p_late = 20u, pull = 50u |
 
 The late input and the pull share one run a corner: IIN_P arrives 20 us after EN, the search
 runs once inok is high, and 70 us after the input's arrival 50 uA is drawn from IIN_N for 25 ns;
 the run ends 10 us after the pull. In it the search keeps the same code as the plain `cal` run at
-every corner (10, 13, 6), and DONE rises 63.5 cycles after EN. The window's figures come from
+every corner (12, 13, 10), and DONE rises 63.5 cycles after EN. The window's figures come from
 I_OUT at all 32 codes as after DONE (`benches/window.sp`); the headroom is the least of
-window_high − e and e − window_low for the pre-trim error e at each corner (+3.1 %, −2.1 %,
-+10.0 %), and fast, where the preset code sits highest, has the least.
+window_high − e and e − window_low for the pre-trim error e at each corner (+0.8 %, −1.4 %,
++3.2 %). Before cb_corr's output drain was made to follow its diode, e was +3.1 %, −2.1 % and
++10.0 %, and the headroom at fast 11.5 % (`notes/failures.md`).
 
-At DONE the output cascode's gate steps from VSS to vcas and couples a spike of up to −3.9 uA
-for under 1 ns into IOUT, a reverse charge of −0.49 fC (typ; −0.39 slow, −0.66 fast,
-`done_rev_fc`, the negative part of I_OUT in the 100 ns after DONE): 0.5 mV on the 1 pF load.
-The time until IOUT is valid (2.39, 2.45, 2.28 us at typ, slow, fast, `cal` valid_us) is set by
-another charge: cal_en falls with DONE, the reference mirror's copy switch opens, and the copy's
-node falls from 0.78 V to 0 in about 0.5 us; its two cascodes (W 200u L 2u each) draw their gate
-charge from cb_nsplit's input, whose common gate g dips by 30 mV (typ), so I_B and I_OUT dip by
-13 % at 0.75 us and are back within 1 % by 2.4 us, the time of the correlator's diode node ibn
-(a transient of `cal` at typ with those nodes saved, outside CI, before the steering switches
-were shortened).
+At DONE the output cascode's gate steps from VSS to the core's drain dc, W 1u L 16u of gate
+charged from the node that carries I_CORR: dc and the mirror's diode dip, and I_OUT falls by
+41 % at 0.15-0.2 us after DONE and is back within 1 % by 2.9-3.0 us (`cal` valid_us 2.94 /
+3.04 / 3.02 us at typ / slow / fast; the waveform of the CI run's `cal.txt` at typ read
+outside CI). With the cascodes' gates on vcas (L 2u) the dip had been 13 % and IOUT valid after
+2.3-2.5 us; the copy branch switching off with cal_en still adds its own dip, as before (g of
+cb_nsplit dips as the copy's cascodes lose their gate charge). The gate's step also couples a
+reverse spike into IOUT, under 100 ns: −2.34 / −1.87 / −2.48 fC (`done_rev_fc`), 2.5 mV on the
+1 pF load at most.
 
 Each splitter alone under 50 uA peak at 100 MHz, with the reference mirror and comparator as
 after DONE (`emi_n`, `emi_p`; `signoff sim signoff/cushion_bias.toml emi_n emi_p` on commit
-d8748fd, all three corners, 7 min wall): signed shift of its 100 nA output and the input node's
-ripple (peak-to-peak, and its amplitude in U_T); the whole core from the CI run above:
+d8748fd, all three corners, 7 min wall, before cb_bias, cb_refmirror and cb_cmp were drawn and
+cb_corr's output mirror changed): signed shift of its 100 nA output and the input node's ripple
+(peak-to-peak, and its amplitude in U_T); the whole core from the CI run above:
 
 | path | typ | slow | fast |
 |---|---|---|---|
 | N (cb_nsplit) | +0.040 %, 42.8 mV (0.83 U_T) | +0.011 %, 43.2 mV (0.92 U_T) | +0.041 %, 42.7 mV (0.72 U_T) |
 | P (cb_psplit) | −0.0045 %, 26.9 mV (0.52 U_T) | −0.0016 %, 27.2 mV (0.58 U_T) | −0.0061 %, 26.7 mV (0.45 U_T) |
-| whole core (`emi`) | +0.0054 % | +0.0071 % | +0.0145 % |
+| whole core (`emi`) | +0.0055 % | +0.0074 % | +0.0160 % |
 
 The two paths shift with opposite signs: the N path's is positive since its input carries
 two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
 correlator passes less than either. What sets the N path's sign has not been taken apart. The
 splitters' runs hold 12 us of wave; `emi` holds 5.5 us from 1 us, its first half period at half
-amplitude, which at typ gives the 12 us run's shift within 0.001 % of I_OUT. Its I_OUT is still
-falling at the end of the wave (the CI run's `emi.txt`, means of 0.5 us windows read outside CI:
-+0.0060, +0.0055, +0.0052 % over the last three at typ, +0.0152, +0.0147, +0.0143 % at fast), so
-the row reads somewhat above the settled shift.
+amplitude, which at typ gave the 12 us run's shift within 0.001 % of I_OUT (a run on commit
+d8748fd). Its I_OUT is still falling at the end of the wave (the CI run's `emi.txt`, means of
+0.5 us windows read outside CI: +0.0064, +0.0057, +0.0053 % over the last three at typ,
++0.0171, +0.0163, +0.0157 % at fast), so the row reads somewhat above the settled shift.
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
@@ -312,23 +310,23 @@ the same (the bench's 1 pF pin left out); α_X from one transient of the same wi
 at all 32 codes (`benches/corr_kcc.sp`'s circuit). It then runs the model at 100 MHz and 1 GHz
 and the transistor core at 100 MHz (`benches/emi.sp`'s circuit, a 5.5 us wave started with half
 its amplitude for half a period; at typ the same shift within 0.001 % of I_OUT as the 12 us wave).
-With `core = 0` it skips the core run (the trim rows). Figures from the CI run of commit d8748fd
-(`model` at each corner, extracted core; cb_bias, cb_refmirror, cb_cmp schematic):
+With `core = 0` it skips the core run (the trim rows). Figures from the CI run of commit 201a944
+(`model` at each corner, every block extracted):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | K_N, K_P (DC) | 99.54, 100.73 | 101.46, 101.35 | 97.72, 99.92 |
-| N node: R_X, C_X, pole (AC) | 13.4 kΩ, 2.57 pF, 4.62 MHz | 12.3 kΩ, 2.53 pF, 5.13 MHz | 15.2 kΩ, 2.57 pF, 4.07 MHz |
-| P node: R_X, C_X, pole (AC) | 5.39 kΩ, 4.68 pF, 6.30 MHz | 5.08 kΩ, 4.63 pF, 6.77 MHz | 5.90 kΩ, 4.74 pF, 5.69 MHz |
-| N block transient: shift, ripple, α_N | +0.0057 %, 0.83 U_T, 8.4e-5 | +0.0069 %, 0.92 U_T, 8.2e-5 | +0.031 %, 0.72 U_T, 5.9e-4 |
+| N node: R_X, C_X, pole (AC) | 13.4 kΩ, 2.56 pF, 4.63 MHz | 12.3 kΩ, 2.52 pF, 5.15 MHz | 15.2 kΩ, 2.57 pF, 4.08 MHz |
+| P node: R_X, C_X, pole (AC) | 5.39 kΩ, 4.69 pF, 6.30 MHz | 5.08 kΩ, 4.63 pF, 6.77 MHz | 5.90 kΩ, 4.74 pF, 5.69 MHz |
+| N block transient: shift, ripple, α_N | +0.0058 %, 0.83 U_T, 8.4e-5 | +0.0069 %, 0.92 U_T, 8.2e-5 | +0.031 %, 0.72 U_T, 5.9e-4 |
 | P block transient: shift, ripple, α_P | −0.0045 %, 0.52 U_T, −1.7e-4 | −0.0017 %, 0.58 U_T, −5.2e-5 | −0.0061 %, 0.45 U_T, −3.0e-4 |
-| K_CC(12), trim step (32 codes) | 2.063, 1.49 % | 1.985, 1.50 % | 2.170, 1.39 % |
-| trim_step_max: largest step (≤ 1.5 steps) | 0.97 | 0.97 | 1.05 |
-| trim_dnl: worst step error (≤ 0.5 steps) | 0.089 (code 30) | 0.044 (code 30) | 0.419 (code 15) |
-| shift_model_pct, model at 100 MHz | +0.00063 % | +0.0028 % | +0.0131 % |
-| shift_tr_pct, transistors at 100 MHz | +0.0054 % | +0.0071 % | +0.0145 % |
-| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0047 | 0.0043 | 0.0014 |
-| emi_1g_model: model at 1 GHz (stretch ≤ 15 %) | 6.2e-6 % | 2.8e-5 % | 1.3e-4 % |
+| K_CC(12), trim step (32 codes) | 2.016, 1.56 % | 1.999, 1.56 % | 2.036, 1.56 % |
+| trim_step_max: largest step (≤ 1.5 steps) | 1.00 | 1.00 | 1.03 |
+| trim_dnl: worst step error (≤ 0.5 steps) | 0.007 (code 15) | 0.003 (code 15) | 0.111 (code 15) |
+| shift_model_pct, model at 100 MHz | +0.00065 % | +0.0028 % | +0.0133 % |
+| shift_tr_pct, transistors at 100 MHz | +0.0055 % | +0.0074 % | +0.0160 % |
+| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0048 | 0.0046 | 0.0027 |
+| emi_1g_model: model at 1 GHz (stretch ≤ 15 %) | 6.5e-6 % | 2.8e-5 % | 1.3e-4 % |
 
 `signoff sim signoff/cushion_bias.toml model --corner typ` took about 3.8 min (one thread a
 run), of which the core run, `emi`'s deck, 2.4 min.
@@ -336,9 +334,10 @@ run), of which the core run, `emi`'s deck, 2.4 min.
 The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ,
 7 times the block run's +0.0057 %): the block run holds the splitter and its loads only, so α_N
 misses what the correlator's ibn node adds. The model still meets model_agree, since every shift
-is a few thousandths of a percent. At fast the trim's steps are uneven (0.58 to 1.05 nominal
-steps, `trim_step_min_lsb`), the worst where bit 4 takes over from bits 0-3 at code 15 to 16,
-but monotonic and within trim_dnl (`notes/failures.md`: the steering switches' gate current).
+is a few thousandths of a percent. At fast the trim's steps lie within 0.89 to 1.03 nominal
+steps (`trim_step_min_lsb`, `trim_step_max_lsb`), the least where bit 4 takes over from bits
+0-3 at code 15 to 16 (the steering switches' gate current, `notes/failures.md`); before cb_corr's
+core drain rose to dc they were 0.58 to 1.05.
 
 Range (`make model-range`, typ, `doc/model_range.md`, `doc/model_range.csv` with the model's
 sweep from 10 MHz to 3 GHz):
@@ -394,7 +393,12 @@ another) and `make datasheet` (`doc/datasheet.md` and its plots from the last si
 
 CI is `.ci/run`: it installs what it uses, builds the logic, the six layouts and the model, runs
 `make test`, then `signoff run` on every configuration (the six drawn blocks' own beside the
-whole IP's, side by side), then `make datasheet`, and prints `signoff/pending`. «citime»
+whole IP's, side by side), then `make datasheet`, and prints `signoff/pending`. The run of
+commit 201a944 on a clean clone, with only the lock beside it and an empty HOME, took 1137 s
+(19 min) wall on 8 cores with little else on the machine: the whole IP's rows 957 s, its
+faults 138 s, the six block configurations beside it; no bench was shortened for it. The
+longest runs are the `cal` run with the late input and the pull (105 us of transient, about
+6 min a corner when run alone).
 
 ## Repository
 

@@ -3,7 +3,7 @@
 
 # cushion-bias datasheet
 
-Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit d8748fd (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS. Source of a figure: *extracted core* means cb_nsplit, cb_psplit and cb_corr simulated from their extracted layouts (capacitance) and cb_bias, cb_refmirror, cb_cmp and the kit's buffers from their schematics, with junction areas and estimated wire loads (signoff's own mark for such a figure is 'schematic', since not every block is drawn); *extracted* a drawn block alone; *schematic* every block from its schematic; *model* the Verilog-A model with parameters from block runs at the same corner.
+Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 201a944 (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted; *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
 
 ## What it is
 
@@ -24,7 +24,7 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 ## Conditions of use
 
 - Both input currents present, within 1 % of their final values, before EN rises: the trim is found once, against the currents present then.
-- DONE rises 42.5 clock cycles after EN (`cal`, t_done_us at typ, slow, fast). IOUT is valid 2.45 us after DONE (2.39 / 2.45 / 2.28 us at typ / slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, 1 pF and a kit PMOS diode on IOUT).
+- DONE rises 42.5 clock cycles after EN (`cal`, t_done_us at typ, slow, fast). IOUT is valid 3.04 us after DONE (2.94 / 3.04 / 3.02 us at typ / slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, 1 pF and a kit PMOS diode on IOUT).
 - A missing input: before DONE, four consecutive low samples of `inok` (both input currents present) hold the logic at the preset code with DONE low and IOUT off; the search starts again when inok returns. After DONE only EN clears the code. The rows late_p_* and no_n_* below are these cases.
 - IOUT's load: 0.3 to 0.8 V (row swing).
 
@@ -34,62 +34,89 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| iout_cal_typ | I_OUT after calibration at typical, extracted core | 98 to 102 | nA | 100.01 | - | - | extracted core | met |
-| iout_cal | I_OUT after calibration at every corner | 94 to 106 | nA | 100.01 | 99.33 | 100.48 | extracted core | met |
-| iout_pretrim | I_OUT before calibration, at the preset code (printed) | printed | nA | 103.15 | 97.9 | 110 | extracted core | stretch: measured |
-| cal_cycles | calibration settles within 64 clock cycles | ≤ 64 | cycles | 45 | 45 | 45 | extracted core | met |
-| idd | supply current after calibration: VDD plus the source input branch | ≤ 25 | uA | 22.43 | - | - | extracted core | met |
-| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00536 | 0.00705 | 0.0145 | extracted core | met |
-| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00536 | 0.00705 | 0.0145 | extracted core | stretch: met |
-| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 6.2e-06 | 2.8e-05 | 0.00013 | model; transistors with the core extracted | stretch: met |
-| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00473 | 0.00425 | 0.00135 | model; transistors with the core extracted | met |
-| swing | I_OUT change, output swept 0.3 to 0.8 V | ≤ 2 | % | - | 0.801 | - | extracted core | met |
-| mc_trim | I_OUT error after trim, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -3.03 to 2.9 | - | - | schematic | met |
+| iout_cal_typ | I_OUT after calibration at typical, extracted core | 98 to 102 | nA | 100.77 | - | - | extracted | met |
+| iout_cal | I_OUT after calibration at every corner | 94 to 106 | nA | 100.77 | 100.11 | 100 | extracted | met |
+| iout_pretrim | I_OUT before calibration, at the preset code (printed) | printed | nA | 100.84 | 98.62 | 103.23 | extracted | measured (stretch) |
+| cal_cycles | calibration settles within 64 clock cycles | ≤ 64 | cycles | 46 | 46 | 46 | extracted | met |
+| idd | supply current after calibration: VDD plus the source input branch | ≤ 25 | uA | 22.44 | - | - | extracted | met |
+| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00547 | 0.00743 | 0.016 | extracted | met |
+| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00547 | 0.00743 | 0.016 | extracted | met (stretch) |
+| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 6.5e-06 | 2.8e-05 | 0.00013 | model; transistors extracted | met (stretch) |
+| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00482 | 0.0046 | 0.00273 | model; transistors extracted | met |
+| swing | I_OUT change, output swept 0.3 to 0.8 V | ≤ 2 | % | - | 0.969 | - | extracted | met |
+| mc_trim | I_OUT error after trim, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -2.88 to 3.19 | - | - | schematic | met on the schematic |
 | logic_bench | self-checking bench and reset test of the search logic: failures | ≤ 0 | failures | 0 | - | - | RTL in Icarus | met |
 | flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 8.74 | - | - | routed layout (OpenROAD) | met |
 | flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.0729 | - | - | routed layout (OpenROAD) | met |
 | flow_violations | routing and DRC violations after the stock flow | ≤ 0 | violations | 0 | - | - | routed layout (OpenROAD) | met |
-| late_p_iout | IIN_P arriving 20 us after EN: I_OUT after DONE (p_late=20u, pull=50u) | 94 to 106 | nA | 100.01 | 99.33 | 100.48 | extracted core | met |
-| late_p_inok | IIN_P arriving 20 us after EN: its edge to inok high, within the preset window (p_late=20u, pull=50u) | ≤ 10 | us | 1.3 | 1.31 | 1.37 | extracted core | met |
-| no_n_done | IIN_N absent: DONE stays low | ≤ 0.1 | V | 6.6e-08 | 3.6e-09 | 2.7e-06 | extracted core | met |
-| no_n_iout | IIN_N absent: I_OUT over 50-60 us (printed) | printed | nA | 0.115 | 0.0105 | 1.95 | extracted core | stretch: measured |
-| pull_code | 50 uA for 25 ns out of IIN_N after DONE: the code moves by (p_late=20u, pull=50u) | ≤ 0 | codes | 0 | 0 | 0 | extracted core | met |
-| pull_done | 50 uA for 25 ns out of IIN_N after DONE: least level of DONE after the pull (p_late=20u, pull=50u) | ≥ 0.95 | V | 1.2 | 1.08 | 1.32 | extracted core | met |
-| pull_back | 50 uA for 25 ns out of IIN_N after DONE: I_OUT at the end against before the pull (p_late=20u, pull=50u) | -1 to 1 | % | 0.0018 | 0.00144 | 0.00229 | extracted core | met |
-| pull_settle | 50 uA for 25 ns out of IIN_N after DONE: time until I_OUT stays within 1 % (p_late=20u, pull=50u) | printed | us | 1.91 | 1.83 | 2.03 | extracted core | stretch: measured |
-| ref_ratio | reference I_REF / I_IN against 1/100, cal high, comparator node held at vg | -0.5 to 0.5 | % | 0.0254 | -0.0583 | 0.114 | extracted core | met |
-| trim_headroom | trim window: least further pre-trim error of either sign that a code still corrects | ≥ 10 | % | 18.9 | 20.02 | 11.54 | extracted core | met |
-| window_low | trim window: lowest pre-trim error that a code corrects, 100 (I(12) / I(31) - 1) | printed | % | -22 | -22.17 | -19.89 | extracted core | stretch: measured |
-| window_high | trim window: highest pre-trim error that a code corrects, 100 (I(12) / I(0) - 1) | printed | % | 22 | 22.13 | 21.5 | extracted core | stretch: measured |
-| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core = 0 skips the transistor core run (core=0) | ≤ 1.5 | steps | 0.974 | 0.97 | 1.05 | model; transistors with the core extracted | met |
-| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core = 0 skips the transistor core run (core=0) | ≤ 0.5 | steps | 0.0885 | 0.0439 | 0.419 | model; transistors with the core extracted | met |
+| late_p_iout | IIN_P arriving 20 us after EN: I_OUT after DONE (p_late=20u, pull=50u) | 94 to 106 | nA | 100.77 | 100.11 | 100 | extracted | met |
+| late_p_inok | IIN_P arriving 20 us after EN: its edge to inok high, within the preset window (p_late=20u, pull=50u) | ≤ 10 | us | 1.29 | 1.29 | 1.36 | extracted | met |
+| no_n_done | IIN_N absent: DONE stays low | ≤ 0.1 | V | 6.4e-08 | 3.3e-09 | 2.7e-06 | extracted | met |
+| no_n_iout | IIN_N absent: I_OUT over 50-60 us (printed) | printed | nA | 0.0621 | 0.00692 | 0.838 | extracted | measured (stretch) |
+| pull_code | 50 uA for 25 ns out of IIN_N after DONE: the code moves by (p_late=20u, pull=50u) | ≤ 0 | codes | 0 | 0 | 0 | extracted | met |
+| pull_done | 50 uA for 25 ns out of IIN_N after DONE: least level of DONE after the pull (p_late=20u, pull=50u) | ≥ 0.95 | V | 1.20 | 1.08 | 1.32 | extracted | met |
+| pull_back | 50 uA for 25 ns out of IIN_N after DONE: I_OUT at the end against before the pull (p_late=20u, pull=50u) | -1 to 1 | % | 0.00198 | 0.0016 | 0.00066 | extracted | met |
+| pull_settle | 50 uA for 25 ns out of IIN_N after DONE: time until I_OUT stays within 1 % (p_late=20u, pull=50u) | printed | us | 2.27 | 2.21 | 2.44 | extracted | measured (stretch) |
+| ref_ratio | reference I_REF / I_IN against 1/100, cal high, comparator node held at vg | -0.5 to 0.5 | % | 0.00236 | -0.0512 | 0.0484 | extracted | met |
+| trim_headroom | trim window: least further pre-trim error of either sign that a code still corrects | ≥ 15 | % | 22.27 | 21.42 | 19.85 | extracted | met |
+| window_low | trim window: lowest pre-trim error that a code corrects, 100 (I(12) / I(31) - 1) | printed | % | -22.85 | -22.85 | -22.82 | extracted | measured (stretch) |
+| window_high | trim window: highest pre-trim error that a code corrects, 100 (I(12) / I(0) - 1) | printed | % | 23.03 | 23.03 | 23.05 | extracted | measured (stretch) |
+| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core = 0 skips the transistor core run (core=0) | ≤ 1.5 | steps | 1.00 | 0.999 | 1.03 | model; transistors extracted | met |
+| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core = 0 skips the transistor core run (core=0) | ≤ 0.5 | steps | 0.00676 | 0.00298 | 0.111 | model; transistors extracted | met |
+
+### `signoff/cb_bias.toml` (analog), verdict PASS
+
+| row | what | limit | unit | typ | slow | fast | from | status |
+|---|---|---|---|---|---|---|---|---|
+| inok_margin | each of inok's four thresholds, 25 to 200 % from equal dumps (a factor of 1.25 to 3) | 25 to 200 | % | 72.25 to 141.56 | 67.44 to 151.74 | 72.36 to 104.2 | extracted block | met |
+| inok_p_low | I_P / I_N where inok rises, I_P swept, I_N at 0.9 uA: 1/2 within 25 % | 0.4 to 0.625 |  | 0.414 | 0.397 | 0.49 | extracted block | missed (stretch) |
+| inok_p_high | I_P / I_N where inok falls, I_P swept, I_N at 0.9 uA: 2 within 25 % | 1.6 to 2.5 |  | 1.89 | 1.84 | 1.93 | extracted block | met (stretch) |
+| inok_n_low | I_N / I_P where inok rises, I_N swept, I_P at 0.9 uA: 1/2 within 25 % | 0.4 to 0.625 |  | 0.581 | 0.597 | 0.58 | extracted block | met (stretch) |
+| inok_n_high | I_N / I_P where inok falls, I_N swept, I_P at 0.9 uA: 2 within 25 % | 1.6 to 2.5 |  | 2.10 | 2.16 | 1.91 | extracted block | met (stretch) |
+| vcas | vcas with 0.9 uA from the P dump (printed) | printed | V | 0.479 | 0.539 | 0.42 | extracted block | measured (stretch) |
+
+### `signoff/cb_cmp.toml` (analog), verdict PASS
+
+| row | what | limit | unit | typ | slow | fast | from | status |
+|---|---|---|---|---|---|---|---|---|
+| cmp_offset | input-referred offset I_REF - I_CORR at which dec flips, node and vs on their MIMs | -0.3 to 0.3 | nA | 0.0125 | 0.00952 | 0.0125 | extracted block | met |
 
 ### `signoff/cb_corr.toml` (analog), verdict PASS
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| corr_kcc | K_CC of the correlator at code 12 with out_en, inside the trim window less 2 % | 1.58 to 2.42 |  | 2.06 | 1.98 | 2.17 | extracted | met |
-| corr_kcc_2pct | K_CC at code 12 within 2 % of 2.00 (printed) | 1.96 to 2.04 |  | 2.06 | 1.98 | 2.17 | extracted | stretch: missed (stretch) |
+| corr_kcc | K_CC of the correlator at code 12 with out_en, inside the trim window less 2 % | 1.58 to 2.42 |  | 2.02 | 2.00 | 2.04 | extracted block | met |
+| corr_kcc_2pct | K_CC at code 12 within 2 % of 2.00 (printed) | 1.96 to 2.04 |  | 2.02 | 2.00 | 2.04 | extracted block | met (stretch) |
 
 ### `signoff/cb_nsplit.toml` (analog), verdict PASS
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| nsplit_ratio | division ratio I_in / I_out, out and copy into their next stages' diodes | 98 to 102 |  | 99.84 | 101.94 | 98.7 | extracted | met |
+| nsplit_ratio | division ratio I_in / I_out, out and copy into their next stages' diodes | 98 to 102 |  | 99.84 | 101.94 | 98.7 | extracted block | met |
 
 ### `signoff/cb_psplit.toml` (analog), verdict PASS
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| psplit_ratio | division I_in / I_out, out into cb_corr's turnaround diode, dump into cb_bias | 98 to 102 |  | 100.73 | 101.35 | 99.92 | extracted | met |
+| psplit_ratio | division I_in / I_out, out into cb_corr's turnaround diode, dump into cb_bias | 98 to 102 |  | 100.73 | 101.35 | 99.92 | extracted block | met |
+
+### `signoff/cb_refmirror.toml` (analog), verdict PASS
+
+| row | what | limit | unit | typ | slow | fast | from | status |
+|---|---|---|---|---|---|---|---|---|
+| ref_ratio | I_REF / I_IN against 1/100, cal high, the output held at vg by the comparator's reset pair | -0.5 to 0.5 | % | 0.00036 | 0.00042 | -0.00361 | extracted block | met |
+| ref_off | I_REF with cal low (printed) | -0.1 to 0.1 | nA | 3.2e-05 | 1.7e-06 | 0.00081 | extracted block | met (stretch) |
 
 ## Blocks
 
 | drawn cell | size (um) |
 |---|---|
+| cb_bias | 75.3 × 20.0 |
+| cb_cmp | 18.6 × 16.4 |
 | cb_corr | 66.3 × 109.5 |
 | cb_nsplit | 140.3 × 63.8 |
 | cb_psplit | 95.5 × 40.8 |
+| cb_refmirror | 84.2 × 98.5 |
 
 The search logic cb_sar through the kit's stock OpenROAD flow (`flow`): 228 cells, 3395 um² of cells on a 20804 um² die.
 
@@ -111,7 +138,7 @@ I_OUT error after trim over the mismatch seeds (`mc`).
 
 DC shift of I_OUT against frequency, 50 uA peak: the model's sweep and transistor points at typ (`make model-range`, doc/model_range.csv), the transistors at 100 MHz at slow and fast (`model`). Above 100 MHz the model is no estimate of the transistors (README, Model).
 
-![The drawn core (`make layout-png`).](layout_core.png)
+![The six drawn cells at one scale (`make layout-png`).](layout_core.png)
 
-The drawn core (`make layout-png`).
+The six drawn cells at one scale (`make layout-png`).
 
