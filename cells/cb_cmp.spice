@@ -8,7 +8,7 @@
 
 .subckt cb_cmp node vg rst strobe dec cal vdd vss
 
-* ---- switch drive, StrongARM clock
+* switch drive, StrongARM clock
 * sw while rst high or cal low
 xcalb calb cal vdd vss sg13g2_inv_1
 xswb swb rst calb vdd vss sg13g2_nor2_1
@@ -16,19 +16,19 @@ xsw sw swb vdd vss sg13g2_inv_1
 * clock gated by cal
 xclk clk strobe cal vdd vss sg13g2_and2_1
 
-* ---- reset switches, equal on node and vs: 140 kOhm at slow, -0.3 mV of charge each
+* reset switches, equal on node and vs: 140 kOhm at slow, -0.3 mV of charge each
 xsn node sw vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp node swb vg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrn vs sw vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrp vs swb vg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ---- integrating capacitors
+* integrating capacitors
 * node: 55 fF, 72 fF with gate, switches, wire and neighbours (72.7 fF extracted, typ)
 xcn node vss cap_cmim w=6u l=6u
 * vs: 64 fF, node's MIM plus its neighbours' drains (MIM and wiring 69.4 fF extracted, node's 59.6)
 xcs vs vss cap_cmim w=6.5u l=6.5u
 
-* ---- StrongARM, NMOS input: vg is only 0.33-0.47 V below VDD
+* StrongARM, NMOS input: vg is only 0.33-0.47 V below VDD
 * input pair: 3.2 mV sigma for the pair
 xm1 x node p vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm2 y vs p vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -46,7 +46,7 @@ xm8 outp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xm9 x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm10 y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- NOR latch, equal loads on outp and outn; cal low forces q low
+* NOR latch, equal loads on outp and outn; cal low forces q low
 xis s outn vdd vss sg13g2_inv_1
 xir r outp vdd vss sg13g2_inv_1
 xq q r calb qb vdd vss sg13g2_nor3_1

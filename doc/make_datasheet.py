@@ -36,7 +36,7 @@ class Missing(Exception):
     """A figure, file or section that the datasheet needs is not in the run."""
 
 
-# ---------------------------------------------------------------- reading the run
+# reading the run
 
 @dataclass
 class Config:
@@ -147,7 +147,7 @@ def printed(config: Config, bench: str, where: str, name: str) -> float:
     return values[name]
 
 
-# ---------------------------------------------------------------- the rows
+# the rows
 
 def row_corners(config: Config, spec: dict) -> list[str]:
     listed = load_toml(config.path).get("corner", [])
@@ -253,7 +253,7 @@ def results(config: Config) -> list[str]:
     return lines
 
 
-# ---------------------------------------------------------------- plots
+# plots
 
 def table_file(path: Path) -> tuple[list[str], list[list[float]]]:
     if not path.is_file():
@@ -385,7 +385,7 @@ def plots(models: Config, out: Path) -> list[str]:
     return made
 
 
-# ---------------------------------------------------------------- the sheet
+# the sheet
 
 def commit() -> str:
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,

@@ -77,7 +77,7 @@ class Cell:
         return int(round(um / self.dbu))
 
 
-# ---- LU.b
+# LU.b
 
 def lu_layers(cell: Cell) -> tuple[kdb.Region, kdb.Region]:
     """N+Activ inside PWell and the substrate ties, as the rules' derived layers define them"""
@@ -168,7 +168,7 @@ def lub_figures(cell: Cell) -> Figures:
     return figs
 
 
-# ---- wide-metal space
+# wide-metal space
 
 def wide_space(metal: kdb.Region, wider: int, run: int, extent: int,
                start: int) -> tuple[int, int | None]:

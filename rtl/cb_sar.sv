@@ -32,7 +32,7 @@ module cb_sar (
     localparam logic [2:0] S_DONE = 3'd3;
     localparam logic [2:0] S_HOLD = 3'd4;
 
-    // ---------------------------------------------------------------- reset synchroniser
+    // reset synchroniser
     logic [1:0] rsync;
     logic       rst_n;
 
@@ -42,7 +42,7 @@ module cb_sar (
     end
     assign rst_n = rsync[1];
 
-    // ---------------------------------------------------------------- inok synchroniser
+    // inok synchroniser
     logic [1:0] isync;
     logic       inok_s;
     logic [2:0] lowcnt;    // consecutive low samples of inok_s, saturating at 4
@@ -61,7 +61,7 @@ module cb_sar (
     end
     assign inok_lost = !inok_s && (lowcnt == LOW_LAST);
 
-    // ---------------------------------------------------------------- state
+    // state
     logic [2:0] phase, phase_nx;
     logic [3:0] cnt, cnt_nx;     // preset window count, or the cycle within a bit
     logic [2:0] bitn, bitn_nx;   // bit under trial

@@ -52,7 +52,7 @@ def cell_figures(tmp_path, shapes, name="cut"):
     return {k.split(".", 1)[1]: v for k, v in got.items()}
 
 
-# ---- LU.b
+# LU.b
 
 def test_lub_box_thirty_um_from_tie(tmp_path):
     # the N+ box's far corners are 34 um from the tie's right edge
@@ -135,7 +135,7 @@ def test_lub_nplus_without_any_tie_fails(tmp_path):
     assert_fails(margins(draw(tmp_path / "c.gds", nmos(0, 0, 2, 2))), "no substrate tie")
 
 
-# ---- wide-metal space
+# wide-metal space
 
 LONG = 20.0
 
@@ -236,7 +236,7 @@ def test_wide_line_alone(tmp_path):
     assert "m4_wide_space_um" not in got and "m4_wide_margin_um" not in got
 
 
-# ---- several cells, and cells that cannot be read
+# several cells, and cells that cannot be read
 
 def test_two_cells_named_by_their_top_cells(tmp_path):
     a = draw(tmp_path / "a.gds", tie(0, 0, 2, 2) + nmos(8, 0, 10, 2), "blk_a")

@@ -15,7 +15,7 @@ module cb_sar_tb;
     localparam logic [10:0] RESET_VEC = {6'b000000, 5'd12};
     localparam logic [10:0] HOLD_VEC  = {6'b001100, 5'd12};
 
-    // ---------------------------------------------------------------- clock
+    // clock
     // clk_free rises at 500 + n * 1000 ns; clk follows it while clk_run, else keeps its level
     logic clk_free = 1'b0;
     logic clk_run  = 1'b1;
@@ -23,7 +23,7 @@ module cb_sar_tb;
     always #(T_CLK / 2) clk_free = ~clk_free;
     always @(clk_free or clk_run) if (clk_run) clk = clk_free;
 
-    // ---------------------------------------------------------------- DUT and analog side
+    // DUT and analog side
     logic       en, inok;
     logic       dec;
     logic [4:0] trim;
@@ -34,7 +34,7 @@ module cb_sar_tb;
 
     cb_analog_model #(.T_LATCH(50.0)) u_ana (.trim, .out_en, .cmp_en, .cal_en, .rst, .strobe, .dec);
 
-    // ---------------------------------------------------------------- failures
+    // failures
     int    failures = 0;
     int    checks   = 0;
     string case_name = "start";
@@ -52,7 +52,7 @@ module cb_sar_tb;
                          v[4:0], v[5], v[6], v[7], v[8], v[9], v[10]);
     endfunction
 
-    // ---------------------------------------------------------------- the law's code
+    // the law's code
     int exp_code;
 
     function automatic int scan_code();
@@ -76,7 +76,7 @@ module cb_sar_tb;
                                             exp_code, target));
     endtask
 
-    // ---------------------------------------------------------------- reference sequence
+    // reference sequence
     typedef enum int {R_RESET, R_PRE, R_SRCH, R_DONE, R_HOLD} rphase_t;
     rphase_t    r_ph;
     int         r_rel;            // release synchroniser: edges with en high, up to 2
@@ -156,7 +156,7 @@ module cb_sar_tb;
         check(outs === want, $sformatf("%s: %s, expected %s", when, show(outs), show(want)));
     endtask
 
-    // ---------------------------------------------------------------- monitors
+    // monitors
     bit      mon_on = 1'b0;
     int      n_edges = 0;          // rising edges of clk
     int      done_edge = -1;       // edge at which DONE last rose
@@ -186,7 +186,7 @@ module cb_sar_tb;
             check($realtime - t_edge < 1.0 || $realtime - t_enfall < 1.0,
                   $sformatf("outputs moved away from a clock edge: %s", show(outs)));
 
-    // ---------------------------------------------------------------- steps
+    // steps
     // to 250 ns after the n-th rising edge from now (clock high)
     task automatic edges(input int n);
         repeat (n) @(posedge clk);
@@ -219,7 +219,7 @@ module cb_sar_tb;
                         u_ana.i_out * 1e9));
     endtask
 
-    // ---------------------------------------------------------------- cases
+    // cases
     task automatic case_search(input int target, input real ios);
         int e0;
         case_name = $sformatf("search target %0d, I_OS %+.1f nA", target, ios * 1e9);
@@ -338,7 +338,7 @@ module cb_sar_tb;
         finish_search(e0);
     endtask
 
-    // ---------------------------------------------------------------- run
+    // run
     int stops [7] = '{6, 13, 15, 18, 24, 31, 42};
 
     initial begin

@@ -240,7 +240,7 @@ Each entry is a failure met in a simulation of this project, with the run that s
 
 ## Makefile: two drawings at once, one failed
 - Seen: the CI run of commit 2b785d4, sign-off's faults check: the build of corr_t2_t3_swapped
-  (`make layout CELLS=cb_corr`) stopped with FileNotFoundError on /tmp/via_stack_code_pre.py
+  (`make layout CELLS=cb_corr`) stopped with FileNotFoundError on via_stack_code_pre.py in TMPDIR
   while the build of refmirror_99_units drew at the same time. Six drawings at once outside CI:
   one of six failed the same way.
 - Cause: the kit's PCell library writes each preprocessed module as TMPDIR/NAME_pre.py, loads
