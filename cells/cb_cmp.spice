@@ -23,9 +23,10 @@ xrn vs sw vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u p
 xrp vs swb vg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * integrating capacitors
-* node: 55 fF, 72 fF with gate, switches, wire and neighbours (72.7 fF extracted, typ)
+* node: 55 fF, 72 fF with gate, switches, wire and neighbours (cmp_offset's cnode_ff, extracted:
+* 72.7 / 78.9 / 66.2 fF at typ / slow / fast)
 xcn node vss cap_cmim w=6u l=6u
-* vs: 64 fF, node's MIM plus its neighbours' drains (MIM and wiring 69.4 fF extracted, node's 59.6)
+* vs: 64 fF, node's MIM plus its neighbours' drains
 xcs vs vss cap_cmim w=6.5u l=6.5u
 
 * StrongARM, NMOS input: vg is only 0.33-0.47 V below VDD
