@@ -21,9 +21,13 @@ def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     corners = [c["name"] for c in config["corner"]]
     benches = [b["name"] for b in config["bench"]]
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if head.returncode:
+        sys.exit("crossings: not a git work tree, no commit to name")
     lines = ["# cushion-bias: crossings of the specified ranges", "",
-             "Written by `benches/crossings.py` (`make crossings`); each block's shortest bench, "
-             "the drawn core extracted. Corners: "
+             "Written by `benches/crossings.py` (`make crossings`) on commit "
+             f"{head.stdout.strip()}; each block's shortest bench, every block extracted. Corners: "
              + "; ".join(f"{c['name']} ({c['process']}, {c['vdd']} V, {c['temp']} C"
                          + (f", res/cap {c['res']}" if "res" in c else "") + ")"
                          for c in config["corner"]) + ".", ""]

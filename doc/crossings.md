@@ -41,81 +41,81 @@ Written by `benches/crossings.py` (`make crossings`); each block's shortest benc
 ## corr_kcc
 
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner typ`
-  - corr_kcc typ: kcc=2.063, iout_na=104.08
-  - row corr_kcc, met: 2.062984 (at least 1.58, at most 2.42) at typ
+  - corr_kcc typ: kcc=2.0162, iout_na=101.72
+  - row corr_kcc, met: 2.016185 (at least 1.58, at most 2.42) at typ
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner slow_cold`
-  - corr_kcc slow_cold: kcc=1.9848, iout_na=99.956
-  - row corr_kcc, met: 1.984825 (at least 1.58, at most 2.42) at slow_cold
+  - corr_kcc slow_cold: kcc=1.9989, iout_na=100.67
+  - row corr_kcc, met: 1.998909 (at least 1.58, at most 2.42) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner fast_lowv`
-  - corr_kcc fast_lowv: kcc=2.1551, iout_na=108.68
-  - row corr_kcc, met: 2.155065 (at least 1.58, at most 2.42) at fast_lowv
+  - corr_kcc fast_lowv: kcc=2.0283, iout_na=102.29
+  - row corr_kcc, met: 2.028336 (at least 1.58, at most 2.42) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ff_wcs`
-  - corr_kcc ff_wcs: kcc=2.1702, iout_na=109.71
-  - row corr_kcc, met: 2.170248 (at least 1.58, at most 2.42) at ff_wcs
+  - corr_kcc ff_wcs: kcc=2.0365, iout_na=102.95
+  - row corr_kcc, met: 2.036493 (at least 1.58, at most 2.42) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml corr_kcc --corner ss_bcs`
-  - corr_kcc ss_bcs: kcc=1.9848, iout_na=99.956
-  - row corr_kcc, met: 1.984825 (at least 1.58, at most 2.42) at ss_bcs
+  - corr_kcc ss_bcs: kcc=1.9989, iout_na=100.67
+  - row corr_kcc, met: 1.998909 (at least 1.58, at most 2.42) at ss_bcs
 
 ## inok_threshold
 
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner typ`
-  - inok_threshold typ: p_low=4.1559e-06, p_high=1.915e-05, n_low=5.7497e-06, n_high=2.0872e-05, p_low_ua=4.1559, p_high_ua=19.15, n_low_ua=5.7497, n_high_ua=20.872
-  - row inok_p_low, met on the schematic: 4.15588 uA (at least 2.5, at most 7.5) at typ
+  - inok_threshold typ: p_low=4.1558e-06, p_high=1.915e-05, n_low=5.7497e-06, n_high=2.0872e-05, p_low_ua=4.1558, p_high_ua=19.15, n_low_ua=5.7497, n_high_ua=20.872
+  - row inok_p_low, met: 4.15582 uA (at least 2.5, at most 7.5) at typ
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner slow_cold`
   - inok_threshold slow_cold: p_low=3.95e-06, p_high=1.835e-05, n_low=5.95e-06, n_high=2.1654e-05, p_low_ua=3.95, p_high_ua=18.35, n_low_ua=5.95, n_high_ua=21.654
-  - row inok_p_low, met on the schematic: 3.94998 uA (at least 2.5, at most 7.5) at slow_cold
+  - row inok_p_low, met: 3.94998 uA (at least 2.5, at most 7.5) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner fast_lowv`
-  - inok_threshold fast_lowv: p_low=4.9544e-06, p_high=1.9753e-05, n_low=5.65e-06, n_high=1.8845e-05, p_low_ua=4.9544, p_high_ua=19.753, n_low_ua=5.65, n_high_ua=18.845
-  - row inok_p_low, met on the schematic: 4.95439 uA (at least 2.5, at most 7.5) at fast_lowv
+  - inok_threshold fast_lowv: p_low=4.9537e-06, p_high=1.9752e-05, n_low=5.65e-06, n_high=1.8848e-05, p_low_ua=4.9537, p_high_ua=19.752, n_low_ua=5.65, n_high_ua=18.848
+  - row inok_p_low, met: 4.95369 uA (at least 2.5, at most 7.5) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ff_wcs`
-  - inok_threshold ff_wcs: p_low=4.9832e-06, p_high=1.975e-05, n_low=5.65e-06, n_high=1.8794e-05, p_low_ua=4.9832, p_high_ua=19.75, n_low_ua=5.65, n_high_ua=18.794
-  - row inok_p_low, met on the schematic: 4.98319 uA (at least 2.5, at most 7.5) at ff_wcs
+  - inok_threshold ff_wcs: p_low=4.9763e-06, p_high=1.975e-05, n_low=5.65e-06, n_high=1.8806e-05, p_low_ua=4.9763, p_high_ua=19.75, n_low_ua=5.65, n_high_ua=18.806
+  - row inok_p_low, met: 4.97626 uA (at least 2.5, at most 7.5) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml inok_threshold --corner ss_bcs`
   - inok_threshold ss_bcs: p_low=3.95e-06, p_high=1.835e-05, n_low=5.95e-06, n_high=2.1654e-05, p_low_ua=3.95, p_high_ua=18.35, n_low_ua=5.95, n_high_ua=21.654
-  - row inok_p_low, met on the schematic: 3.94998 uA (at least 2.5, at most 7.5) at ss_bcs
+  - row inok_p_low, met: 3.94998 uA (at least 2.5, at most 7.5) at ss_bcs
 
 ## refmirror
 
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner typ`
-  - refmirror typ: dvds_copy_mv=0.15007, dvsd_ref_mv=0.037223, ref_ratio_err_pct=0.025417, iref_na=100.03
-  - row ref_ratio, met on the schematic: 0.02541667 % (at least -0.5, at most 0.5) at typ
+  - refmirror typ: dvds_copy_mv=0.15008, dvsd_ref_mv=0.00016554, ref_ratio_err_pct=0.0023625, iref_na=100
+  - row ref_ratio, met: 0.002362517 % (at least -0.5, at most 0.5) at typ
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner slow_cold`
-  - refmirror slow_cold: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46782, ref_ratio_err_pct=-0.058294, iref_na=99.942
-  - row ref_ratio, met on the schematic: -0.05829378 % (at least -0.5, at most 0.5) at slow_cold
+  - refmirror slow_cold: dvds_copy_mv=-0.59721, dvsd_ref_mv=-0.35543, ref_ratio_err_pct=-0.051188, iref_na=99.949
+  - row ref_ratio, met: -0.05118802 % (at least -0.5, at most 0.5) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner fast_lowv`
-  - refmirror fast_lowv: dvds_copy_mv=0.54638, dvsd_ref_mv=0.10237, ref_ratio_err_pct=0.087137, iref_na=100.09
-  - row ref_ratio, met on the schematic: 0.08713711 % (at least -0.5, at most 0.5) at fast_lowv
+  - refmirror fast_lowv: dvds_copy_mv=0.54644, dvsd_ref_mv=0.024186, ref_ratio_err_pct=0.024315, iref_na=100.02
+  - row ref_ratio, met: 0.02431479 % (at least -0.5, at most 0.5) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner ff_wcs`
-  - refmirror ff_wcs: dvds_copy_mv=0.79979, dvsd_ref_mv=0.062151, ref_ratio_err_pct=0.11412, iref_na=100.11
-  - row ref_ratio, met on the schematic: 0.1141197 % (at least -0.5, at most 0.5) at ff_wcs
+  - refmirror ff_wcs: dvds_copy_mv=0.79983, dvsd_ref_mv=0.016223, ref_ratio_err_pct=0.048371, iref_na=100.05
+  - row ref_ratio, met: 0.04837094 % (at least -0.5, at most 0.5) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml refmirror --corner ss_bcs`
-  - refmirror ss_bcs: dvds_copy_mv=-0.59708, dvsd_ref_mv=-0.46782, ref_ratio_err_pct=-0.058294, iref_na=99.942
-  - row ref_ratio, met on the schematic: -0.05829378 % (at least -0.5, at most 0.5) at ss_bcs
+  - refmirror ss_bcs: dvds_copy_mv=-0.59721, dvsd_ref_mv=-0.35543, ref_ratio_err_pct=-0.051188, iref_na=99.949
+  - row ref_ratio, met: -0.05118802 % (at least -0.5, at most 0.5) at ss_bcs
 
 ## cmp_block
 
 - `signoff sim signoff/crossings/crossings.toml cmp_block --corner typ`
-  - cmp_block typ: dec_hi=1.2, dec_lo=7.2342e-08, dec_hold=1.2, dec_off=7.2342e-08, idd_off=6.918e-10, vg_v=0.80686, vn1=0.80709, vn2=0.81253, idd_off_na=0.6918, cnode_ff=71.776
-  - row cmp_dec_hi, met on the schematic: 1.2 V (at least 0.9) at typ
-  - row cmp_dec_lo, met on the schematic: 7.234198e-08 V (at most 0.1) at typ
-  - row cmp_dec_off, met on the schematic: 7.234192e-08 V (at most 0.1) at typ
+  - cmp_block typ: dec_hi=1.2, dec_lo=6.9793e-08, dec_hold=1.2, dec_off=6.9798e-08, idd_off=6.5636e-10, vg_v=0.80686, vn1=0.80664, vn2=0.81194, idd_off_na=0.65636, cnode_ff=73.609
+  - row cmp_dec_hi, met: 1.2 V (at least 0.9) at typ
+  - row cmp_dec_lo, met: 6.97929e-08 V (at most 0.1) at typ
+  - row cmp_dec_off, met: 6.979768e-08 V (at most 0.1) at typ
 - `signoff sim signoff/crossings/crossings.toml cmp_block --corner slow_cold`
-  - cmp_block slow_cold: dec_hi=1.08, dec_lo=5.1117e-09, dec_hold=1.08, dec_off=5.1117e-09, idd_off=9.1164e-11, vg_v=0.62604, vn1=0.62609, vn2=0.63108, idd_off_na=0.091164, cnode_ff=78.139
-  - row cmp_dec_hi, met on the schematic: 1.08 V (at least 0.9) at slow_cold
-  - row cmp_dec_lo, met on the schematic: 5.111708e-09 V (at most 0.1) at slow_cold
-  - row cmp_dec_off, met on the schematic: 5.111708e-09 V (at most 0.1) at slow_cold
+  - cmp_block slow_cold: dec_hi=1.08, dec_lo=4.611e-09, dec_hold=1.08, dec_off=4.611e-09, idd_off=8.4983e-11, vg_v=0.62604, vn1=0.62585, vn2=0.63073, idd_off_na=0.084983, cnode_ff=79.82
+  - row cmp_dec_hi, met: 1.08 V (at least 0.9) at slow_cold
+  - row cmp_dec_lo, met: 4.610999e-09 V (at most 0.1) at slow_cold
+  - row cmp_dec_off, met: 4.61096e-09 V (at most 0.1) at slow_cold
 - `signoff sim signoff/crossings/crossings.toml cmp_block --corner fast_lowv`
-  - cmp_block fast_lowv: dec_hi=1.08, dec_lo=2.7676e-06, dec_hold=1.08, dec_off=2.7675e-06, idd_off=1.5894e-08, vg_v=0.762, vn1=0.76238, vn2=0.76834, idd_off_na=15.894, cnode_ff=65.449
-  - row cmp_dec_hi, met on the schematic: 1.079999 V (at least 0.9) at fast_lowv
-  - row cmp_dec_lo, met on the schematic: 2.767559e-06 V (at most 0.1) at fast_lowv
-  - row cmp_dec_off, met on the schematic: 2.767491e-06 V (at most 0.1) at fast_lowv
+  - cmp_block fast_lowv: dec_hi=1.08, dec_lo=2.7569e-06, dec_hold=1.08, dec_off=2.7569e-06, idd_off=1.5787e-08, vg_v=0.762, vn1=0.76184, vn2=0.76762, idd_off_na=15.787, cnode_ff=67.43
+  - row cmp_dec_hi, met: 1.079999 V (at least 0.9) at fast_lowv
+  - row cmp_dec_lo, met: 2.756943e-06 V (at most 0.1) at fast_lowv
+  - row cmp_dec_off, met: 2.756876e-06 V (at most 0.1) at fast_lowv
 - `signoff sim signoff/crossings/crossings.toml cmp_block --corner ff_wcs`
-  - cmp_block ff_wcs: dec_hi=1.32, dec_lo=2.734e-06, dec_hold=1.32, dec_off=2.734e-06, idd_off=1.9884e-08, vg_v=1.002, vn1=1.0025, vn2=1.0075, idd_off_na=19.884, cnode_ff=78
-  - row cmp_dec_hi, met on the schematic: 1.319999 V (at least 0.9) at ff_wcs
-  - row cmp_dec_lo, met on the schematic: 2.734045e-06 V (at most 0.1) at ff_wcs
-  - row cmp_dec_off, met on the schematic: 2.73398e-06 V (at most 0.1) at ff_wcs
+  - cmp_block ff_wcs: dec_hi=1.32, dec_lo=2.7172e-06, dec_hold=1.32, dec_off=2.7171e-06, idd_off=1.9672e-08, vg_v=1.002, vn1=1.0018, vn2=1.0067, idd_off_na=19.672, cnode_ff=79.478
+  - row cmp_dec_hi, met: 1.319999 V (at least 0.9) at ff_wcs
+  - row cmp_dec_lo, met: 2.717193e-06 V (at most 0.1) at ff_wcs
+  - row cmp_dec_off, met: 2.717128e-06 V (at most 0.1) at ff_wcs
 - `signoff sim signoff/crossings/crossings.toml cmp_block --corner ss_bcs`
-  - cmp_block ss_bcs: dec_hi=1.08, dec_lo=5.1117e-09, dec_hold=1.08, dec_off=5.1117e-09, idd_off=9.1117e-11, vg_v=0.62604, vn1=0.62609, vn2=0.63204, idd_off_na=0.091117, cnode_ff=65.535
-  - row cmp_dec_hi, met on the schematic: 1.08 V (at least 0.9) at ss_bcs
-  - row cmp_dec_lo, met on the schematic: 5.111708e-09 V (at most 0.1) at ss_bcs
-  - row cmp_dec_off, met on the schematic: 5.111708e-09 V (at most 0.1) at ss_bcs
+  - cmp_block ss_bcs: dec_hi=1.08, dec_lo=4.611e-09, dec_hold=1.08, dec_off=4.611e-09, idd_off=8.4976e-11, vg_v=0.62604, vn1=0.6258, vn2=0.63157, idd_off_na=0.084976, cnode_ff=67.618
+  - row cmp_dec_hi, met: 1.08 V (at least 0.9) at ss_bcs
+  - row cmp_dec_lo, met: 4.610999e-09 V (at most 0.1) at ss_bcs
+  - row cmp_dec_off, met: 4.610959e-09 V (at most 0.1) at ss_bcs
