@@ -148,7 +148,8 @@ named; corners typ / slow / fast.
        transistors) might stop a block.
      - medium
      - Each block's shortest bench at five corners, once: every row met.
-     - ``make crossings``, ``doc/crossings.md``.
+     - ``make crossings`` on commit 0744913, every block extracted: 40 of 40 rows met
+       (``doc/crossings.md``).
    * - C9
      - At fast the trim's steps were uneven: 1.45 nominal steps where t0 turns on, down to -0.12
        where t4 turns on and the lower bits off (code 15 to 16); a part of about 0.41 steps came

@@ -1,6 +1,6 @@
 # cushion-bias: crossings of the specified ranges
 
-Written by `benches/crossings.py` (`make crossings`); each block's shortest bench, the drawn core extracted. Corners: typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, res/cap wcs); fast_lowv (ff, 1.08 V, 70 C, res/cap bcs); ff_wcs (ff, 1.32 V, 70 C, res/cap wcs); ss_bcs (ss, 1.08 V, 0 C, res/cap bcs).
+Written by `benches/crossings.py` (`make crossings`) on commit 0744913; each block's shortest bench, every block extracted. Corners: typ (tt, 1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, res/cap wcs); fast_lowv (ff, 1.08 V, 70 C, res/cap bcs); ff_wcs (ff, 1.32 V, 70 C, res/cap wcs); ss_bcs (ss, 1.08 V, 0 C, res/cap bcs).
 
 ## nsplit_ratio
 
