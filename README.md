@@ -187,7 +187,9 @@ kit's layouts, extracted: signoff's own table (`spec/table.md`) reads "met" on e
 mismatch row, which reads "met on the schematic": its bench simulates the trim path `cb_trim`
 from schematics, as the specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run ended SIGNOFF PASS on
-all seven configurations.
+all seven configurations. A later `.ci/run` on a clean clone of commit 4fbef76 (the same
+circuits and benches; comments, documents, the datasheet generator and tests changed) ended the
+same, every figure of `spec/values.csv` the same, in 1134 s.
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
