@@ -125,12 +125,12 @@ xb4t y4 ibn x4 vdd cb_corr_u16
 xs4 y4 t4 tb4 dc dnc vss cb_corr_steer
 xi4 tb4 t4 vdd vss cb_corr_inv
 
-* output mirror: 0.33 uA/sq; d settles in 0.3 us after a trial code. Its mismatch is inside
-* the trim: the comparator sees this very output device.
+* output mirror: 0.33 uA/sq. Its mismatch is inside the trim: the comparator sees this very
+* output device.
 xmd d d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* diode cascode, the output cascodes' twin: e sits within 10 mV of d (vcas held e 40-125 mV
-* above it); L 16u for little DIBL against out; dc 0.6 V at slow leaves the switches on
+* diode cascode, the output cascodes' twin: e sits 0.2-8 mV above d (vcas held it 40-125 mV
+* above); L 16u for little DIBL against out; dc 0.6 V at slow leaves the switches on
 xmc dc dc d vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dump, the same stack: dnc near dc, so a pair keeps its operating point when steered
 xdn dn dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -115,7 +115,7 @@ named; corners typ / slow / fast.
      - ``emi`` at typ moved from +0.0069 % to the figures of R9.
    * - C4
      - I_OUT after DONE: a reverse spike, then a dip: 13 % for 2.4 us with the output cascodes on
-       vcas; 41 % at 0.2 us, back within 1 % by 3.0 us, since their gates take the core's drain
+       vcas; 33-46 % at 0.2 us, back within 1 % by 3.0 us, since their gates take the core's drain
        dc (C5), whose node carries I_CORR and shares its charge with the gate.
      - medium
      - Bounded: the spike is the output cascode's gate step; the dip is that gate's charge taken

@@ -236,9 +236,9 @@ window_high − e and e − window_low for the pre-trim error e at each corner (
 
 At DONE the output cascode's gate steps from VSS to the core's drain dc, W 1u L 16u of gate
 charged from the node that carries I_CORR: dc and the mirror's diode dip, and I_OUT falls by
-41 % at 0.15-0.2 us after DONE and is back within 1 % by 2.9-3.0 us (`cal` valid_us 2.94 /
-3.04 / 3.02 us at typ / slow / fast; the waveform of the CI run's `cal.txt` at typ read
-outside CI). With the cascodes' gates on vcas (L 2u) the dip had been 13 % and IOUT valid after
+41 / 46 / 33 % (typ / slow / fast) about 0.2 us after DONE and is back within 1 % by 2.9-3.0 us (`cal` valid_us 2.94 /
+3.04 / 3.02 us at typ / slow / fast; the dip read outside CI from the CI run's `cal.txt` at
+each corner). With the cascodes' gates on vcas (L 2u) the dip had been 13 % and IOUT valid after
 2.3-2.5 us; the copy branch switching off with cal_en still adds its own dip, as before (g of
 cb_nsplit dips as the copy's cascodes lose their gate charge). The gate's step also couples a
 reverse spike into IOUT, under 100 ns: −2.34 / −1.87 / −2.48 fC (`done_rev_fc`), 2.5 mV on the
