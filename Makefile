@@ -21,7 +21,7 @@ DRAW    := t=$$(mktemp -d) && trap 'rm -rf "$$t"' EXIT && TMPDIR=$$t \
 BUILT   := rtl layout
 
 .PHONY: all rtl sim cal emi emi-paths swing mc review logic test signoff model layout margins layout-png \
-        pex flow datasheet crossings model-range clean
+        pex flow datasheet crossings model-range emi-mechanisms clean
 
 all: rtl
 
@@ -105,10 +105,15 @@ $(OSDI): model/cushion_bias.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the model against the transistor core at a few points, and the model's sweep, at typ, once,
-# outside CI: doc/model_range.md and doc/model_range.csv
+# the model against converged transistor points, its sweep and the immunity envelope at typ, slow
+# and fast, once, outside CI (hours; each run is kept in build/model_range and redone only when
+# its deck changed): doc/model_range.md and doc/model_range.csv
 model-range: $(BUILT) model
 	python3 benches/model_range.py
+
+# which node rectifies the wave, at typ, once, outside CI: doc/emi_mechanisms.csv
+emi-mechanisms: $(BUILT)
+	python3 benches/emi_mechanisms.py
 
 # doc/datasheet.md and its plots from the last `signoff run` of every configuration
 datasheet:

@@ -8,6 +8,10 @@
 * of a 12 us wave).
 .include ../cells/cb_analog.spice
 
+* a shift of a few thousandths of a percent: at reltol 1e-4 the simulator's floor is near 0.1 %
+* of I_OUT (doc/model_range.md); trapezoidal at 1e-6 agrees with gear and a halved step
+.option method=trap reltol=1e-6
+
 .param amp=50u freq=100meg t_on=1u t_run=5.5u
 .csparam freq_hz={freq}
 .csparam t_stop={t_on + t_run}

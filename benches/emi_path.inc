@@ -3,8 +3,9 @@
 * code 12 with out_en. Both inputs 10 uA through 1 GOhm and 1 pF of pin; the wave (amp peak at
 * freq from t_on) rides on IIN_N times wn and on IIN_P times wp. IOUT into its next stage.
 .include ../cells/cb_analog.spice
+.option method=trap reltol=1e-6
 
-.param amp=50u freq=100meg t_on=5u t_run=12u
+.param amp=50u freq=100meg t_on=2u t_run=6u
 .csparam freq_hz={freq}
 .csparam t_stop={t_on + t_run}
 

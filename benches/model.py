@@ -2,35 +2,47 @@
 
 A command bench of signoff, run once a corner in $SIGNOFF_DIR with $SIGNOFF_HEADER (the corner's
 models) and $SIGNOFF_NETLIST (the blocks, the drawn ones extracted):
-  1. block runs give the model's parameters, never the whole-core run that it is compared with:
-     - nsplit, psplit: each splitter with its next stage as its load, 10 uA through 1 GOhm; DC:
-       its ratio K_X and pin voltage; AC (1 A into the pin, the bench's 1 pF left out): R_X, C_X
-       and the pole of the input node; a transient with 50 uA peak at 100 MHz on the pin (1 pF):
-       the output's signed shift and the node's ripple, alpha_X = shift / (ripple/U_T)^2;
-     - corr: cb_corr as in benches/corr_kcc.sp, K_CC at each of the 32 codes with out_en:
-       K_CC(12), the trim step and the worst code step;
-  2. the model (build/model/cushion_bias.osdi, `make model`) in the circuit of benches/emi.sp,
-     50 uA peak at 100 MHz and at 1 GHz on both inputs;
-  3. the transistor core at 100 MHz, 50 uA peak: benches/emi.sp with the corner's header and
-     netlist, measured by cushion_bias.emi.
-Prints agree_pct (|model - transistors| at 100 MHz, % of I_OUT), shift_1g_pct (model, magnitude),
-shift_model_pct and shift_tr_pct (signed) and the model's parameters.
-Bench parameter core (SIGNOFF_CORE, a number since the header sets it as a .param): 1 (default)
-or 0; 0 runs the block runs and the model only, for rows on the model's parameters (trim_dnl),
-and prints no agree_pct or shift_tr_pct. Exits non-zero when a run fails or a figure is missing.
+  1. cb_corr's DC runs at all 32 codes (benches/corr_kcc.sp's circuit): K_CC(12), the trim step
+     and the worst code step (the trim rows);
+  2. block runs give the model's other parameters, never the whole-core run that it is compared
+     with; each splitter with its next stage as its load, 10 uA through 1 GOhm:
+     - DC: the ratio K_X and the pin's voltage; the pin current swept 0.5-150 uA, the EKV law of
+       each step of the input (cb_nsplit: pin to cg, cg to g, g to VSS; cb_psplit: VDD to pin);
+       the pin forced beyond its rail (0.3-0.6 V), its conduction there;
+     - AC (1 A into the pin, the bench's 1 pF left out): the pin's admittance and the output's
+       transfer, to which the N input's capacitances are fitted (the pin, cg and g to VSS, and
+       across the two input cascodes), the P pin's capacitance at 10 MHz, the P output's own
+       pole from its transfer at 10 MHz;
+     - a transient with 50 uA peak at 10 MHz on the pin (1 pF): the output's signed shift and
+       r, the RMS of the pin's ripple in U_T through a first-order high-pass at twice the pin's
+       pole; each splitter's own rectification eps = a r;
+     - cb_corr: the capacitance and slope n of the turnaround diode ia and the outer diodes pa
+       and ibn (AC and DC runs of benches/corr_kcc.sp's circuit);
+  3. the model (build/model/cushion_bias.osdi, `make model`) in the circuit of benches/emi.sp,
+     50 uA peak on both inputs at 10 MHz, 100 MHz and 1 GHz;
+  4. the transistor core: benches/emi.sp with the corner's header and netlist, trapezoidal
+     integration at reltol 1e-6 (the setting that resolves these shifts, doc/model_range.md),
+     at 100 MHz (bench parameter core_mhz = 100, the default) or 10 MHz (core_mhz = 10).
+Prints agree_pct (|model - transistors| at 100 MHz, % of I_OUT) or lf_ratio (at 10 MHz, the
+difference over max(0.05 % of I_OUT, 25 % of the transistors' shift)), shift_1g_pct (model,
+magnitude), the signed shifts and the model's parameters. core_mhz = 0 runs step 1 alone, for
+the trim rows. Exits non-zero when a run fails or a figure is missing.
 """
 
 import json
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cushion_bias import emi, model_fit                       # noqa: E402
+from cushion_bias import emi, model_fit, wavefile             # noqa: E402
 from cushion_bias.report import MeasurementError, format_figure  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "cushion_bias.osdi"
@@ -38,19 +50,42 @@ OSDI = ROOT / "build" / "model" / "cushion_bias.osdi"
 LEAVES = {"cb_nsplit", "cb_psplit", "cb_corr", "cb_bias", "cb_refmirror", "cb_cmp"}
 AMP = 50e-6
 F_WAVE = 100e6
+F_LF = 10e6
 F_HIGH = 1e9
-F_LOW = 1e3                       # Re Y of the input node
-BLOCK_ON, BLOCK_RUN = 1e-6, 3e-6  # block transients: settled within 1e-5 2 us after t_on
-MODEL_ON, MODEL_RUN = 0.2e-6, 2.5e-6  # the model's means settle in 1.5 us (f_avg 1 MHz)
-MODEL_STEPS = 100                 # time points a period: the squared ripple within 0.4 %
-# the core: 1 us quiet (its baseline moves by 1e-6 of I_OUT over 2 us) and 5.5 us of wave,
-# started with half its amplitude for half a period, as benches/emi.sp runs it. At typ this read
-# 0.00546 % (the first 5.5 us of a 6 us run), a 12 us wave started at full amplitude 0.00485 %
-# (signoff sim emi, typ): the same within 0.001 % of I_OUT; the tail settles with a time
-# constant near 1 us.
-CORE_ON, CORE_RUN = 1e-6, 5.5e-6
-# K_CC at every code: from code 0 and each bit alone, the sum read 3 % high at code 31 (fast)
+IIN = 10e-6
+# the settings: the splitters' transients need tight absolute tolerances (their 100 nA outputs
+# ripple by 100 % and more); the core's I_OUT hardly ripples
+BLOCK_OPTIONS = ".option method=trap reltol=1e-6 abstol=1e-15 chgtol=1e-17 vntol=1e-8"
+CORE_OPTIONS = ".option method=trap reltol=1e-6"
+# the model's own runs: its currents ripple by 100 % and more as the splitters' do
+MODEL_OPTIONS = ".option method=trap reltol=1e-7 abstol=1e-16"
+# each splitter's own rectification, eps = a r^e, r the RMS of the pin's ripple through a
+# high-pass at HIGH_PASS times the pin's pole: e and HIGH_PASS met the splitters' transients at
+# 3-100 MHz and 12.5-100 uA at typ best among the plain laws tried (doc/emi_mechanisms.md)
+EXPONENT = {"n": 1.0, "p": 1.0}
+HIGH_PASS = 2.0
+# the pin current of the DC sweep, and the voltages beyond the rail, V
+SWEEP = (0.5e-6, 150e-6, 0.5e-6)
+BEYOND = (0.5, 0.6, 0.7, 0.8)
+# the splitters' transients at 10 MHz: a quiet window of 1 us, four windows of wave
+BLOCK_ON, BLOCK_RUN, BLOCK_WINDOW = 1.5e-6, 5e-6, 1e-6
+AC_FREQS = (1e3, 1e6, 3e6, 10e6, 30e6, 100e6)
+MODEL_STEPS = 40                  # time points a period of the model's runs
+CORE_STEPS = 20                   # of the transistor core's, as benches/emi.sp
+MIN_WINDOW, MIN_PERIODS = 0.5e-6, 10
+# the core's wave after its quiet window, s; it settles with time constants near 1 us
+WAVE = {1e6: 40e-6, 3e6: 20e-6, 10e6: 12e-6, 30e6: 8e-6, 100e6: 6e-6, 300e6: 4e-6, 1e9: 3e-6}
 CORR_CODES = range(model_fit.CODES)
+
+
+def window(f):
+    """the averaging window at f: ten periods, at least 0.5 us"""
+    return max(MIN_PERIODS / f, MIN_WINDOW)
+
+
+def timing(f):
+    """(t_on, t_run) of a run at f: a quiet window and 0.5 us before the wave, then the wave"""
+    return window(f) + 0.5e-6, WAVE.get(f, max(4 * window(f), 3e-6 + 4 * window(f)))
 
 
 def expand(path, leaves=LEAVES):
@@ -63,7 +98,7 @@ def expand(path, leaves=LEAVES):
             if inc.stem not in leaves:
                 lines += expand(inc, leaves)
             continue
-        if re.match(r"(?i)\s*(\.end\s*$|\.param\s+vdd\s*=)", line):
+        if re.match(r"(?i)\s*(\.end\s*$|\.param\s+vdd\s*=|\.option)", line):
             continue
         lines.append(line)
     return lines
@@ -82,9 +117,9 @@ def circuit_of(path):
     return out
 
 
-def head(title):
-    return [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+def head(title, header=None, netlist=None):
+    return [f"* {title}", f'.include "{header or os.environ["SIGNOFF_HEADER"]}"',
+            f'.include "{netlist or os.environ["SIGNOFF_NETLIST"]}"']
 
 
 def ngspice(lines, name, folder):
@@ -100,17 +135,15 @@ def ngspice(lines, name, folder):
     return log
 
 
-def tran_lines(f, on, run, steps, save, out):
-    return [f"save {' '.join(save)}",
-            f"tran {1 / (steps * f):.6g} {on + run:.6g} 0 {1 / (steps * f):.6g}",
-            f"wrdata {out} {' '.join(save)}"]
+def control(*lines):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"]
 
 
-def split_deck(kind):
-    """a splitter with its next stage: DC, the transient at 100 MHz, the AC of its input node"""
+def split_circuit(kind):
+    """a splitter with its next stage: 10 uA through 1 GOhm into or out of the pin, cpin the
+    bench's pin (1 pF; 0 for the AC), a wave of amp peak at freq from t_on, 1 A of AC"""
     if kind == "n":
         body = [
-            "* 10 uA into the pin through 1 GOhm; cpin the bench's pin, 0 for the AC",
             "iin vdd ins 10u", "rin vdd ins 1g", "vin ins in 0", "cin in 0 {cpin}",
             "xdut in outx copy dump 0 cb_nsplit",
             "* out into cb_corr's outer PMOS diode B (32 units of W 0.3u L 10u)",
@@ -123,7 +156,6 @@ def split_deck(kind):
         ]
     else:
         body = [
-            "* 10 uA out of the pin through 1 GOhm; cpin the bench's pin, 0 for the AC",
             "iin ins 0 10u", "rin ins 0 1g", "vin in ins 0", "cin in 0 {cpin}",
             "xdut in outx dump vdd 0 cb_psplit",
             "* out into cb_corr's turnaround diode (NMOS W 4u L 40u)",
@@ -133,27 +165,50 @@ def split_deck(kind):
             "xld dump dump 0 0 sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u",
             "xcd dump 0 cap_cmim w=18.3u l=18.3u",
         ]
-    lines = head(f"model: cb_{kind}split with its next stage") + [
-        f".param cpin=1p amp={AMP:g} freq={F_WAVE:g} t_on={BLOCK_ON:g}",
-        "vdd vdd 0 {vdd}",
-        *body,
-        "* the wave from t_on; 1 A of AC into the pin",
-        "iem 0 in sin(0 {amp} {freq} {t_on})",
-        "iac 0 in dc 0 ac 1",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "op",
-        "let ratio = i(vin) / i(vout)",
-        "let pin_v = v(in)",
-        'echo "ratio = $&ratio"', 'echo "pin_v = $&pin_v"',
-        *tran_lines(F_WAVE, BLOCK_ON, BLOCK_RUN, 20, ["i(vout)", "v(in)"], "tran.txt"),
-        "alterparam cpin = 0", "reset",
-        f"ac lin 1 {F_LOW:g} {F_LOW:g}",
-        "let g_low = real(1 / v(in))", 'echo "g_low = $&g_low"',
-        f"ac lin 1 {F_WAVE:g} {F_WAVE:g}",
-        "let b_wave = imag(1 / v(in))", 'echo "b_wave = $&b_wave"',
-        ".endc",
-    ]
-    return lines
+    return [f".param cpin=1p amp={AMP:g} freq={F_LF:g} t_on=1u", ".csparam vdd_cs={vdd}",
+            "vdd vdd 0 {vdd}", *body,
+            "iem 0 in sin(0 {amp} {freq} {t_on})", "iac 0 in dc 0 ac 0"]
+
+
+def split_dc_deck(kind):
+    """the ratio and pin voltage at 10 uA, and the DC sweep of the pin current"""
+    steps = ["op", "let ratio = i(vin) / i(vout)", "let pin_v = v(in)",
+             'echo "ratio = $&ratio"', 'echo "pin_v = $&pin_v"',
+             f"dc iin {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}",
+             "wrdata sweep.txt v(in)" + (" v(xdut.cg) v(xdut.g)" if kind == "n" else "")]
+    return head(f"model: cb_{kind}split, DC") + split_circuit(kind) + control(*steps)
+
+
+def split_beyond_deck(kind):
+    """the pin held beyond its rail by a source, the input current off"""
+    rail = "0" if kind == "n" else "$&vdd_cs"
+    sign = "-" if kind == "n" else "+"
+    lines = head(f"model: cb_{kind}split, its pin beyond the rail") + split_circuit(kind)
+    lines = [line.replace("10u", "0") if line.startswith("iin ") else line for line in lines]
+    steps = []
+    for k, v in enumerate(BEYOND):
+        steps += [f"let vjv = {rail} {sign} {v:g}", "alter vj dc = $&vjv", "op",
+                  f"let ij{k} = abs(i(vj))", f'echo "ij{k} = $&ij{k}"']
+    return lines + ["vj in 0 dc 0"] + control(*steps)
+
+
+def split_ac_deck(kind):
+    lines = head(f"model: cb_{kind}split, AC") + split_circuit(kind)
+    steps = ["alterparam cpin = 0", "reset", "alter iac ac = 1"]
+    for f in AC_FREQS:
+        steps += [f"ac lin 1 {f:g} {f:g}", "let y = 1 / v(in)", "let yr = real(y)",
+                  "let yi = imag(y)", "let hm = abs(i(vout))",
+                  f'echo "yr_{f:.0f} = $&yr"', f'echo "yi_{f:.0f} = $&yi"', f'echo "hm_{f:.0f} = $&hm"']
+    return lines + control(*steps)
+
+
+def split_tran_deck(kind, header=None, netlist=None):
+    lines = (head(f"model: cb_{kind}split, {AMP:g} A peak at {F_LF:g} Hz", header, netlist)
+             + [BLOCK_OPTIONS] + split_circuit(kind))
+    lines = [line.replace("t_on=1u", f"t_on={BLOCK_ON:g}") for line in lines]
+    step = 1 / (CORE_STEPS * F_LF)
+    return lines + control("save i(vout) v(in)", f"tran {step:g} {BLOCK_ON + BLOCK_RUN:g} 0 {step:g}",
+                           "wrdata tran.txt i(vout) v(in)")
 
 
 def corr_deck():
@@ -169,18 +224,36 @@ def corr_deck():
     return lines + [".endc"]
 
 
-def model_window(f):
-    """(t_on, run) of a model run at f: the means settle in 1 us, and emi's windows are 100
-    periods: a quiet one before t_on, two at the end"""
-    return max(MODEL_ON, 110 / f), max(MODEL_RUN, 200 / f + 1e-6)
+CORR_NODES = (("ia", "ia"), ("pa", "xc.pa"), ("ibn", "ibn"))
 
 
-def model_deck(params, f, amp=AMP, name=None):
+def corr_ac_deck():
+    """benches/corr_kcc.sp's circuit at code 12: each node's voltage at I and 1.1 I, and its
+    admittance at 100 kHz (above the nodes' poles near 0.2-0.3 MHz)"""
+    lines = head("model: cb_corr, its input nodes") + circuit_of(ROOT / "benches" / "corr_kcc.sp")
+    lines += [f"iac_{name} 0 {node} dc 0 ac 0" for name, node in CORR_NODES]
+    steps = ["op"] + [x for name, node in CORR_NODES
+                      for x in (f"let v_{name} = v({node})", f'echo "v_{name} = $&v_{name}"')]
+    steps += ["alter iia dc = 110n", "op", "let v_ia_up = v(ia)", "let v_pa_up = v(xc.pa)",
+              'echo "v_ia_up = $&v_ia_up"', 'echo "v_pa_up = $&v_pa_up"', "alter iia dc = 100n",
+              "alter iib dc = 110n", "op", "let v_ibn_up = v(ibn)", 'echo "v_ibn_up = $&v_ibn_up"',
+              "alter iib dc = 100n"]
+    for name, node in CORR_NODES:
+        steps += [f"alter iac_{name} ac = 1", "ac lin 1 100k 100k", f"let yi = imag(1 / v({node}))",
+                  f'echo "yi_{name} = $&yi"', f"alter iac_{name} ac = 0"]
+    return lines + [".control", "set num_threads=1", *steps, ".endc"]
+
+
+def model_card(params):
+    return " ".join(f"{k}={v:.10g}" for k, v in params.items())
+
+
+def model_deck(params, f, amp=AMP, name=None, header=None, netlist=None, osdi=OSDI):
     """the model in the circuit of benches/emi.sp, both inputs under the wave"""
-    card = " ".join(f"{k}={v:.10g}" for k, v in params.items())
-    on, run = model_window(f)
-    return head(f"model: cushion_bias.va, {amp:g} A peak at {f:g} Hz") + [
-        ".control", f"pre_osdi {OSDI}", ".endc",
+    on, run = timing(f)
+    step = 1 / (MODEL_STEPS * f)
+    return head(f"model: cushion_bias.va, {amp:g} A peak at {f:g} Hz", header, netlist) + [
+        MODEL_OPTIONS, ".control", f"pre_osdi {osdi}", ".endc",
         f".param amp={amp:g} freq={f:g} t_on={on:g}",
         "vdd vdd 0 {vdd}",
         "iinn vdd inn 10u", "rinn vdd inn 1g", "cinn inn 0 1p",
@@ -188,30 +261,35 @@ def model_deck(params, f, amp=AMP, name=None):
         "* the wave as in the core's run, its first half period at half amplitude",
         "iemn 0 inn sin(0 {amp/2} {freq} {t_on})", "iemnh 0 inn sin(0 {-amp/2} {freq} {t_on + 0.5/freq})",
         "iemp 0 inp sin(0 {amp/2} {freq} {t_on})", "iemph 0 inp sin(0 {-amp/2} {freq} {t_on + 0.5/freq})",
-        f".model cbm cushion_bias {card}",
+        f".model cbm cushion_bias {model_card(params)}",
         "ncb vdd 0 inn inp iout cbm",
         "xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u",
         "cld ld 0 1p", "vload ld iout 0",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        *tran_lines(f, on, run, MODEL_STEPS, ["i(vload)", "v(inn)", "v(inp)"],
-                    f"{name or 'model'}.txt"),
-        ".endc",
-    ]
+    ] + control("save i(vload) v(inn) v(inp)", f"tran {step:.6g} {on + run:.6g} 0 {step:.6g}",
+                f"wrdata {name or 'model'}.txt i(vload) v(inn) v(inp)")
 
 
-def run_model(params, f, folder, amp=AMP, name="model"):
-    """the model's signed shift at f, and its pins' ripple in U_T"""
-    ngspice(model_deck(params, f, amp, name), name, folder)
-    on, _ = model_window(f)
-    got = measure_emi(folder / f"{name}.txt", "i(vload)", on, f, "v(inn)")
-    rp = measure_emi(folder / f"{name}.txt", "i(vload)", on, f, "v(inp)")["ripple_ut"]
-    return got["shift_signed_pct"], got["ripple_ut"], rp
+def tail_shift(path, f, signal="i(vload)"):
+    """the last window's shift and the one before, % (windows of window(f) after t_on)"""
+    on, _ = timing(f)
+    waves = wavefile.read(str(path), [signal])
+    shifts = emi.window_shifts(waves.scale, waves[signal], on, window(f), least=4)
+    return shifts[-1], shifts[-2]
 
 
-def core_deck(amp=AMP, freq=F_WAVE, t_on=CORE_ON, t_run=CORE_RUN):
-    """benches/emi.sp with the corner's header and netlist in place of its includes, and its
-    wave's amplitude, frequency, start and length set here (its wave starts with half its
-    amplitude for half a period: the two half waves leave no net charge on the pins)"""
+def run_model(params, f, folder, amp=AMP, name="model", **paths):
+    """the model's signed shift at f"""
+    ngspice(model_deck(params, f, amp, name, **paths), name, folder)
+    return tail_shift(folder / f"{name}.txt", f)[0]
+
+
+def core_deck(amp=AMP, freq=F_WAVE, t_on=None, t_run=None, header=None, netlist=None, options=CORE_OPTIONS):
+    """benches/emi.sp with the corner's header and netlist in place of its includes, its
+    options, and its wave's amplitude, frequency, start and length set here (its wave starts with
+    half its amplitude for half a period: the two half waves leave no net charge on the pins)"""
+    on, run = timing(freq)
+    t_on = on if t_on is None else t_on
+    t_run = run if t_run is None else t_run
     lines = expand(ROOT / "benches" / "emi.sp")[1:]
     par = [i for i, line in enumerate(lines) if re.match(r"\.param\s+amp=.*t_run=", line)]
     wave = [line for line in lines if "sin(0 {amp/2} {freq} {t_on})" in line
@@ -219,66 +297,148 @@ def core_deck(amp=AMP, freq=F_WAVE, t_on=CORE_ON, t_run=CORE_RUN):
     if len(par) != 1 or len(wave) != 4:
         sys.exit("model: benches/emi.sp has not one wave .param line and two half-started waves")
     lines[par[0]] = f".param amp={amp:g} freq={freq:g} t_on={t_on:g} t_run={t_run:g}"
-    return head("model: the transistor core, benches/emi.sp") + lines
+    return head("model: the transistor core, benches/emi.sp", header, netlist) + ([options] if options else []) + lines
 
 
-def measure_emi(path, signal, on, f, ripple=None):
-    argv = [str(path), "--signal", signal, "--on", str(on), "--freq", str(f)]
-    if ripple:
-        argv += ["--ripple", ripple, "--temp", os.environ["SIGNOFF_TEMP"]]
-    return dict(emi.measure(argv))
+def thermal_voltage():
+    return emi.thermal_voltage(float(os.environ["SIGNOFF_TEMP"]))
+
+
+def block_params(folder, vdd, ut, figures):
+    """the model's parameters from the block runs; figures gets what is printed"""
+    params = {"iin": IIN}
+    for kind in ("n", "p"):
+        log = ngspice(split_dc_deck(kind), f"{kind}split_dc", folder)
+        log += ngspice(split_beyond_deck(kind), f"{kind}split_beyond", folder)
+        got = model_fit.read_prints(log, ["ratio", "pin_v"] + [f"ij{k}" for k in range(len(BEYOND))])
+        cols = ["v(in)"] + (["v(xdut.cg)", "v(xdut.g)"] if kind == "n" else [])
+        sweep = wavefile.read(str(folder / "sweep.txt"), cols)
+        (folder / "sweep.txt").rename(folder / f"{kind}split_sweep.txt")
+        current = sweep.scale
+        isj, nj = model_fit.beyond_rail(BEYOND, [got[f"ij{k}"] for k in range(len(BEYOND))], ut)
+        params.update({f"k_{kind}": got["ratio"], f"isj_{kind}": isj, f"nj_{kind}": nj})
+        figures.update({f"k_{kind}": got["ratio"], f"pin_{kind}_v": got["pin_v"],
+                        f"beyond_{kind}_na": 1e9 * got[f"ij{len(BEYOND) - 1}"], f"nj_{kind}": nj})
+        if kind == "n":
+            v1, v2, v3 = sweep["v(in)"], sweep["v(xdut.cg)"], sweep["v(xdut.g)"]
+            steps = [model_fit.fit_ekv(v, current, ut, f"cb_nsplit step {k + 1}")
+                     for k, v in enumerate((v1 - v2, v2 - v3, v3))]
+            for k, e in enumerate(steps, 1):
+                params.update({f"is{k}": e.i_s, f"vt{k}": e.v_t, f"n{k}": e.n})
+            g = []
+            for e in steps:
+                v0 = _voltage_at(e, IIN, ut)
+                g.append(float((e.current(v0 + 1e-7, ut) - e.current(v0 - 1e-7, ut)) / 2e-7))
+        else:
+            e = model_fit.fit_ekv(vdd - sweep["v(in)"], current, ut, "cb_psplit diode")
+            params.update({"isp": e.i_s, "vtp": e.v_t, "np": e.n})
+        log = ngspice(split_ac_deck(kind), f"{kind}split_ac", folder)
+        got = model_fit.read_prints(log, [f"{p}_{f:.0f}" for f in AC_FREQS for p in ("yr", "yi", "hm")])
+        y = {f: complex(got[f"yr_{f:.0f}"], got[f"yi_{f:.0f}"]) for f in AC_FREQS}
+        nd = model_fit.node(y[1e3].real, y[100e6].imag, 100e6)
+        figures.update({f"r_{kind}_kohm": nd.r / 1e3, f"pole_{kind}_mhz": nd.fp / 1e6})
+        params[f"fm_{kind}"] = HIGH_PASS * nd.fp
+        if kind == "n":
+            transfer = {f: got[f"hm_{f:.0f}"] * params["k_n"] for f in AC_FREQS if 1e6 <= f <= F_LF}
+            c = model_fit.ladder(g, {f: y[f] for f in AC_FREQS if f >= 1e6}, transfer,
+                                 (2e-12, 5e-12, 20e-12))
+            names = ("c1", "c2", "c3", "c12", "c23")
+            params.update(dict(zip(names, c)))
+            figures.update({f"{n}_pf": x * 1e12 for n, x in zip(names, c)})
+        else:
+            w = 2 * math.pi * F_LF
+            cp = y[F_LF].imag / w
+            # the output's transfer against the pin's own: one more pole
+            pin_part = abs(1 / (1 + 1j * w * cp / y[1e3].real))
+            own = got[f"hm_{F_LF:.0f}"] * params["k_p"] / pin_part
+            if not 0 < own < 1:
+                raise MeasurementError(f"cb_psplit's output transfer at 10 MHz is {own:.3g} of its pin's")
+            params.update({"cp": cp, "fo_p": F_LF / math.sqrt(1 / own ** 2 - 1)})
+            figures.update({"cp_pf": cp * 1e12, "fo_p_mhz": params["fo_p"] / 1e6})
+        # the transient: the splitter's own rectification
+        ngspice(split_tran_deck(kind), f"{kind}split_tran", folder)
+        tran = wavefile.read(str(folder / "tran.txt"), ["i(vout)", "v(in)"])
+        (folder / "tran.txt").rename(folder / f"{kind}split_tran.txt")
+        t = tran.scale
+        shifts = emi.window_shifts(t, tran["i(vout)"], BLOCK_ON, BLOCK_WINDOW, least=4)
+        pin = tran["v(in)"] if kind == "n" else vdd - tran["v(in)"]
+        r = model_fit.hp_rms(t, pin, params[f"fm_{kind}"], t[-1] - BLOCK_WINDOW, t[-1], ut)
+        a = model_fit.power_law(shifts[-1], r, EXPONENT[kind])
+        params.update({f"a_{kind}": a, f"e_{kind}": EXPONENT[kind]})
+        figures.update({f"shift_{kind}_pct": shifts[-1], f"shift_{kind}_before_pct": shifts[-2],
+                        f"r_{kind}_ut": r, f"a_{kind}": a})
+    log = ngspice(corr_ac_deck(), "corr_nodes", folder)
+    names = ["v_ia", "v_pa", "v_ibn", "v_ia_up", "v_pa_up", "v_ibn_up"] + [f"yi_{n}" for n, _ in CORR_NODES]
+    got = model_fit.read_prints(log, names)
+    step = ut * math.log(1.1)
+    n_t = (got["v_ia_up"] - got["v_ia"]) / step
+    n_a = (got["v_pa"] - got["v_pa_up"]) / step
+    n_b = (got["v_ibn"] - got["v_ibn_up"]) / step
+    caps = {n: got[f"yi_{n}"] / (2 * math.pi * 1e5) for n, _ in CORR_NODES}
+    if min(n_t, n_a, n_b) <= 0 or min(caps.values()) <= 0:
+        raise MeasurementError("cb_corr: a node's slope or capacitance is not positive")
+    params.update({"c_ia": caps["ia"], "n_t": n_t, "c_a": caps["pa"], "n_a": n_a,
+                   "c_b": caps["ibn"], "n_b": n_b})
+    figures.update({"c_ia_pf": caps["ia"] * 1e12, "c_pa_pf": caps["pa"] * 1e12,
+                    "c_ibn_pf": caps["ibn"] * 1e12, "n_t": n_t, "n_a": n_a, "n_b": n_b})
+    return params
+
+
+def _voltage_at(law, current, ut):
+    lo, hi = -2.0, 3.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if law.current(mid, ut) < current:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    raw = os.environ.get("SIGNOFF_CORE_MHZ", "100")
     try:
-        core = float(os.environ.get("SIGNOFF_CORE", "1"))
+        core_mhz = float(raw)
     except ValueError:
-        core = None
-    if core not in (0, 1):
-        sys.exit(f"model: bench parameter core is {os.environ['SIGNOFF_CORE']!r}, not 0 or 1")
-    if not OSDI.is_file():
-        sys.exit(f"model: {OSDI.relative_to(ROOT)} is missing (make model)")
+        core_mhz = None
+    if core_mhz not in (0, 10, 100):
+        sys.exit(f"model: bench parameter core_mhz is {raw!r}, not 0, 10 or 100")
     figures = {}
-    params = {}
-    for kind in ("n", "p"):
-        log = ngspice(split_deck(kind), f"{kind}split", folder)
-        got = model_fit.read_prints(log, ["ratio", "pin_v", "g_low", "b_wave"])
-        wave = measure_emi(folder / "tran.txt", "i(vout)", BLOCK_ON, F_WAVE, "v(in)")
-        (folder / "tran.txt").rename(folder / f"{kind}split_tran.txt")
-        nd = model_fit.node(got["g_low"], got["b_wave"], F_WAVE)
-        a = model_fit.alpha(wave["shift_signed_pct"], wave["ripple_ut"])
-        params.update({f"k_{kind}": got["ratio"], f"vpin_{kind}": got["pin_v"] if kind == "n"
-                       else float(os.environ["SIGNOFF_VDD"]) - got["pin_v"],
-                       f"r_{kind}": nd.r, f"fp_{kind}": nd.fp, f"alpha_{kind}": a})
-        figures.update({f"k_{kind}": got["ratio"], f"r_{kind}_kohm": nd.r / 1e3,
-                        f"c_{kind}_pf": nd.c * 1e12, f"pole_{kind}_mhz": nd.fp / 1e6,
-                        f"shift_{kind}_pct": wave["shift_signed_pct"],
-                        f"ripple_{kind}_ut": wave["ripple_ut"], f"alpha_{kind}": a})
     log = ngspice(corr_deck(), "corr", folder)
     got = model_fit.read_prints(log, [f"kcc_{c}" for c in CORR_CODES])
     tr = model_fit.trim([got[f"kcc_{c}"] for c in CORR_CODES])
-    params.update({"kcc12": got["kcc_12"], "dk": tr.step, "code": 12})
     figures.update({"kcc_0": got["kcc_0"], "kcc_12": got["kcc_12"], "kcc_31": got["kcc_31"],
                     "trim_step": tr.step, "trim_step_pct": 100 * tr.step / got["kcc_12"],
                     "trim_dnl_lsb": tr.dnl_lsb, "trim_dnl_code": tr.worst_code,
                     "trim_step_max_lsb": tr.max_step_lsb, "trim_step_min_lsb": tr.min_step_lsb})
-
+    if core_mhz == 0:
+        sys.stdout.write("".join(format_figure(k, v) + "\n" for k, v in figures.items()))
+        return
+    if not OSDI.is_file():
+        sys.exit(f"model: {OSDI.relative_to(ROOT)} is missing (make model)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ut = thermal_voltage()
+    params = block_params(folder, vdd, ut, figures)
+    params.update({"kcc12": got["kcc_12"], "dk": tr.step, "code": 12})
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    shifts = {}
-    for f in (F_WAVE, F_HIGH):
-        shifts[f], _, _ = run_model(params, f, folder, name=f"model_{f:.0f}")
-    figures["shift_model_pct"] = shifts[F_WAVE]
-    figures["shift_1g_pct"] = abs(shifts[F_HIGH])
-    figures["shift_1g_signed_pct"] = shifts[F_HIGH]
 
-    if core == 1:
-        ngspice(core_deck(), "core", folder)
-        freq = float((folder / "emi_freq.txt").read_text().split()[0])
-        if freq != F_WAVE:
-            sys.exit(f"model: the core ran at {freq:g} Hz, not {F_WAVE:g}")
-        figures["shift_tr_pct"] = measure_emi(folder / "emi.txt", "i(vload)", CORE_ON, F_WAVE)["shift_signed_pct"]
-        figures["agree_pct"] = model_fit.agree(figures["shift_model_pct"], figures["shift_tr_pct"])
+    shifts = {f: run_model(params, f, folder, name=f"model_{f:.0f}") for f in (F_LF, F_WAVE, F_HIGH)}
+    figures.update({"shift_lf_model_pct": shifts[F_LF], "shift_model_pct": shifts[F_WAVE],
+                    "shift_1g_pct": abs(shifts[F_HIGH]), "shift_1g_signed_pct": shifts[F_HIGH]})
+
+    f_core = core_mhz * 1e6
+    ngspice(core_deck(freq=f_core), "core", folder)
+    freq = float((folder / "emi_freq.txt").read_text().split()[0])
+    if freq != f_core:
+        sys.exit(f"model: the core ran at {freq:g} Hz, not {f_core:g}")
+    last, before = tail_shift(folder / "emi.txt", f_core)
+    if f_core == F_WAVE:
+        figures.update({"shift_tr_pct": last, "shift_tr_before_pct": before,
+                        "agree_pct": model_fit.agree(shifts[F_WAVE], last)})
+    else:
+        figures.update({"shift_lf_tr_pct": last, "shift_lf_tr_before_pct": before,
+                        "lf_ratio": model_fit.lf_ratio(shifts[F_LF], last)})
     sys.stdout.write("".join(format_figure(k, v) + "\n" for k, v in figures.items()))
 
 

@@ -11,6 +11,10 @@ divided by kT/q.
 
     python3 -m cushion_bias.emi FILE --signal COL --on T_ON --freq F [--periods K]
                                 [--ripple COL2 --temp C]
+
+``window_shifts`` gives the shift of every whole window of a given width after T_ON, counted back
+from the end of the run, against the quiet window before it: the tail of a run, to tell a settled
+figure from one still moving.
 """
 
 from __future__ import annotations
@@ -101,6 +105,29 @@ def shift(t: np.ndarray, y: np.ndarray, on: float, freq: float, periods: int = 1
             f"{100 * abs(settled - previous) / abs(baseline):.3g} % of the baseline, "
             f"more than {100 * SETTLED_REL:g} %")
     return Shift(baseline, settled, 100 * (settled - baseline) / baseline)
+
+
+def window_shifts(t: np.ndarray, y: np.ndarray, on: float, width: float,
+                  least: int = 2) -> list[float]:
+    """Signed shift (%) of each whole window of ``width`` between ``on`` and the end, in time order
+    (the last one ends at the run's end), against the window of ``width`` before ``on``."""
+    if not width > 0:
+        raise MeasurementError(f"window width must be positive, not {width:g}")
+    if not t[0] <= on - width:
+        raise MeasurementError(
+            f"the quiet window [{on - width:g}, {on:g}] s starts before the data ({t[0]:g} s)")
+    count = int((t[-1] - on) / width * (1 + 1e-9))
+    if count < least:
+        raise MeasurementError(
+            f"{count} whole windows of {width:g} s after T_ON, need {least}")
+    for a, b, what in ((on - width, on, "quiet"),):
+        if windows.samples(t, a, b) < 2 * MIN_SAMPLES_PER_PERIOD:
+            raise MeasurementError(f"too few samples in the {what} window [{a:g}, {b:g}] s")
+    baseline = windows.mean(t, y, on - width, on)
+    if baseline == 0:
+        raise MeasurementError("baseline is zero: no relative shift")
+    ends = [float(t[-1]) - k * width for k in range(count, -1, -1)]
+    return [100 * (windows.mean(t, y, a, b) - baseline) / baseline for a, b in zip(ends, ends[1:])]
 
 
 def ripple(t: np.ndarray, v: np.ndarray, on: float, freq: float, periods: int,

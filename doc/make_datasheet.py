@@ -343,46 +343,146 @@ def plots(models: Config, out: Path) -> list[str]:
     plt.close(fig)
     made.append("mc_hist.png")
 
-    # the DC shift against frequency: the model's sweep and the transistor points
-    csv_path = ROOT / "doc" / "model_range.csv"
-    if not csv_path.is_file():
-        raise Missing("no doc/model_range.csv (make model-range)")
-    names = ["kind", "freq_hz", "amp_a", "model_shift_pct", "transistor_shift_pct"]
-    lines = csv_path.read_text().splitlines()
+    # the DC shift against frequency and the immunity envelope (make model-range)
+    rows = read_model_range(ROOT / "doc" / "model_range.csv")
+    made += emi_plots(rows, models, out, plt)
+    return made
+
+
+# the model's range (doc/model_range.csv, written by `make model-range`)
+
+RANGE_COLUMNS = ["kind", "corner", "freq_hz", "amp_a", "model_shift_pct", "transistor_shift_pct",
+                 "kept", "floor_low_pct", "floor_high_pct", "lf_ratio", "settings"]
+RANGE_KINDS = {"point", "sweep", "envelope", "check"}
+SPEC_LIMIT_PCT = 15.0             # the specification's DC shift at 100 MHz
+ENVELOPE_PCT = 1.0
+
+
+def read_model_range(path: Path) -> list[dict]:
+    """the rows of doc/model_range.csv; every kind at every corner, each number readable"""
+    if not path.is_file():
+        raise Missing(f"no {path.name} (make model-range)")
+    lines = path.read_text().splitlines()
     head = next((line.lstrip("# ").split(",") for line in lines if line.startswith("# kind,")), [])
-    if head[:len(names)] != names:
-        raise Missing(f"doc/model_range.csv: its header names no columns {', '.join(names)}")
-    try:
-        rows = [dict(zip(head, line.split(","))) for line in lines if line and not line.startswith("#")]
-        sweep = sorted((float(r["freq_hz"]), float(r["model_shift_pct"])) for r in rows
-                       if r["kind"] == "sweep" and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
-        points = sorted((float(r["freq_hz"]), float(r["model_shift_pct"]),
-                         float(r["transistor_shift_pct"])) for r in rows
-                        if r["kind"] == "point" and abs(float(r["amp_a"]) - 50e-6) < 1e-9)
-    except (KeyError, ValueError) as err:
-        raise Missing(f"doc/model_range.csv: unreadable row ({err})") from err
-    if not sweep or not points:
-        raise Missing("doc/model_range.csv has no model sweep or no transistor point at 50 uA")
-    fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot([f for f, _ in sweep], [v for _, v in sweep], label="model, typ (sweep)")
-    ax.plot([f for f, _, _ in points], [t for _, _, t in points], "o",
-            label="transistors, typ (make model-range)")
-    for corner, marker in (("slow", "v"), ("fast", "^")):
-        tran = printed(models, "model", corner, "shift_tr_pct")
-        ax.plot([1e8], [tran], marker, label=f"transistors, {corner} (model bench)")
-    ax.set_xscale("log")
-    ax.set_yscale("symlog", linthresh=1e-4)
+    if head != RANGE_COLUMNS:
+        raise Missing(f"{path.name}: its header names not the columns {','.join(RANGE_COLUMNS)}")
+    rows = []
+    for line in lines:
+        if not line or line.startswith("#"):
+            continue
+        cells = line.split(",")
+        if len(cells) != len(RANGE_COLUMNS) or cells[0] not in RANGE_KINDS or cells[1] not in CORNERS:
+            raise Missing(f"{path.name}: unreadable row {line!r}")
+        row = dict(zip(RANGE_COLUMNS, cells))
+        try:
+            for key in ("freq_hz", "amp_a", "model_shift_pct"):
+                row[key] = float(row[key])
+            for key in ("transistor_shift_pct", "floor_low_pct", "floor_high_pct", "lf_ratio"):
+                row[key] = float(row[key]) if row[key] else None
+            row["kept"] = row["kept"] == "1"
+        except ValueError as err:
+            raise Missing(f"{path.name}: unreadable row {line!r} ({err})") from err
+        rows.append(row)
+    for kind in ("point", "sweep", "envelope", "check"):
+        for corner in CORNERS:
+            if not any(r["kind"] == kind and r["corner"] == corner for r in rows):
+                raise Missing(f"{path.name} has no {kind} row at {corner}")
+    return rows
+
+
+def emi_plots(rows: list[dict], models: Config, out: Path, plt) -> list[str]:
+    colour = {"typ": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+    fig, ax = plt.subplots(figsize=(5.4, 3.6))
+    for corner in CORNERS:
+        sweep = sorted((r["freq_hz"], r["model_shift_pct"]) for r in rows
+                       if r["kind"] == "sweep" and r["corner"] == corner)
+        ax.plot([f for f, _ in sweep], [v for _, v in sweep], color=colour[corner],
+                label=f"model, {corner}")
+        pts = sorted((r["freq_hz"], r["transistor_shift_pct"], r["kept"], r["floor_low_pct"],
+                      r["floor_high_pct"]) for r in rows
+                     if r["kind"] == "point" and r["corner"] == corner and abs(r["amp_a"] - 50e-6) < 1e-9)
+        kept = [(f, v) for f, v, k, _, _ in pts if k]
+        floor = [(f, lo, hi) for f, _, k, lo, hi in pts if not k]
+        ax.plot([f for f, _ in kept], [v for _, v in kept], "o", color=colour[corner], ms=4,
+                label=f"extracted, {corner}")
+        for f, lo, hi in floor:
+            ax.plot([f, f], [lo, hi], color=colour[corner], lw=2, alpha=0.5)
+        tran = printed(models, "emi", corner, "shift_signed_pct")
+        ax.plot([1e8], [tran], "x", color=colour[corner], ms=6)
+    for sign in (1, -1):
+        ax.axhline(sign * SPEC_LIMIT_PCT, color="black", lw=0.8, ls="--")
+    ax.text(1.2e6, SPEC_LIMIT_PCT * 1.3, "limit 15 % (at 100 MHz)", fontsize=6)
     ax.axhline(0, color="grey", lw=0.5)
+    ax.set_xscale("log")
+    ax.set_yscale("symlog", linthresh=1e-3)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("DC shift of I_OUT (%)")
-    ax.set_title("50 uA peak on both inputs (limit 15 %)")
+    ax.set_title("50 uA peak on both inputs: model lines, extracted points")
     ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=6)
+    ax.legend(fontsize=5.5, ncol=2)
     fig.tight_layout()
     fig.savefig(out / "emi_frequency.png")
     plt.close(fig)
-    made.append("emi_frequency.png")
-    return made
+
+    fig, ax = plt.subplots(figsize=(5.4, 3.4))
+    for corner in CORNERS:
+        env = sorted((r["freq_hz"], r["amp_a"]) for r in rows
+                     if r["kind"] == "envelope" and r["corner"] == corner)
+        ax.plot([f for f, _ in env], [a * 1e6 for _, a in env], color=colour[corner],
+                label=f"model, {corner}")
+        for r in rows:
+            if r["kind"] == "check" and r["corner"] == corner:
+                ax.plot([r["freq_hz"]], [r["amp_a"] * 1e6], "o", color=colour[corner], ms=4)
+                ax.annotate(f"{r['transistor_shift_pct']:+.2f} %", (r["freq_hz"], r["amp_a"] * 1e6),
+                            fontsize=5.5, xytext=(4, -8), textcoords="offset points")
+    ax.axhline(50, color="grey", lw=0.6, ls=":")
+    ax.set_xscale("log")
+    ax.set_yscale("log")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("peak pickup current (uA)")
+    ax.set_title("largest pickup with |shift| within 1 %: model; dots extracted")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "emi_envelope.png")
+    plt.close(fig)
+    return ["emi_frequency.png", "emi_envelope.png"]
+
+
+def immunity(models: Config, rows: list[dict]) -> list[str]:
+    """the EMI figures with their resolution, and the model beside the transistors"""
+    def point(corner, f, amp=50e-6):
+        found = [r for r in rows if r["kind"] == "point" and r["corner"] == corner
+                 and r["freq_hz"] == f and abs(r["amp_a"] - amp) < 1e-12]
+        if len(found) != 1:
+            raise Missing(f"doc/model_range.csv has no single point at {corner}, {f:g} Hz")
+        return found[0]
+
+    def transistors(r):
+        if r["kept"]:
+            return f"{r['transistor_shift_pct']:+.4f} % (resolved)"
+        return f"floor {r['floor_low_pct']:+.4f} to {r['floor_high_pct']:+.4f} %"
+
+    out = ["## Immunity", "",
+           "DC shift of I_OUT under 50 uA peak on both inputs. *extracted*: the transistor core, "
+           "every block extracted; its resolution is the spread of the numerical settings of "
+           "`make model-range` at the same point (trapezoidal and gear at reltol 1e-6, and the step "
+           "halved at typ): a figure is resolved when they agree within 20 % of it or 0.005 % of "
+           "I_OUT, else only the floor is known. *model*: `model/cushion_bias.va`, parameters from "
+           "block runs at the corner.", "",
+           "| figure | from | typ | slow | fast |", "|---|---|---|---|---|"]
+    emi_row = [f"{printed(models, 'emi', c, 'shift_signed_pct'):+.4f} %" for c in CORNERS]
+    out.append("| `emi` at 100 MHz (sign-off run) | extracted | " + " | ".join(emi_row) + " |")
+    for f, label in ((100e6, "100 MHz"), (10e6, "10 MHz"), (1e9, "1 GHz")):
+        pts = [point(c, f) for c in CORNERS]
+        out.append(f"| {label}, converged (`make model-range`) | extracted | "
+                   + " | ".join(transistors(r) for r in pts) + " |")
+        out.append(f"| {label} | model | " + " | ".join(f"{r['model_shift_pct']:+.4f} %" for r in pts)
+                   + " |")
+    out += ["", "The model at 1 GHz is the row emi_1g_model's figure; the converged transistors' "
+            "figure stands beside it above. The immunity envelope and the model's range are in "
+            "`doc/model_range.md`.", ""]
+    return out
 
 
 # the sheet
@@ -493,6 +593,7 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
                 f"{config.report.get('verdict', '?')}", ""]
         out += results(config)
         out.append("")
+    out += immunity(models, read_model_range(ROOT / "doc" / "model_range.csv"))
     out += [
         "## Blocks",
         "",
@@ -510,11 +611,16 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
     captions = {
         "iout_code.png": "I_OUT at every code, as after DONE, typ / slow / fast (`window`).",
         "cal_transient.png": "The calibration at typ: I_OUT, the code and DONE (`cal`).",
-        "emi_frequency.png": "DC shift of I_OUT against frequency, 50 uA peak: the model's sweep "
-                             "and transistor points at typ (`make model-range`, "
-                             "doc/model_range.csv), the transistors at 100 MHz at slow and fast "
-                             "(`model`). Above 100 MHz the model is no estimate of the "
-                             "transistors (README, Model).",
+        "emi_frequency.png": "DC shift of I_OUT against frequency, 50 uA peak on both inputs, "
+                             "typ / slow / fast: lines the model, dots the converged transistor "
+                             "points (extracted, `make model-range`), bars the simulator's floor "
+                             "where the settings disagree, crosses the sign-off's `emi` at "
+                             "100 MHz (extracted); dashed the specification's 15 % (a row at "
+                             "100 MHz). Symmetric log scale, linear within 0.001 %.",
+        "emi_envelope.png": "The immunity envelope: the largest peak pickup on both inputs that "
+                            "keeps |shift| within 1 % of I_OUT, from the model, typ / slow / "
+                            "fast; dots the transistors (extracted) at three of its points, "
+                            "labelled with their shift (`make model-range`).",
         "mc_hist.png": "I_OUT error after trim over the mismatch seeds (`mc`).",
         "layout_core.png": "The six drawn cells at one scale (`make layout-png`).",
     }

@@ -180,3 +180,54 @@ def test_a_row_of_many_figures_at_a_corner_gives_its_span(tmp_path, monkeypatch)
                                           ("gain_mc", "typ, 3sigma of 4 samples", 9)])
     gain = next(line for line in ds.results(config) if line.startswith("| gain |"))
     assert "| 11 to 19 | 16 | - |" in gain
+
+
+# doc/model_range.csv as make model-range writes it
+
+RANGE_HEAD = ("# generated\n# kind,corner,freq_hz,amp_a,model_shift_pct,transistor_shift_pct,kept,"
+              "floor_low_pct,floor_high_pct,lf_ratio,settings\n")
+
+
+def range_rows(corners=("typ", "slow", "fast")):
+    rows = []
+    for c in corners:
+        rows += [f"point,{c},1e+07,5e-05,-0.043,-0.0495,1,-0.0508,-0.0495,0.13,g6 t6",
+                 f"point,{c},1e+08,5e-05,-0.019,0.0001,0,-0.0032,0.0007,0.39,g6 t6",
+                 f"sweep,{c},1e+06,5e-05,47.2,,,,,,",
+                 f"envelope,{c},1e+06,1.82e-05,1,,,,,,",
+                 f"check,{c},1e+07,0.0001418,1,0.93,1,0.92,0.95,0.28,g6 t6"]
+    return rows
+
+
+def test_model_range_rows(tmp_path):
+    path = tmp_path / "model_range.csv"
+    path.write_text(RANGE_HEAD + "\n".join(range_rows()) + "\n")
+    rows = ds.read_model_range(path)
+    assert len(rows) == 15
+    point = rows[0]
+    assert point["freq_hz"] == 1e7 and point["transistor_shift_pct"] == -0.0495 and point["kept"]
+    assert rows[1]["kept"] is False and rows[1]["floor_low_pct"] == -0.0032
+    assert rows[2]["transistor_shift_pct"] is None
+
+
+@pytest.mark.parametrize("body, says", [
+    ("\n".join(range_rows(("typ", "slow"))), "no point row at fast"),
+    ("\n".join(range_rows() + ["point,typ,1e+07,5e-05,-0.04,x,1,,,,"]), "unreadable"),
+    ("\n".join(range_rows() + ["point,hot,1e+07,5e-05,-0.04,0,1,,,,"]), "unreadable"),
+    ("\n".join(range_rows() + ["point,typ,1e+07"]), "unreadable"),
+])
+def test_model_range_bad_files_fail(tmp_path, body, says):
+    path = tmp_path / "model_range.csv"
+    path.write_text(RANGE_HEAD + body + "\n")
+    with pytest.raises(ds.Missing, match=says):
+        ds.read_model_range(path)
+
+
+def test_model_range_wrong_header_fails(tmp_path):
+    path = tmp_path / "model_range.csv"
+    path.write_text("# kind,freq_hz,amp_a,model_shift_pct,transistor_shift_pct\n"
+                    + "\n".join(range_rows()) + "\n")
+    with pytest.raises(ds.Missing, match="header"):
+        ds.read_model_range(path)
+    with pytest.raises(ds.Missing, match="make model-range"):
+        ds.read_model_range(tmp_path / "absent.csv")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from cushion_bias.emi import shift, ripple, thermal_voltage
+from cushion_bias.emi import shift, ripple, thermal_voltage, window_shifts
 from cushion_bias.report import MeasurementError
 from wavegen import assert_fails, figures, run_cli, write_wrdata
 
@@ -168,3 +168,32 @@ def test_cli_failures(tmp_path):
     assert_fails(run_cli("emi", cut, "--signal", "i(vload)", *base), "1 fields")
     cut.write_text("\n".join(text[:-1] + [text[-1][:20]]))  # cut inside a number
     assert_fails(run_cli("emi", cut, "--signal", "i(vload)", *base), "no end of line")
+
+
+def test_window_shifts_follow_the_tail():
+    # settles to +7 % with tau 0.1 us: the 0.5 us windows from ON hold that decay, the last ~7 %
+    t, y = run(100 * NS, 107 * NS, end=4 * US)
+    got = window_shifts(t, y, ON, 0.5 * US)
+    assert len(got) == 4
+    assert got[-1] == pytest.approx(7.0, abs=1e-3)
+    first = 7.0 * (1 - (0.1 / 0.5) * (1 - np.exp(-5)))   # the mean of the decay's first window
+    assert got[0] == pytest.approx(first, abs=2e-3)
+    assert got[0] < got[1] < got[-1] + 1e-9
+
+
+@pytest.mark.parametrize("base, settled", [(100 * NS, 93 * NS), (-100 * NS, -107 * NS)])
+def test_window_shifts_sign(base, settled):
+    t, y = run(base, settled, end=4 * US)
+    want = 100 * (abs(settled) - abs(base)) / abs(base)
+    assert window_shifts(t, y, ON, 0.5 * US)[-1] == pytest.approx(want, abs=1e-3)
+
+
+@pytest.mark.parametrize("on, width, says", [
+    (ON, 3 * US, "quiet window"),          # reaches before the data
+    (ON, 1.6 * US, "whole windows"),        # one window after ON
+    (ON, 0.0, "positive"),
+])
+def test_window_shifts_bad_windows_fail(on, width, says):
+    t, y = run(100 * NS, 107 * NS, end=4 * US)
+    with pytest.raises(MeasurementError, match=says):
+        window_shifts(t, y, on, width)

@@ -29,6 +29,7 @@ TARGETS = {
     "review": (["cushion_bias"], False, False),
     "crossings": (["crossings/crossings"], False, False),
     "model-range": (["cushion_bias"], False, True),
+    "emi-mechanisms": (["cushion_bias"], False, False),
     "pex": (["cb_nsplit", "cb_psplit", "cb_corr", "cb_refmirror", "cb_cmp", "cb_bias"], False, False),
     "margins": (["cushion_bias"], False, False),
     "layout-png": (["cushion_bias"], False, False),

@@ -248,3 +248,34 @@ Each entry is a failure met in a simulation of this project, with the run that s
   names.
 - Fix: every drawing in the Makefile runs with a TMPDIR of its own (mktemp -d, removed after):
   four drawings at once, none failed.
+
+## model: the EMI shifts at reltol 1e-4 were the simulator's
+- Seen: `make model-range` on commit d8748fd (gear, reltol 1e-4) gave the core +0.050 % at 100 MHz
+  with 20 uA and +0.025 % with 100 uA, +0.11 % at 1 GHz, and the model's block coefficients
+  alpha_N, alpha_P from 100 MHz transients of a few thousandths of a percent. Rerun at typ: the
+  20 uA point read +0.12 % with the step halved, +0.027 % with trapezoidal integration and
+  +0.0004 % at reltol 1e-5; the N splitter alone at 10 MHz read +0.90 % at reltol 1e-5, +0.36 %
+  at 1e-6 and +0.23-0.26 % with tight absolute tolerances at any step from T/20 to T/160.
+- Cause: each time point's residual, at reltol times currents of tens of uA in the input stacks,
+  is not small against a shift of 1e-4 of a 100 nA output, and the errors do not average out
+  over a period; a splitter's output that ripples by 100 % and more also carries gear's own
+  integration error into the window mean.
+- Fix: the core's runs (benches/emi.sp and the model bench's) at trapezoidal, reltol 1e-6, whose
+  figures agree with gear and a halved step within 0.005 % of I_OUT at the points of
+  doc/model_range.md; the splitters' transients at trapezoidal, reltol 1e-6, abstol 1e-15,
+  chgtol 1e-17, vntol 1e-8; the model's own runs at trapezoidal, reltol 1e-7 (at reltol 1e-4 the
+  model itself read +0.17 % at 10 MHz from the P input alone, the circuit of its equations
+  +0.002 %).
+
+## model: a quadratic law of the pins' ripple, fitted at 100 MHz
+- Seen: the model of commit d8748fd (eps_X = alpha_X (ripple/U_T)^2, alpha_X from 100 MHz block
+  runs) against the transistors: a sign apart at 30 MHz, 1/f^2 above the pins' poles where the
+  transistors did not fall.
+- Cause: a common-gate splitter passes no rectification of its gate's ripple (its diode and its
+  outputs share the I0 factor and charge balance holds the diode's mean), so the quadratic law
+  stood for several mechanisms at once: the pins beyond the rails below 3 MHz, the correlator's
+  product of the inputs' ripple near 3 MHz, each splitter's own terms near 10-30 MHz
+  (doc/emi_mechanisms.md); and alpha_X came from runs at the floor.
+- Fix: a node for each: the pins' nonlinear stacks with their conduction beyond the rails, the
+  splitters' own terms as powers of their pins' high-passed ripple fitted at 10 MHz, and the
+  correlator's diodes as nodes with their capacitance (model/cushion_bias.va).
