@@ -35,8 +35,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import model                                        # noqa: E402
-from cushion_bias import wavefile, windows          # noqa: E402
-from cushion_bias.emi import thermal_voltage        # noqa: E402
+from cushion_bias import emi, wavefile, windows     # noqa: E402
 from cushion_bias.report import MeasurementError    # noqa: E402
 
 GEAR, TRAP = "gear", "trap"
@@ -51,29 +50,15 @@ FINE = ("t6", "g6", "g6h")
 REFERENCE = "t6"
 REL_TOL = 0.2          # of the figure
 ABS_TOL = 0.005        # % of I_OUT
-MIN_WINDOW = 0.5e-6    # s
-MIN_PERIODS = 10
-# wave after the quiet window, s: the core settles with time constants near 1 us
-WAVE = {1e6: 40e-6, 3e6: 20e-6, 10e6: 12e-6, 30e6: 8e-6, 100e6: 6e-6, 300e6: 4e-6, 1e9: 3e-6}
-
-
-def window(f: float) -> float:
-    return max(MIN_PERIODS / f, MIN_WINDOW)
 
 
 def steps_per_period(f: float) -> int:
     return 20 if f < 300e6 else 10
 
 
-def wave_length(f: float) -> float:
-    if f in WAVE:
-        return WAVE[f]
-    return max(4 * window(f), 3e-6 + 4 * window(f))
-
-
-def timing(f: float) -> tuple[float, float]:
-    """(t_on, t_run): a quiet window and a margin before the wave, then the wave"""
-    return window(f) + 0.5e-6, wave_length(f)
+# the windows and the wave's length are the model bench's (benches/model.py)
+window = model.window
+timing = model.timing
 
 
 def options(setting: str) -> str:
@@ -121,17 +106,10 @@ def measure(path: pathlib.Path, f: float, temp: float) -> tuple[tuple[float, ...
     on, _ = timing(f)
     width = window(f)
     waves = wavefile.read(str(path), ["i(vload)", "v(inn)", "v(inp)"])
-    t, y = waves.scale, waves["i(vload)"]
-    base = windows.mean(t, y, on - width, on)
-    if base == 0:
-        raise MeasurementError(f"{path}: I_OUT is zero before the wave")
-    count = int((t[-1] - on) / width + 1e-9)
-    if count < 4:
-        raise MeasurementError(f"{path}: {count} windows after the wave's start, need 4")
-    ends = [t[-1] - k * width for k in range(count, -1, -1)]
-    shifts = tuple(100 * (windows.mean(t, y, a, b) - base) / base for a, b in zip(ends, ends[1:]))
-    ut = thermal_voltage(temp)
-    rip = [windows.peak_to_peak(t, waves[c], ends[-2], ends[-1]) / 2 / ut for c in ("v(inn)", "v(inp)")]
+    t = waves.scale
+    shifts = tuple(emi.window_shifts(t, waves["i(vload)"], on, width, least=4))
+    ut = emi.thermal_voltage(temp)
+    rip = [windows.peak_to_peak(t, waves[c], t[-1] - width, t[-1]) / 2 / ut for c in ("v(inn)", "v(inp)")]
     return shifts, rip[0], rip[1]
 
 
@@ -142,10 +120,15 @@ class Corner:
     temp: float
 
 
+# the model bench's own parameters, which its header carries and no core deck reads
+BENCH_PARAMS = re.compile(r"\.param (core|core_mhz)=\S+$")
+
+
 def conditions(text: str) -> str:
-    """a deck's text without comment lines and bench parameters other than vdd: what sets a run"""
-    keep = [line for line in text.split("\n") if not line.startswith("*")
-            and not (line.startswith(".param ") and not line.startswith(".param vdd="))]
+    """a deck's text without blank and comment lines and the model bench's parameters: what
+    sets a run"""
+    keep = [line for line in text.split("\n")
+            if line.strip() and not line.startswith("*") and not BENCH_PARAMS.match(line)]
     return "\n".join(keep)
 
 
@@ -212,12 +195,12 @@ FAILED: dict = {}
 
 def run_points(corners: dict, jobs: list[tuple[str, float, float, str]], out: pathlib.Path,
                workers: int) -> dict:
-    """every (corner, f, amp, setting) of jobs, shortest first; {(corner, f, amp): Point}; a run
+    """every (corner, f, amp, setting) of jobs, longest first; {(corner, f, amp): Point}; a run
     that fails goes into FAILED and the others go on"""
     def cost(job):
         _, f, _, setting = job
         return (timing(f)[0] + timing(f)[1]) * f * steps_per_period(f) * SETTINGS[setting][2]
-    order = sorted(jobs, key=cost)
+    order = sorted(jobs, key=cost, reverse=True)
     results: dict = {}
     FAILED.clear()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

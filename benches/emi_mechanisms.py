@@ -81,7 +81,7 @@ def core_lines(f, wn, wp, inject=None):
         elif line.startswith("iemn") and not wn or line.startswith("iemp") and not wp:
             continue
         elif line.startswith("save ") or line.startswith("wrdata "):
-            save = CORE_SAVE + ([f"v({inject[0]})"] if inject else [])
+            save = CORE_SAVE + ([f"v({inject[0]})"] if inject and f"v({inject[0]})" not in CORE_SAVE else [])
             out.append(("save " if line.startswith("save ") else "wrdata emi.txt ") + " ".join(save))
         else:
             out.append(line)
@@ -151,7 +151,7 @@ def main():
             rows.append(f"{n},{f:g},{col},{shift:.6g},{'' if pp is None else f'{pp:.4g}'}")
     for n, node, _ in CORE_NODES:
         on, _ = model.timing(10e6)
-        for col in ("i(vload)", "i(vro_n)", "i(vro_p)", f"v({node})"):
+        for col in dict.fromkeys(("i(vload)", "i(vro_n)", "i(vro_p)", f"v({node})", "v(ibn)", "v(ia)", "v(xc.pa)")):
             shift, pp = tail(OUT / n, "emi.txt", col, on, model.window(10e6))
             rows.append(f"{n},{10e6:g},{col},{shift:.6g},{'' if pp is None else f'{pp:.4g}'}")
     for n, _, _, node, _ in BLOCKS:

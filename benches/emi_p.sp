@@ -11,6 +11,10 @@ let ts = 0.05 / freq_hz
 save i(vro_p) v(inp)
 tran $&ts $&t_stop 0 $&ts
 wrdata emi.txt i(vro_p) v(inp)
+* again at gear: the two runs' difference is the figure's floor
+option method=gear
+tran $&ts $&t_stop 0 $&ts
+wrdata emi_gear.txt i(vro_p)
 echo $&freq_hz > emi_freq.txt
 .endc
 .end

@@ -8,7 +8,8 @@ models) and $SIGNOFF_NETLIST (the blocks, the drawn ones extracted):
      with; each splitter with its next stage as its load, 10 uA through 1 GOhm:
      - DC: the ratio K_X and the pin's voltage; the pin current swept 0.5-150 uA, the EKV law of
        each step of the input (cb_nsplit: pin to cg, cg to g, g to VSS; cb_psplit: VDD to pin);
-       the pin forced beyond its rail (0.3-0.6 V), its conduction there;
+       the pin forced 0.5-0.8 V beyond its rail, its conduction there (the junctions' law
+       through 0.7 and 0.8 V);
      - AC (1 A into the pin, the bench's 1 pF left out): the pin's admittance and the output's
        transfer, to which the N input's capacitances are fitted (the pin, cg and g to VSS, and
        across the two input cascodes), the P pin's capacitance at 10 MHz, the P output's own
@@ -22,7 +23,9 @@ models) and $SIGNOFF_NETLIST (the blocks, the drawn ones extracted):
      50 uA peak on both inputs at 10 MHz, 100 MHz and 1 GHz;
   4. the transistor core: benches/emi.sp with the corner's header and netlist, trapezoidal
      integration at reltol 1e-6 (the setting that resolves these shifts, doc/model_range.md),
-     at 100 MHz (bench parameter core_mhz = 100, the default) or 10 MHz (core_mhz = 10).
+     at 100 MHz (bench parameter core_mhz = 100, the default) or 10 MHz (core_mhz = 10), with
+     the windows of doc/model_range.md's points (a quiet window of max(10 periods, 0.5 us)
+     before the wave, the figure the last such window of the wave).
 Prints agree_pct (|model - transistors| at 100 MHz, % of I_OUT) or lf_ratio (at 10 MHz, the
 difference over max(0.05 % of I_OUT, 25 % of the transistors' shift)), shift_1g_pct (model,
 magnitude), the signed shifts and the model's parameters. core_mhz = 0 runs step 1 alone, for
@@ -37,7 +40,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -60,8 +62,8 @@ CORE_OPTIONS = ".option method=trap reltol=1e-6"
 # the model's own runs: its currents ripple by 100 % and more as the splitters' do
 MODEL_OPTIONS = ".option method=trap reltol=1e-7 abstol=1e-16"
 # each splitter's own rectification, eps = a r^e, r the RMS of the pin's ripple through a
-# high-pass at HIGH_PASS times the pin's pole: e and HIGH_PASS met the splitters' transients at
-# 3-100 MHz and 12.5-100 uA at typ best among the plain laws tried (doc/emi_mechanisms.md)
+# high-pass at HIGH_PASS times the pin's pole; e and HIGH_PASS set against the splitters'
+# transients at typ (doc/emi_mechanisms.md)
 EXPONENT = {"n": 1.0, "p": 1.0}
 HIGH_PASS = 2.0
 # the pin current of the DC sweep, and the voltages beyond the rail, V

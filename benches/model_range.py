@@ -12,8 +12,8 @@ only when its deck, header or netlist changed):
   4. the model at the same points, its sweep at 50 uA from 1 MHz to 3 GHz, and the immunity
      envelope: the largest peak amplitude that keeps |shift| within 1 % of I_OUT, from 1 MHz to
      1 GHz;
-  5. the transistors (t6 and g6) at the envelope's amplitude at 1, 10 and 30 MHz, each against
-     1 % within model_lf's tolerance (0.25 % of I_OUT);
+  5. the transistors (t6 and g6) at typ's envelope amplitude at 1, 10 and 30 MHz, each
+     against 1 % within model_lf's tolerance (0.25 % of I_OUT);
 and writes doc/model_range.md and doc/model_range.csv. Exits non-zero when a run fails.
 MODEL_RANGE_JOBS sets the transistor runs at a time (default: the machine's cores less one).
 """
@@ -34,7 +34,7 @@ sys.path.insert(0, str(ROOT))
 
 import emi_converge as ec                       # noqa: E402
 import model                                    # noqa: E402
-from cushion_bias import emi, model_fit         # noqa: E402
+from cushion_bias import model_fit               # noqa: E402
 from cushion_bias.report import MeasurementError  # noqa: E402
 
 OUT = ROOT / "build" / "model_range"
@@ -234,13 +234,13 @@ def main():
         corners[corner] = ec.Corner(corner, corner_run(corner), temp)
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(3, workers)) as pool:
         models = dict(pool.map(model_side_job, CORNERS))
-    points = ec.run_points(corners, transistor_jobs(), OUT, workers)
-    failed = dict(ec.FAILED)
-    check_jobs = [(c, f, models[c]["envelope"][f], s) for c in CORNERS for f in ENVELOPE_CHECKS
+    check_jobs = [("typ", f, models["typ"]["envelope"][f], s) for f in ENVELOPE_CHECKS
                   for s in CHECK_SETTINGS]
-    found = ec.run_points(corners, check_jobs, OUT, workers)
-    failed.update(ec.FAILED)
-    checks = {(c, f): p for (c, f, _), p in found.items()}
+    found = ec.run_points(corners, transistor_jobs() + check_jobs, OUT, workers)
+    failed = dict(ec.FAILED)
+    checked = {(c, f, a) for c, f, a, _ in check_jobs}
+    points = {key: p for key, p in found.items() if key not in checked}
+    checks = {(c, f): p for (c, f, a), p in found.items() if (c, f, a) in checked}
     if failed:
         sys.exit("model_range: runs failed, no document written:\n" + "\n".join(
             f"  {c} {ec.command_of(s, f, a)}: {why}" for (c, f, a, s), why in sorted(failed.items())))

@@ -7,10 +7,12 @@ by the signed baseline makes the sign that of the change in magnitude, whatever 
 column: positive when the current grows. The run counts as settled when the means of its last two
 windows of length T agree within 0.1 % of |baseline|. Optionally ``ripple_mv`` is the peak-to-peak
 of a second column over the last window in mV, and ``ripple_ut`` half of it (the amplitude)
-divided by kT/q.
+divided by kT/q. With ``--other FILE2``, the same circuit run under another numerical setting:
+``shift_other_signed_pct`` is its shift and ``floor_pct`` the two runs' difference, the
+simulator's floor beside the figure.
 
     python3 -m cushion_bias.emi FILE --signal COL --on T_ON --freq F [--periods K]
-                                [--ripple COL2 --temp C]
+                                [--ripple COL2 --temp C] [--other FILE2]
 
 ``window_shifts`` gives the shift of every whole window of a given width after T_ON, counted back
 from the end of the run, against the quiet window before it: the tail of a run, to tell a settled
@@ -149,6 +151,7 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     parser.add_argument("--periods", type=int, default=100, help="window in periods (100)")
     parser.add_argument("--ripple", help="column whose ripple is printed, e.g. v(xdut.in)")
     parser.add_argument("--temp", type=float, help="temperature in C, for ripple_ut")
+    parser.add_argument("--other", help="the same run under another numerical setting")
     args = parser.parse_args(argv)
     if (args.ripple is None) != (args.temp is None):
         raise MeasurementError("--ripple and --temp go together")
@@ -161,6 +164,11 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     if args.ripple:
         mv, ut = ripple(t, waves[args.ripple], args.on, args.freq, args.periods, args.temp)
         figures += [("ripple_mv", mv), ("ripple_ut", ut)]
+    if args.other:
+        other = wavefile.read(args.other, [args.signal])
+        second = shift(other.scale, other[args.signal], args.on, args.freq, args.periods)
+        figures += [("shift_other_signed_pct", second.signed_pct),
+                    ("floor_pct", abs(result.signed_pct - second.signed_pct))]
     return figures
 
 

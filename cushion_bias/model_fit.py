@@ -4,8 +4,6 @@
   name once; a missing, repeated or garbled one fails.
 - ``node``: an input node's R_X and C_X from its admittance, R_X = 1/Re Y at a low frequency,
   C_X = Im Y / (2 pi f) at the wave's frequency, and its pole f_X = 1 / (2 pi R_X C_X).
-- ``alpha``: a path's rectification coefficient from one block transient, eps = alpha (v / U_T)^2
-  with eps its output's signed shift and v/U_T its input node's ripple amplitude.
 - ``trim``: K_CC at each code: K_CC(12), the trim step (least-squares slope over the codes) and
   the worst code step against the nominal one, 1/64 of K_CC(12) (K_CC = (52 + code)/32), in
   nominal steps: max |(K(c+1) - K(c)) / (K(12)/64) - 1|, and the largest and least code step in
@@ -83,13 +81,6 @@ def node(g_low: float, b_wave: float, f_wave: float) -> Node:
     r = 1 / g_low
     c = b_wave / (2 * math.pi * f_wave)
     return Node(r, c, 1 / (2 * math.pi * r * c))
-
-
-def alpha(shift_signed_pct: float, ripple_ut: float) -> float:
-    """eps = alpha (v/U_T)^2, from the output's signed shift (%) and the node's ripple (U_T)."""
-    if not ripple_ut > 0:
-        raise MeasurementError(f"ripple {ripple_ut:g} U_T: no wave on the node")
-    return (shift_signed_pct / 100) / ripple_ut ** 2
 
 
 @dataclass(frozen=True)

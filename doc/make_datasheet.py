@@ -95,7 +95,8 @@ def load_config(path: Path, runs: Path) -> Config:
     with open(values, newline="") as handle:
         config.values = list(csv.DictReader(handle))
     for line in table.read_text().splitlines()[2:]:
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = [c.strip().replace(r"\|", "|")
+                 for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise Missing(f"{config.name}: spec/table.md has a line of {len(cells)} columns: {line}")
         if cells[0] in config.table:
@@ -245,7 +246,8 @@ def results(config: Config) -> list[str]:
             if "at" in spec else ""
         if "samples" in spec:
             where += f" ({spec.get('statistic', 'each')} of {spec['samples']} samples)"
-        lines.append(f"| {spec['name']} | {spec.get('about', '')}{where} | {limit_text(spec)} | "
+        about = spec.get("about", "").replace("|", r"\|")
+        lines.append(f"| {spec['name']} | {about}{where} | {limit_text(spec)} | "
                      f"{unit} | {' | '.join(cols)} | {source(config, bench)} | "
                      f"{status(config, spec)} |")
     if missing:
@@ -343,7 +345,7 @@ def plots(models: Config, out: Path) -> list[str]:
     plt.close(fig)
     made.append("mc_hist.png")
 
-    # the DC shift against frequency and the immunity envelope (make model-range)
+    # the DC shift against frequency (make model-range)
     rows = read_model_range(ROOT / "doc" / "model_range.csv")
     made += emi_plots(rows, models, out, plt)
     return made
@@ -383,10 +385,12 @@ def read_model_range(path: Path) -> list[dict]:
         except ValueError as err:
             raise Missing(f"{path.name}: unreadable row {line!r} ({err})") from err
         rows.append(row)
-    for kind in ("point", "sweep", "envelope", "check"):
+    for kind in ("point", "sweep", "envelope"):
         for corner in CORNERS:
             if not any(r["kind"] == kind and r["corner"] == corner for r in rows):
                 raise Missing(f"{path.name} has no {kind} row at {corner}")
+    if not any(r["kind"] == "check" for r in rows):
+        raise Missing(f"{path.name} has no check row (transistors on the envelope)")
     return rows
 
 
@@ -424,29 +428,7 @@ def emi_plots(rows: list[dict], models: Config, out: Path, plt) -> list[str]:
     fig.savefig(out / "emi_frequency.png")
     plt.close(fig)
 
-    fig, ax = plt.subplots(figsize=(5.4, 3.4))
-    for corner in CORNERS:
-        env = sorted((r["freq_hz"], r["amp_a"]) for r in rows
-                     if r["kind"] == "envelope" and r["corner"] == corner)
-        ax.plot([f for f, _ in env], [a * 1e6 for _, a in env], color=colour[corner],
-                label=f"model, {corner}")
-        for r in rows:
-            if r["kind"] == "check" and r["corner"] == corner:
-                ax.plot([r["freq_hz"]], [r["amp_a"] * 1e6], "o", color=colour[corner], ms=4)
-                ax.annotate(f"{r['transistor_shift_pct']:+.2f} %", (r["freq_hz"], r["amp_a"] * 1e6),
-                            fontsize=5.5, xytext=(4, -8), textcoords="offset points")
-    ax.axhline(50, color="grey", lw=0.6, ls=":")
-    ax.set_xscale("log")
-    ax.set_yscale("log")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("peak pickup current (uA)")
-    ax.set_title("largest pickup with |shift| within 1 %: model; dots extracted")
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    fig.savefig(out / "emi_envelope.png")
-    plt.close(fig)
-    return ["emi_frequency.png", "emi_envelope.png"]
+    return ["emi_frequency.png"]
 
 
 def immunity(models: Config, rows: list[dict]) -> list[str]:
@@ -480,8 +462,10 @@ def immunity(models: Config, rows: list[dict]) -> list[str]:
         out.append(f"| {label} | model | " + " | ".join(f"{r['model_shift_pct']:+.4f} %" for r in pts)
                    + " |")
     out += ["", "The model at 1 GHz is the row emi_1g_model's figure; the converged transistors' "
-            "figure stands beside it above. The immunity envelope and the model's range are in "
-            "`doc/model_range.md`.", ""]
+            "figure stands beside it above. The model's range is in `doc/model_range.md`, with the "
+            "amplitudes at which the model reaches 1 % and the transistors' shift there: the "
+            "model is fitted at 50 uA and falls far short of the transistors above it, so no "
+            "immunity envelope is stated here.", ""]
     return out
 
 
@@ -617,10 +601,6 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
                              "where the settings disagree, crosses the sign-off's `emi` at "
                              "100 MHz (extracted); dashed the specification's 15 % (a row at "
                              "100 MHz). Symmetric log scale, linear within 0.001 %.",
-        "emi_envelope.png": "The immunity envelope: the largest peak pickup on both inputs that "
-                            "keeps |shift| within 1 % of I_OUT, from the model, typ / slow / "
-                            "fast; dots the transistors (extracted) at three of its points, "
-                            "labelled with their shift (`make model-range`).",
         "mc_hist.png": "I_OUT error after trim over the mismatch seeds (`mc`).",
         "layout_core.png": "The six drawn cells at one scale (`make layout-png`).",
     }

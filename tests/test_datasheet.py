@@ -111,6 +111,14 @@ def test_a_garbled_table_line_fails(tmp_path, monkeypatch):
         ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
 
 
+def test_a_row_whose_words_hold_a_bar_is_one_row(tmp_path, monkeypatch):
+    tree(tmp_path, monkeypatch, [("gain", "typ", 12)])
+    table = tmp_path / "build" / "signoff" / "blk" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| \\|gain\\| of blk | at most 1 | 0.8 | | typ | 0.1 | 0.8 | met |\n")
+    config = ds.load_config(tmp_path / "signoff" / "blk.toml", tmp_path / "build" / "signoff")
+    assert config.table["|gain| of blk"] == "met"
+
+
 def test_a_mismatch_row_without_its_typical_figure_fails(tmp_path, monkeypatch):
     config = tree(tmp_path, monkeypatch, [("gain", "typ", 12), ("gain", "slow", 16),
                                           ("gain_stretch", "typ", 12), ("gain_stretch", "slow", 16),
@@ -212,6 +220,7 @@ def test_model_range_rows(tmp_path):
 
 @pytest.mark.parametrize("body, says", [
     ("\n".join(range_rows(("typ", "slow"))), "no point row at fast"),
+    ("\n".join(r for r in range_rows() if not r.startswith("check")), "no check row"),
     ("\n".join(range_rows() + ["point,typ,1e+07,5e-05,-0.04,x,1,,,,"]), "unreadable"),
     ("\n".join(range_rows() + ["point,hot,1e+07,5e-05,-0.04,0,1,,,,"]), "unreadable"),
     ("\n".join(range_rows() + ["point,typ,1e+07"]), "unreadable"),

@@ -140,6 +140,18 @@ def test_cli_with_ripple(tmp_path):
     assert got["ripple_ut"] == pytest.approx(U_T_0C / U_T_70C, rel=1e-6)
 
 
+def test_cli_prints_the_floor_of_another_setting(tmp_path):
+    t, y = run(100 * NS, 107 * NS)
+    path = write_wrdata(tmp_path / "emi.txt", ["time", "i(vload)"], [t, y])
+    t2, y2 = run(100 * NS, 106.5 * NS)
+    other = write_wrdata(tmp_path / "emi_gear.txt", ["time", "i(vload)"], [t2, y2])
+    got = figures(run_cli("emi", path, "--signal", "i(vload)", "--on", ON, "--freq", FREQ,
+                          "--other", other))
+    assert list(got) == ["shift_signed_pct", "shift_pct", "shift_other_signed_pct", "floor_pct"]
+    assert got["shift_other_signed_pct"] == pytest.approx(6.5, abs=1e-4)
+    assert got["floor_pct"] == pytest.approx(0.5, abs=1e-4)
+
+
 def test_cli_failures(tmp_path):
     t, y = run(100 * NS, 107 * NS)
     path = write_wrdata(tmp_path / "emi.txt", ["time", "i(vload)"], [t, y])

@@ -44,17 +44,6 @@ def test_node_not_an_rc_fails(g, b):
         model_fit.node(g, b, 1e8)
 
 
-@pytest.mark.parametrize("shift, ripple, want", [(0.04, 0.8, 6.25e-4), (-0.04, 0.8, -6.25e-4),
-                                                 (0.01, 0.5, 4e-4)])
-def test_alpha_keeps_the_sign(shift, ripple, want):
-    assert model_fit.alpha(shift, ripple) == pytest.approx(want)
-
-
-def test_alpha_without_ripple_fails():
-    with pytest.raises(MeasurementError):
-        model_fit.alpha(0.01, 0.0)
-
-
 def test_trim_of_the_nominal_law():
     tr = model_fit.trim([ideal(c, 1.03) for c in range(32)])
     assert tr.kcc12 == pytest.approx(2.06)
