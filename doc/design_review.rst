@@ -2,7 +2,8 @@ cushion-bias: the design review
 ===============================
 
 One table of every case raised against the design: the first review of the plan (R1-R9), the
-second (S1-S2), and the cases met while closing the corners and drawing the blocks (C1-C13).
+second (S1-S2), and the cases met while closing the corners and drawing the blocks (C1-C13) and
+while taking the model across the frequency sweep (C14-C15).
 Each row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
 medium: a budget term lost; low: a margin or a figure's clarity), the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/cushion_bias.toml``
@@ -77,9 +78,11 @@ named; corners typ / slow / fast.
    * - R9
      - A ripple of a few U_T at the inputs rectifies into more than 15 % of shift.
      - high
-     - Each path's shift measured with its sign; the input nodes' capacitance kept.
-     - ``emi`` 0.0055 / 0.0074 / 0.0160 % (limit 15 %, stretch 5 %), with the reference mirror and
-       comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make emi-paths``, README).
+     - Each path's shift measured with its sign; the input nodes' capacitance kept; the EMI runs at
+       the numerical setting that resolves them (C14).
+     - ``emi`` (README, Results; limit 15 %, stretch 5 %; resolution 0.005 % of I_OUT, C14), with the
+       reference mirror and comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make
+       emi-paths``, README); each mechanism taken apart in ``doc/emi_mechanisms.md``.
    * - S1
      - A brief dip of inok after DONE would erase the trim.
      - high
@@ -190,3 +193,25 @@ named; corners typ / slow / fast.
      - Each drawing in the Makefile with a TMPDIR of its own.
      - signoff's faults check, 3 of 3, in the CI run; outside CI, four drawings at once, none
        failed (with the old Makefile one of six had).
+   * - C14
+     - The EMI figures were the simulator's: at gear, reltol 1e-4 (the sign-off's options) the
+       core's shift at 100 MHz read +0.050 % at 20 uA, +0.0055 % at 50 uA and +0.025 % at 100 uA,
+       and +0.11 % at 1 GHz, each of the order of the setting's own error in a window's mean.
+     - medium
+     - ``emi``, ``emi_n``, ``emi_p`` and the model bench's core run trapezoidal at reltol 1e-6;
+       every point of the model's range under five settings, kept as the circuit's only where the
+       fine ones agree (``notes/failures.md``).
+     - ``make model-range`` (``doc/model_range.md``): 1-100 MHz at 50 uA, every point resolved
+       but fast at 100 MHz (spread 0.0051 %); 100 MHz, typ: -0.0013 % trapezoidal, -0.0044 %
+       gear, -0.0030 % with the step halved, +0.0051 % at reltol 1e-4; above 100 MHz a floor of
+       0.01-0.04 %. ``emi_n``, ``emi_p`` print their floor, 0.059 and 0.047 % at typ.
+   * - C15
+     - The model's quadratic law of the pins' ripple, fitted at 100 MHz: a sign apart from the
+       transistors at 30 MHz, falling as 1/f² above the pins' poles.
+     - medium
+     - A node for each mechanism that rectifies (``doc/emi_mechanisms.md``), each with its
+       parameters from block runs at its corner (README, Model).
+     - ``model_lf`` (README, Results; at most 1); ``make model-range``: within model_lf's tolerance of
+       every converged point from 10 MHz to 1 GHz at the three corners (0.01-0.85 of it); missed
+       at 3 MHz (1.59 / 2.12 / 27), at 1 MHz at fast (2.24) and at large amplitudes
+       (``signoff/pending``).

@@ -244,26 +244,23 @@ cb_nsplit dips as the copy's cascodes lose their gate charge). The gate's step a
 reverse spike into IOUT, under 100 ns: −2.34 / −1.87 / −2.48 fC (`done_rev_fc`), 2.5 mV on the
 1 pF load at most.
 
-Each splitter alone under 50 uA peak at 100 MHz, with the reference mirror and comparator as
-after DONE (`emi_n`, `emi_p`; `signoff sim signoff/cushion_bias.toml emi_n emi_p` on commit
-d8748fd, all three corners, 7 min wall, before cb_bias, cb_refmirror and cb_cmp were drawn and
-cb_corr's output mirror changed): signed shift of its 100 nA output and the input node's ripple
-(peak-to-peak, and its amplitude in U_T); the whole core from the CI run above:
+Each splitter alone under 50 uA peak at 100 MHz, with the reference mirror and comparator as after
+DONE (`emi_n`, `emi_p`; `make emi-paths CORNER=typ` on the tree of commit 5f88779): the signed
+shift of its 100 nA output into cb_corr, trapezoidal at reltol 1e-6 and again at gear (the same
+tolerance), their difference as the figure's floor, and the pin's ripple (peak to peak, and its
+amplitude in U_T):
 
-| path | typ | slow | fast |
-|---|---|---|---|
-| N (cb_nsplit) | +0.040 %, 42.8 mV (0.83 U_T) | +0.011 %, 43.2 mV (0.92 U_T) | +0.041 %, 42.7 mV (0.72 U_T) |
-| P (cb_psplit) | −0.0045 %, 26.9 mV (0.52 U_T) | −0.0016 %, 27.2 mV (0.58 U_T) | −0.0061 %, 26.7 mV (0.45 U_T) |
-| whole core (`emi`) | +0.0055 % | +0.0074 % | +0.0160 % |
+| path | trapezoidal | gear | floor | pin's ripple |
+|---|---|---|---|---|
+| N (cb_nsplit) | +0.046 % | +0.105 % | 0.059 % | 44.3 mV (0.86 U_T) |
+| P (cb_psplit) | −0.045 % | +0.002 % | 0.047 % | 27.9 mV (0.54 U_T) |
 
-The two paths shift with opposite signs: the N path's is positive since its input carries
-two stacked cascodes (its pin's ripple fell from 60 to 43 mV), the P path's negative, and the
-correlator passes less than either. What sets the N path's sign has not been taken apart. The
-splitters' runs hold 12 us of wave; `emi` holds 5.5 us from 1 us, its first half period at half
-amplitude, which at typ gave the 12 us run's shift within 0.001 % of I_OUT (a run on commit
-d8748fd). Its I_OUT is still falling at the end of the wave (the CI run's `emi.txt`, means of
-0.5 us windows read outside CI: +0.0064, +0.0057, +0.0053 % over the last three at typ,
-+0.0171, +0.0163, +0.0157 % at fast), so the row reads somewhat above the settled shift.
+Neither path's shift at 100 MHz is resolved: each lies within its floor. The splitters' outputs
+ripple by 100 % and more; the absolute tolerances that resolve a splitter alone (1e-15 A,
+1e-17 C, 1e-8 V) stopped the whole core's run with too small a time step (a run outside the
+project's targets). The core's I_OUT is resolved far better, within 0.005 % of I_OUT at 100 MHz
+(`doc/model_range.md`). Where each path's sign comes from is taken apart at 3 and 10 MHz, where
+the shifts stand above the floor, in `doc/emi_mechanisms.md`.
 
 The design review's findings, their runs and figures are in `doc/design_review.rst`; the
 crossings of the ranges in `doc/crossings.md` (`make crossings`); design failures in
@@ -298,72 +295,98 @@ on a shared machine.
 ## Model
 
 `model/cushion_bias.va` (OpenVAF, `make model` writes `build/model/cushion_bias.osdi`; ngspice
-loads it with `pre_osdi`) is the core's law from the technique's Sections 3 and 4: each splitter
-divides its input by K_X and rectifies its input node's ripple, ε_X = α_X·(A·|Z_X(f)|/U_T)², with
-Z_X = R_X / (1 + j f/f_X); I_A = I_P/K_P·(1+ε_P), I_B = I_N/K_N·(1+ε_N);
-I_OUT = K_CC(code)·I_A·I_B/(I_A+I_B), K_CC(code) = K_CC(12) + s·(code − 12). It is continuous in
-time: the ripple is squared as it comes and averaged by first-order filters (1 MHz).
+loads it with `pre_osdi`) is the core's law from the technique's Sections 3 and 4 with a node for
+each mechanism that rectifies a wave on the inputs (`doc/emi_mechanisms.md`):
+
+- N input: the pin v1, the input cascodes' common gate cg (v2) and the units' gate g (v3); each
+  step an EKV law, I = I_S ln²(1 + e^((v − V_T)/(2 n U_T))); C1, C2, C3 from each node to VSS
+  and C12, C23 across the two input cascodes. I_B = I3 / K_N · (1 + ε_N).
+- P input: one EKV law from VDD to the pin, the pin's C_P, and one pole f_oP on the way out.
+  I_A = I_P / K_P · (1 + ε_P).
+- Beyond a rail: I_J = I_SJ (e^(v/(n_J U_T)) − 1), v the pin's excess over its rail.
+- Each splitter's own term: ε_X = a_X · r_X, r_X the RMS of the pin's ripple in U_T through a
+  first-order high-pass at twice the pin's pole, its square averaged at 1 MHz.
+- The correlator: its turnaround diode ia and its outer diodes pa and ibn as nodes,
+  C n U_T dw/dt = i − I_0 e^w, and I_OUT = K_CC(code) · u_A u_B / (u_A + u_B),
+  K_CC(code) = K_CC(12) + s · (code − 12).
+
+A sub-threshold device whose gate carries a sinusoidal ripple of amplitude v about its mean
+passes I_0(v/(n U_T)) times its current on average (I_0 the modified Bessel function). The
+model's devices are these exponential laws in time, not their averages: the pins and the outer
+diodes rectify by that law as the simulator integrates them, at any ripple, where the
+quadratic law of the model before this one (ε ∝ v²) held only below 1-2 U_T.
 
 The command bench `model` (`benches/model.py`) takes every parameter from block runs at its
-corner, never from the core run it is compared with: K_N, K_P and the pins' voltages from DC runs
-of each splitter with its next stage as its load; R_X and C_X (the node's pole) from an AC run of
-the same (the bench's 1 pF pin left out); α_X from one transient of the same with 50 uA peak at
-100 MHz on the pin, α_X = shift / (ripple/U_T)²; K_CC(12) and the step s from cb_corr's DC runs
-at all 32 codes (`benches/corr_kcc.sp`'s circuit). It then runs the model at 100 MHz and 1 GHz
-and the transistor core at 100 MHz (`benches/emi.sp`'s circuit, a 5.5 us wave started with half
-its amplitude for half a period; at typ the same shift within 0.001 % of I_OUT as the 12 us wave).
-With `core = 0` it skips the core run (the trim rows). Figures from the CI run of commit 201a944
-(`model` at each corner, every block extracted):
+corner, never from the core run that it is compared with: each splitter with its next stage as
+its load, DC (K_X, the pin's voltage, the EKV laws from a sweep of the pin current 0.5-150 uA, the
+conduction beyond the rail from the pin held 0.5-0.8 V beyond it, fitted through 0.7 and 0.8 V),
+AC (the N ladder's capacitances fitted to the pin's admittance and the output's transfer at
+1-10 MHz; C_P and f_oP at 10 MHz), and one transient with 50 uA peak at 10 MHz on the pin (a_X
+from the output's signed shift and r_X); cb_corr's DC runs at all 32 codes (K_CC(12), the step)
+and its nodes' slope and capacitance (`benches/corr_kcc.sp`'s circuit). It then runs the model at
+10 MHz, 100 MHz and 1 GHz, and the transistor core (`benches/emi.sp`'s circuit, trapezoidal at
+reltol 1e-6) at 100 MHz, or at 10 MHz with `core_mhz = 10` (model_lf), or not at all with
+`core_mhz = 0` (the trim rows). Its block figures at each corner, from the same block decks run
+by `make model-range` (every block extracted):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | K_N, K_P (DC) | 99.54, 100.73 | 101.46, 101.35 | 97.72, 99.92 |
-| N node: R_X, C_X, pole (AC) | 13.4 kΩ, 2.56 pF, 4.63 MHz | 12.3 kΩ, 2.52 pF, 5.15 MHz | 15.2 kΩ, 2.57 pF, 4.08 MHz |
-| P node: R_X, C_X, pole (AC) | 5.39 kΩ, 4.69 pF, 6.30 MHz | 5.08 kΩ, 4.63 pF, 6.77 MHz | 5.90 kΩ, 4.74 pF, 5.69 MHz |
-| N block transient: shift, ripple, α_N | +0.0058 %, 0.83 U_T, 8.4e-5 | +0.0069 %, 0.92 U_T, 8.2e-5 | +0.031 %, 0.72 U_T, 5.9e-4 |
-| P block transient: shift, ripple, α_P | −0.0045 %, 0.52 U_T, −1.7e-4 | −0.0017 %, 0.58 U_T, −5.2e-5 | −0.0061 %, 0.45 U_T, −3.0e-4 |
-| K_CC(12), trim step (32 codes) | 2.016, 1.56 % | 1.999, 1.56 % | 2.036, 1.56 % |
-| trim_step_max: largest step (≤ 1.5 steps) | 1.00 | 1.00 | 1.03 |
-| trim_dnl: worst step error (≤ 0.5 steps) | 0.007 (code 15) | 0.003 (code 15) | 0.111 (code 15) |
-| shift_model_pct, model at 100 MHz | +0.00065 % | +0.0028 % | +0.0133 % |
-| shift_tr_pct, transistors at 100 MHz | +0.0055 % | +0.0074 % | +0.0160 % |
-| model_agree: agree_pct (≤ 3 % of I_OUT) | 0.0048 | 0.0046 | 0.0027 |
-| emi_1g_model: model at 1 GHz (stretch ≤ 15 %) | 6.5e-6 % | 2.8e-5 % | 1.3e-4 % |
+| pins at 10 uA: IIN_N, IIN_P | 0.625 V, 0.806 V | 0.806 V, 0.626 V | 0.406 V, 1.002 V |
+| N node: R, pole (AC) | 13.4 kΩ, 4.63 MHz | 12.3 kΩ, 5.15 MHz | 15.2 kΩ, 4.08 MHz |
+| N ladder: C1, C2, C3, C12, C23 (pF) | 0.0, 14.6, 8.7, 2.9, 17.2 | 0.0, 16.2, 5.1, 2.9, 13.0 | 0.0, 20.1, 0.0, 3.0, 2.4 |
+| P node: R, pole; C_P; f_oP | 5.39 kΩ, 6.30 MHz; 4.87 pF; 16.8 MHz | 5.08 kΩ, 6.77 MHz; 4.83 pF; 16.7 MHz | 5.90 kΩ, 5.69 MHz; 4.92 pF; 16.9 MHz |
+| beyond the rail: n_J N, P; current 0.8 V beyond, N, P | 1.22, 1.05; 186 uA, 64 uA | 1.17, 1.04; 36 uA, 9 uA | 1.16, 1.04; 1502 uA, 816 uA |
+| N block, 10 MHz: shift, r_N, a_N | +0.240 %, 3.76 U_T, 6.39e-04 | +0.137 %, 3.90 U_T, 3.50e-04 | +0.700 %, 3.53 U_T, 1.98e-03 |
+| P block, 10 MHz: shift, r_P, a_P | -0.393 %, 2.44 U_T, -1.61e-03 | -0.301 %, 2.62 U_T, -1.15e-03 | -0.456 %, 2.21 U_T, -2.06e-03 |
+| cb_corr: C of ia, pa, ibn (pF); n | 1.54, 2.07, 1.29; 2.08, 1.55, 1.57 | 1.52, 2.09, 1.28; 2.13, 1.59, 1.61 | 1.57, 2.03, 1.30; 2.05, 1.51, 1.53 |
+| K_CC(12), step | 2.016, 1.56 % | 1.999, 1.56 % | 2.036, 1.56 % |
 
-`signoff sim signoff/cushion_bias.toml model --corner typ` took about 3.8 min (one thread a
-run), of which the core run, `emi`'s deck, 2.4 min.
+cb_nsplit's transient moves its output +0.24 % at typ where the whole core with IIN_N alone
+moves the N path +0.29 % (`doc/emi_mechanisms.md`): the block with its next stage as its load
+carries most of the path's own term. The ladder's fit leaves C1 (and C3 at fast) at zero: the
+pin's 1 pF and the capacitance across the cascodes carry the admittance there.
 
-The N splitter alone rectifies less than the N path inside the core (`emi_n`, +0.040 % at typ,
-7 times the block run's +0.0057 %): the block run holds the splitter and its loads only, so α_N
-misses what the correlator's ibn node adds. The model still meets model_agree, since every shift
-is a few thousandths of a percent. At fast the trim's steps lie within 0.89 to 1.03 nominal
-steps (`trim_step_min_lsb`, `trim_step_max_lsb`), the least where bit 4 takes over from bits
-0-3 at code 15 to 16 (the steering switches' gate current, `notes/failures.md`); before cb_corr's
-core drain rose to dc they were 0.58 to 1.05.
+## The model against converged transistors
 
-Range (`make model-range`, typ, `doc/model_range.md`, `doc/model_range.csv` with the model's
-sweep from 10 MHz to 3 GHz):
+`make model-range` (`benches/model_range.py`, outside CI) runs the transistor core at seven
+frequencies from 1 MHz to 1 GHz (50 uA peak on both inputs) and at 100 MHz with 20 and 100 uA,
+each point under five numerical settings (`benches/emi_converge.py`: gear at reltol 1e-4, the
+sign-off's own; gear at 1e-5; trapezoidal at 1e-6; gear at 1e-6; gear at 1e-6 with the step
+halved) at typ, and trapezoidal and gear at 1e-6 at slow and fast. A point is kept as the
+circuit's figure when its fine settings are settled and agree within max(20 % of the figure,
+0.005 % of I_OUT); otherwise their spread is printed as the simulator's floor.
+`doc/model_range.md` holds every run with its command, its time and its last windows, and the
+model at the same points; `doc/model_range.csv` also the model's sweep from 1 MHz to 3 GHz and
+the model's 1 % amplitudes. Model and converged transistors at 50 uA (run on the tree of commit
+5f88779), each cell the model, the transistors and in brackets the difference over
+model_lf's tolerance, max(0.05 % of I_OUT, 25 % of the transistors' shift):
 
-| point | model | transistors | difference (% of I_OUT) | N / P ripple, transistors |
-|---|---|---|---|---|
-| 30 MHz, 50 uA | +0.0072 % | −0.032 % | 0.039 | 2.68 / 1.73 U_T |
-| 100 MHz, 50 uA | +0.0006 % | +0.0055 % | 0.0048 | 0.83 / 0.52 U_T |
-| 300 MHz, 50 uA | +0.0001 % | +0.038 % | 0.038 | 0.28 / 0.17 U_T |
-| 1 GHz, 50 uA | +0.00001 % | +0.112 % | 0.112 | 0.10 / 0.05 U_T |
-| 100 MHz, 20 uA | +0.0001 % | +0.050 % | 0.050 | 0.33 / 0.21 U_T |
-| 100 MHz, 100 uA | +0.0025 % | +0.025 % | 0.023 | 1.66 / 1.05 U_T |
+| frequency | typ: model, transistors | slow | fast |
+|---|---|---|---|
+| 1 MHz | +48.6 %, +42.5 % (0.58) | +41.1 %, +45.2 % (0.36) | +59.8 %, +38.3 % (2.24, missed) |
+| 3 MHz | -0.191 %, -0.318 % (1.59, missed) | -0.250 %, -0.144 % (2.12, missed) | +2.24 %, -0.389 % (27.05, missed) |
+| 10 MHz | -0.0498 %, -0.0493 % (0.01) | -0.0597 %, -0.0654 % (0.11) | +0.151 %, +0.193 % (0.85) |
+| 30 MHz | -0.0309 %, -0.0253 % (0.11) | -0.0342 %, -0.0166 % (0.35) | +0.0588 %, +0.0708 % (0.24) |
+| 100 MHz | -0.0099 %, -0.0013 % (0.17) | -0.0111 %, +0.0001 % (0.22) | +0.0192 %, floor -0.0013 to +0.0038 % (0.31) |
+| 300 MHz | -0.0026 %, floor -0.0034 to +0.0073 % (0.20) | -0.0028 %, floor -0.0094 to +0.0177 % (0.41) | +0.0073 %, +0.0087 % (0.03) |
+| 1 GHz | -0.0005 %, floor -0.0092 to +0.0359 % (0.20) | -0.0008 %, +0.0088 % (0.19) | +0.0025 %, +0.0057 % (0.06) |
 
-Not to be trusted: the model's pins follow the transistors' ripple within 11 % at every
-point, but the core's shift does not follow the pins' ripple. Above the input nodes' poles
-(4-7 MHz) the model's ε falls as 1/f², while the transistors' shift grows, +0.038 % at 300 MHz
-and +0.11 % at 1 GHz (both still moving at the end of their 4 and 3 us waves): past 100 MHz
-something beyond the pins rectifies (presumably where the correlator's nodes see the wave; not
-taken apart), and the model holds none of it, so emi_1g_model is no estimate of the transistors at 1 GHz. At 30 MHz the
-ripple is 2.7 U_T, beyond the quadratic law, and the sign differs. In amplitude the transistors
-do not follow A² (+0.050 % at 20 uA, the run still rising at its end; +0.025 % at 100 uA). Every
-difference stays under 0.12 % of I_OUT. Not compared: above 1 GHz, at 300 MHz and 1 GHz with
-other than 50 uA, above 100 uA (where the ripple passes 1.7 U_T and a splitter may leave
-sub-threshold), or at slow and fast.
+From 10 MHz to 1 GHz the model lies within the tolerance at every corner; at 100 MHz, typ, also
+with 20 uA (−0.0040 against +0.0002 %, 0.08) and 100 uA (−0.0196 % against a floor of −0.022 to
+−0.010 %, 0.20). Above 100 MHz no shift stands clear of the floor (0.01-0.04 %; at 1 GHz, typ,
+trapezoidal +0.0093 %, gear −0.0092 %, gear with the step halved +0.0359 %, gear at reltol 1e-4
++0.104 %): emi_1g_model's −0.0005 % at typ stands beside a transistor core that reads zero
+within 0.04 % of I_OUT, and nothing above 100 MHz rectifies that the runs resolve
+(`doc/emi_mechanisms.md`). Missed, and in `signoff/pending`: 3 MHz at every corner, where the
+pins swing by 15-22 U_T and the correlator's product of the paths' ripple carries most of the
+shift,
+and 1 MHz at fast, where the pins are driven 0.8 V beyond the rails; and every amplitude far
+above 50 uA: the model reaches 1 % at 15 uA (1 MHz), 171 uA (10 MHz) and 501 uA (30 MHz) at
+typ, where the transistors shift −0.75, +19.3 and +41.5 % (the splitters' own terms are fitted
+at 50 uA as a law linear in the ripple, and grow about as its square). The model is stated for
+10 MHz to 1 GHz at 50 uA (at 100 MHz from 20 to 100 uA); the datasheet states no immunity
+envelope.
 
 ## Set-up
 
@@ -387,8 +410,9 @@ Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `m
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make logic` (the logic's bench and reset test), `make flow` (the search
 logic through the stock OpenROAD flow, NUM_CORES=4 unless set), `make model` (the Verilog-A
-model, compiled), `make model-range` (the model against the transistors at a few points, outside
-CI), `make layout` (the six drawn cells into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_cmp`
+model, compiled), `make model-range` (the model against converged transistor points and the
+immunity envelope, outside CI, hours), `make emi-mechanisms` (which node rectifies the wave,
+outside CI), `make layout` (the six drawn cells into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_cmp`
 draws those again), `make pex` (`signoff extract` of the six), `make margins`, `make
 layout-png`, `make crossings` (outside CI), `make signoff` (every configuration, one after
 another) and `make datasheet` (`doc/datasheet.md` and its plots from the last sign-off run).

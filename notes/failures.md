@@ -252,20 +252,27 @@ Each entry is a failure met in a simulation of this project, with the run that s
 ## model: the EMI shifts at reltol 1e-4 were the simulator's
 - Seen: `make model-range` on commit d8748fd (gear, reltol 1e-4) gave the core +0.050 % at 100 MHz
   with 20 uA and +0.025 % with 100 uA, +0.11 % at 1 GHz, and the model's block coefficients
-  alpha_N, alpha_P from 100 MHz transients of a few thousandths of a percent. Rerun at typ: the
-  20 uA point read +0.12 % with the step halved, +0.027 % with trapezoidal integration and
-  +0.0004 % at reltol 1e-5; the N splitter alone at 10 MHz read +0.90 % at reltol 1e-5, +0.36 %
-  at 1e-6 and +0.23-0.26 % with tight absolute tolerances at any step from T/20 to T/160.
+  alpha_N, alpha_P from 100 MHz transients of a few thousandths of a percent. Runs of the same
+  decks at typ outside the project's targets (not kept): the 20 uA point read +0.12 % with the
+  step halved, +0.027 % with trapezoidal integration and +0.0004 % at reltol 1e-5; the N
+  splitter alone at 10 MHz read +0.90 % at reltol 1e-5, +0.36 % at 1e-6 and +0.23-0.26 % with
+  tight absolute tolerances at any step from T/20 to T/160. `make model-range` then ran every
+  point under five settings (doc/model_range.md): at 100 MHz, typ, 20 uA gear at reltol 1e-4
+  read +0.049 %, at 1e-5 +0.0005 %, trapezoidal at 1e-6 +0.0002 %, gear at 1e-6 -0.0009 % and
+  with the step halved -0.0006 %; at 1 GHz +0.104 % at 1e-4 and +0.093 % at 1e-5, against +0.009
+  % (trapezoidal) and -0.009 % (gear) at 1e-6.
 - Cause: each time point's residual, at reltol times currents of tens of uA in the input stacks,
   is not small against a shift of 1e-4 of a 100 nA output, and the errors do not average out
   over a period; a splitter's output that ripples by 100 % and more also carries gear's own
   integration error into the window mean.
 - Fix: the core's runs (benches/emi.sp and the model bench's) at trapezoidal, reltol 1e-6, whose
-  figures agree with gear and a halved step within 0.005 % of I_OUT at the points of
-  doc/model_range.md; the splitters' transients at trapezoidal, reltol 1e-6, abstol 1e-15,
-  chgtol 1e-17, vntol 1e-8; the model's own runs at trapezoidal, reltol 1e-7 (at reltol 1e-4 the
-  model itself read +0.17 % at 10 MHz from the P input alone, the circuit of its equations
-  +0.002 %).
+  figures agree with gear at reltol 1e-6 (and a halved step at typ) within max(20 %, 0.005 % of
+  I_OUT) from 1 to 100 MHz at 50 uA at every corner but fast at 100 MHz (0.0051 apart), and within
+  a floor of 0.01-0.04 % above 100 MHz (doc/model_range.md); emi_n and emi_p print the difference
+  of a second run at gear as their floor; the splitters' transients at trapezoidal, reltol 1e-6,
+  abstol 1e-15, chgtol 1e-17, vntol 1e-8; the model's own runs at trapezoidal, reltol 1e-7 (at
+  reltol 1e-4 the model itself read +0.17 % at 10 MHz from the P input alone, the circuit of its
+  equations +0.002 %).
 
 ## model: a quadratic law of the pins' ripple, fitted at 100 MHz
 - Seen: the model of commit d8748fd (eps_X = alpha_X (ripple/U_T)^2, alpha_X from 100 MHz block
@@ -279,3 +286,21 @@ Each entry is a failure met in a simulation of this project, with the run that s
 - Fix: a node for each: the pins' nonlinear stacks with their conduction beyond the rails, the
   splitters' own terms as powers of their pins' high-passed ripple fitted at 10 MHz, and the
   correlator's diodes as nodes with their capacitance (model/cushion_bias.va).
+
+## model: 1-3 MHz and large amplitudes not followed
+- Seen: `make model-range` (doc/model_range.md): at 3 MHz, 50 uA, the model gives -0.19 / -0.25 /
+  +2.24 % (typ / slow / fast) against the converged transistors' -0.318 / -0.145 / -0.389 %; at 1
+  MHz, fast, +59.8 against +38.3 %. At typ the model reaches 1 % at 15.0 uA (1 MHz), 171 uA (10
+  MHz) and 501 uA (30 MHz), where the transistors shift -0.75, +19.3 and +41.5 %.
+- Attempts: (1) the quadratic law of commit d8748fd (the entry above); (2) the present model
+  with the conduction beyond the rails fitted through 0.5 and 0.6 V beyond them, where the
+  reversed input stack's channel leaks more than a junction (runs outside the project's
+  targets, figures not kept): the fit moved to 0.7 and 0.8 V; (3) a charge of the N input's
+  common gate cg that follows its voltage (runs outside the targets, not kept): it overshot the
+  block's 10 MHz transient and was taken out.
+- Cause, as far as taken apart: each splitter's own term is one law, a r, fitted at one point
+  (50 uA, 10 MHz); cb_nsplit alone moves 0.055 % at 25 uA and 0.240 % at 50 uA
+  (doc/emi_mechanisms.md), about the square of the amplitude, while the law is linear in it. At
+  3 MHz the pins swing by 15-22 U_T and the correlator's product and the pins' stacks carry the
+  shift; which of the model's terms is wrong there is not taken apart.
+- Open: in signoff/pending with its figures; the model is stated for 10 MHz to 1 GHz at 50 uA.
