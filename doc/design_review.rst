@@ -7,7 +7,7 @@ while taking the model across the frequency sweep (C14-C15).
 Each row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
 medium: a budget term lost; low: a margin or a figure's clarity), the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/cushion_bias.toml``
-in the CI run of commit 201a944, every block extracted (README, Results), unless another run is
+in the CI run of commit 522d0a8, every block extracted (README, Results), unless another run is
 named; corners typ / slow / fast.
 
 .. list-table::
@@ -80,9 +80,10 @@ named; corners typ / slow / fast.
      - high
      - Each path's shift measured with its sign; the input nodes' capacitance kept; the EMI runs at
        the numerical setting that resolves them (C14).
-     - ``emi`` (README, Results; limit 15 %, stretch 5 %; resolution 0.005 % of I_OUT, C14), with the
-       reference mirror and comparator as after DONE (C3); ``emi_n``, ``emi_p`` (``make
-       emi-paths``, README); each mechanism taken apart in ``doc/emi_mechanisms.md``.
+     - ``emi`` -0.00014 / +0.00046 / +0.0043 % (limit 15 %, stretch 5 %; zero within 0.005 % of
+       I_OUT, C14), with the reference mirror and comparator as after DONE (C3); ``emi_n``,
+       ``emi_p`` (``make emi-paths``, README); each mechanism taken apart in
+       ``doc/emi_mechanisms.md``.
    * - S1
      - A brief dip of inok after DONE would erase the trim.
      - high
@@ -115,7 +116,8 @@ named; corners typ / slow / fast.
        node by another: not the IP as delivered.
      - low
      - The benches instantiate cb_refmirror and cb_cmp as after DONE (cal low).
-     - ``emi`` at typ moved from +0.0069 % to the figures of R9.
+     - ``emi`` at typ moved from +0.0069 % to +0.0055 % (gear, reltol 1e-4: both at the floor
+       of C14).
    * - C4
      - I_OUT after DONE: a reverse spike, then a dip: 13 % for 2.4 us with the output cascodes on
        vcas; 33-46 % at 0.2 us, back within 1 % by 3.0 us, since their gates take the core's drain
@@ -211,7 +213,7 @@ named; corners typ / slow / fast.
      - medium
      - A node for each mechanism that rectifies (``doc/emi_mechanisms.md``), each with its
        parameters from block runs at its corner (README, Model).
-     - ``model_lf`` (README, Results; at most 1); ``make model-range``: within model_lf's tolerance of
-       every converged point from 10 MHz to 1 GHz at the three corners (0.01-0.85 of it); missed
-       at 3 MHz (1.59 / 2.12 / 27), at 1 MHz at fast (2.24) and at large amplitudes
+     - ``model_lf`` 0.012 / 0.113 / 0.849 (at most 1); ``make model-range``: within model_lf's
+       tolerance of every converged point from 10 MHz to 1 GHz at the three corners (0.01-0.85 of
+       it); missed at 3 MHz (1.59 / 2.12 / 27), at 1 MHz at fast (2.24) and at large amplitudes
        (``signoff/pending``).

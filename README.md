@@ -180,16 +180,16 @@ below and from `make margins` on commit 2b785d4.
 ## Results
 
 Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
-201a944 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
+522d0a8 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
 `doc/datasheet.md` holds the same run's figures, written by `make datasheet` in that run. Every
 analog block is simulated from its **extracted layout** (capacitance), the kit's buffers from the
 kit's layouts, extracted: signoff's own table (`spec/table.md`) reads "met" on every row but the
 mismatch row, which reads "met on the schematic": its bench simulates the trim path `cb_trim`
 from schematics, as the specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run ended SIGNOFF PASS on
-all seven configurations. A later `.ci/run` on a clean clone of commit 4fbef76 (the same
-circuits and benches; comments, documents, the datasheet generator and tests changed) ended the
-same, every figure of `spec/values.csv` the same, in 1134 s.
+all seven configurations. Against the earlier run of commit 201a944 only the EMI and model
+rows moved (the core's runs now trapezoidal at reltol 1e-6, the model rebuilt); every other
+figure of `spec/values.csv` is the same.
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -199,13 +199,19 @@ same, every figure of `spec/values.csv` the same, in 1134 s.
 | code kept by the search | printed | 12 | 13 | 10 | `cal` |
 | cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 46 | 46 | 46 | `cal` (cushion_bias.settle) |
 | idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.44 uA | (22.40) | (22.63) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs | ≤ 15 % (stretch ≤ 5 %) | 0.0055 % | 0.0074 % | 0.0160 % | `emi` (cushion_bias.emi) |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs (signed; resolution below) | ≤ 15 % (stretch ≤ 5 %) | −0.00014 % | +0.00046 % | +0.0043 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.97 % | - | `swing` |
 | mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.88 % to +3.19 % (mean +0.16 %, σ 1.01 %, codes 8-15) | - | - | `mc` |
-| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 6.5e-6 % | 2.8e-5 % | 1.3e-4 % | `model` (see Model) |
-| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0048 | 0.0046 | 0.0027 | `model` (see Model) |
+| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 0.00051 % | 0.00085 % | 0.0025 % | `model` (see Model) |
+| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0086 | 0.0112 | 0.0154 | `model` (see Model) |
 | logic_bench: failures of the logic's bench and reset test | 0 | 0 | - | - | `logic` |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 8.742 ns, 0.0729 ns, 0 | | | `flow` (its own slow and fast corners; see below) |
+
+emi_100m's resolution: the same point under the numerical settings of `make model-range`
+(`doc/model_range.md`) agrees within 0.005 % of I_OUT at typ and slow (trapezoidal −0.0013 /
++0.0001 %, gear −0.0044 / −0.0037 %), and spans −0.0013 to +0.0038 % at fast; `emi` averages
+other windows than those runs, hence its own figures. At 100 MHz the shift is zero within
+0.005 % of I_OUT at every corner.
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
 
@@ -214,8 +220,9 @@ The project's own rows (`signoff/cushion_bias.toml`, same run):
 | ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.002 % | −0.051 % | +0.048 % | `refmirror` |
 | trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 15 % | 22.3 % | 21.4 % | 19.9 % | `window` |
 | window_low, window_high: the pre-trim errors that codes 31 and 0 correct | printed | −22.9 %, +23.0 % | −22.9 %, +23.0 % | −22.8 %, +23.1 % | `window` |
-| trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 1.00 | 1.00 | 1.03 | `model`, core = 0 |
-| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.007 | 0.003 | 0.111 | `model`, core = 0 |
+| trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 1.00 | 1.00 | 1.03 | `model`, core_mhz = 0 |
+| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.007 | 0.003 | 0.111 | `model`, core_mhz = 0 |
+| model_lf: model against transistors at 10 MHz, over max(0.05 % of I_OUT, 25 % of the transistors' shift) | ≤ 1 | 0.012 | 0.113 | 0.849 | `model`, core_mhz = 10 |
 | late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.77 nA | 100.11 nA | 100.00 nA | `cal`, p_late = 20u, pull = 50u |
 | late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.29 us | 1.29 us | 1.36 us | `cal`, p_late = 20u, pull = 50u |
 | no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 64 nV | 3.3 nV | 2.7 uV | `cal_no_n` |
@@ -326,8 +333,19 @@ from the output's signed shift and r_X); cb_corr's DC runs at all 32 codes (K_CC
 and its nodes' slope and capacitance (`benches/corr_kcc.sp`'s circuit). It then runs the model at
 10 MHz, 100 MHz and 1 GHz, and the transistor core (`benches/emi.sp`'s circuit, trapezoidal at
 reltol 1e-6) at 100 MHz, or at 10 MHz with `core_mhz = 10` (model_lf), or not at all with
-`core_mhz = 0` (the trim rows). Its block figures at each corner, from the same block decks run
-by `make model-range` (every block extracted):
+`core_mhz = 0` (the trim rows). From the CI run of commit 522d0a8 (`model` at each corner,
+every block extracted):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| 10 MHz, 50 uA: model, transistors (core_mhz = 10) | −0.0498 %, −0.0493 % | −0.0597 %, −0.0654 % | +0.151 %, +0.193 % |
+| model_lf (≤ 1) | 0.012 | 0.113 | 0.849 |
+| 100 MHz, 50 uA: model, transistors | −0.0099 %, −0.0013 % | −0.0111 %, +0.0001 % | +0.0192 %, +0.0038 % |
+| model_agree (≤ 3 % of I_OUT) | 0.0086 | 0.0112 | 0.0154 |
+| emi_1g_model: model at 1 GHz (signed) | −0.00051 % | −0.00085 % | +0.0025 % |
+
+Its block figures at each corner, from the same block decks run by `make model-range` (every
+block extracted; the CI run's `model` wrote the same parameters, `params.json` of each run):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -410,8 +428,8 @@ Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `m
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make logic` (the logic's bench and reset test), `make flow` (the search
 logic through the stock OpenROAD flow, NUM_CORES=4 unless set), `make model` (the Verilog-A
-model, compiled), `make model-range` (the model against converged transistor points and the
-immunity envelope, outside CI, hours), `make emi-mechanisms` (which node rectifies the wave,
+model, compiled), `make model-range` (the model against converged transistor points and its 1 %
+amplitudes, outside CI, hours), `make emi-mechanisms` (which node rectifies the wave,
 outside CI), `make layout` (the six drawn cells into `build/gds`, one GDS a cell; `CELLS=cb_nsplit,cb_cmp`
 draws those again), `make pex` (`signoff extract` of the six), `make margins`, `make
 layout-png`, `make crossings` (outside CI), `make signoff` (every configuration, one after
@@ -420,11 +438,13 @@ another) and `make datasheet` (`doc/datasheet.md` and its plots from the last si
 CI is `.ci/run`: it installs what it uses, builds the logic, the six layouts and the model, runs
 `make test`, then `signoff run` on every configuration (the six drawn blocks' own beside the
 whole IP's, side by side), then `make datasheet`, and prints `signoff/pending`. The run of
-commit 201a944 on a clean clone, with only the lock beside it and an empty HOME, took 1137 s
-(19 min) wall on 8 cores with little else on the machine: the whole IP's rows 957 s, its
-faults 138 s, the six block configurations beside it; no bench was shortened for it. The
-longest runs are the `cal` run with the late input and the pull (105 us of transient, about
-6 min a corner when run alone).
+commit 522d0a8 on a clean clone, with only the lock beside it and an empty HOME, took 3004 s
+(50 min) wall on 8 cores, a `make sim CORNER=typ` of another fresh clone running beside it
+for its first 15 min: the whole IP's rows 2850 s, its faults 89 s, the six block
+configurations beside it; no bench was shortened for it. The longest runs are the model
+bench's and `emi`'s transistor cores at trapezoidal, reltol 1e-6 (at 10 and 100 MHz, each
+corner; `emi` about 16 min a corner alone); the run of commit 201a944, before they took that
+setting, took 1137 s.
 
 ## Repository
 

@@ -3,7 +3,7 @@
 
 # cushion-bias datasheet
 
-Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 201a944 (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted; *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
+Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 522d0a8 (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted; *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
 
 ## What it is
 
@@ -39,10 +39,10 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 | iout_pretrim | I_OUT before calibration, at the preset code (printed) | printed | nA | 100.84 | 98.62 | 103.23 | extracted | measured (stretch) |
 | cal_cycles | calibration settles within 64 clock cycles | ≤ 64 | cycles | 46 | 46 | 46 | extracted | met |
 | idd | supply current after calibration: VDD plus the source input branch | ≤ 25 | uA | 22.44 | - | - | extracted | met |
-| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00547 | 0.00743 | 0.016 | extracted | met |
-| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00547 | 0.00743 | 0.016 | extracted | met (stretch) |
-| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 6.5e-06 | 2.8e-05 | 0.00013 | model; transistors extracted | met (stretch) |
-| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00482 | 0.0046 | 0.00273 | model; transistors extracted | met |
+| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00014 | 0.00046 | 0.00429 | extracted | met |
+| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00014 | 0.00046 | 0.00429 | extracted | met (stretch) |
+| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 0.00051 | 0.00085 | 0.00254 | model; transistors extracted | met (stretch) |
+| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00856 | 0.0112 | 0.0154 | model; transistors extracted | met |
 | swing | I_OUT change, output swept 0.3 to 0.8 V | ≤ 2 | % | - | 0.969 | - | extracted | met |
 | mc_trim | I_OUT error after trim, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -2.88 to 3.19 | - | - | schematic | met on the schematic |
 | logic_bench | self-checking bench and reset test of the search logic: failures | ≤ 0 | failures | 0 | - | - | RTL in Icarus | met |
@@ -61,8 +61,9 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 | trim_headroom | trim window: least further pre-trim error of either sign that a code still corrects | ≥ 15 | % | 22.27 | 21.42 | 19.85 | extracted | met |
 | window_low | trim window: lowest pre-trim error that a code corrects, 100 (I(12) / I(31) - 1) | printed | % | -22.85 | -22.85 | -22.82 | extracted | measured (stretch) |
 | window_high | trim window: highest pre-trim error that a code corrects, 100 (I(12) / I(0) - 1) | printed | % | 23.03 | 23.03 | 23.05 | extracted | measured (stretch) |
-| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core = 0 skips the transistor core run (core=0) | ≤ 1.5 | steps | 1.00 | 0.999 | 1.03 | model; transistors extracted | met |
-| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core = 0 skips the transistor core run (core=0) | ≤ 0.5 | steps | 0.00676 | 0.00298 | 0.111 | model; transistors extracted | met |
+| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 1.5 | steps | 1.00 | 0.999 | 1.03 | model; transistors extracted | met |
+| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 0.5 | steps | 0.00676 | 0.00298 | 0.111 | model; transistors extracted | met |
+| model_lf | model against transistors at 10 MHz, 50 uA peak: \|difference\| over max(0.05 % of I_OUT, 25 % of the transistors' shift) (core_mhz=10) | ≤ 1 | of its tolerance | 0.0117 | 0.113 | 0.849 | model; transistors extracted | met |
 
 ### `signoff/cb_bias.toml` (analog), verdict PASS
 
@@ -107,6 +108,22 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 | ref_ratio | I_REF / I_IN against 1/100, cal high, the output held at vg by the comparator's reset pair | -0.5 to 0.5 | % | 0.00036 | 0.00042 | -0.00361 | extracted block | met |
 | ref_off | I_REF with cal low (printed) | -0.1 to 0.1 | nA | 3.2e-05 | 1.7e-06 | 0.00081 | extracted block | met (stretch) |
 
+## Immunity
+
+DC shift of I_OUT under 50 uA peak on both inputs. *extracted*: the transistor core, every block extracted; its resolution is the spread of the numerical settings of `make model-range` at the same point (trapezoidal and gear at reltol 1e-6, and the step halved at typ): a figure is resolved when they agree within 20 % of it or 0.005 % of I_OUT, else only the floor is known. *model*: `model/cushion_bias.va`, parameters from block runs at the corner.
+
+| figure | from | typ | slow | fast |
+|---|---|---|---|---|
+| `emi` at 100 MHz (sign-off run) | extracted | -0.0001 % | +0.0005 % | +0.0043 % |
+| 100 MHz, converged (`make model-range`) | extracted | -0.0013 % (resolved) | +0.0001 % (resolved) | floor -0.0013 to +0.0038 % |
+| 100 MHz | model | -0.0099 % | -0.0111 % | +0.0192 % |
+| 10 MHz, converged (`make model-range`) | extracted | -0.0493 % (resolved) | -0.0654 % (resolved) | +0.1933 % (resolved) |
+| 10 MHz | model | -0.0498 % | -0.0597 % | +0.1509 % |
+| 1 GHz, converged (`make model-range`) | extracted | floor -0.0092 to +0.0359 % | +0.0088 % (resolved) | +0.0057 % (resolved) |
+| 1 GHz | model | -0.0005 % | -0.0008 % | +0.0025 % |
+
+The model at 1 GHz is the row emi_1g_model's figure; the converged transistors' figure stands beside it above. The model's range is in `doc/model_range.md`, with the amplitudes at which the model reaches 1 % and the transistors' shift there: the model is fitted at 50 uA and falls far short of the transistors above it, so no immunity envelope is stated here.
+
 ## Blocks
 
 | drawn cell | size (um) |
@@ -134,9 +151,9 @@ The calibration at typ: I_OUT, the code and DONE (`cal`).
 
 I_OUT error after trim over the mismatch seeds (`mc`).
 
-![DC shift of I_OUT against frequency, 50 uA peak: the model's sweep and transistor points at typ (`make model-range`, doc/model_range.csv), the transistors at 100 MHz at slow and fast (`model`). Above 100 MHz the model is no estimate of the transistors (README, Model).](emi_frequency.png)
+![DC shift of I_OUT against frequency, 50 uA peak on both inputs, typ / slow / fast: lines the model, dots the converged transistor points (extracted, `make model-range`), bars the simulator's floor where the settings disagree, crosses the sign-off's `emi` at 100 MHz (extracted); dashed the specification's 15 % (a row at 100 MHz). Symmetric log scale, linear within 0.001 %.](emi_frequency.png)
 
-DC shift of I_OUT against frequency, 50 uA peak: the model's sweep and transistor points at typ (`make model-range`, doc/model_range.csv), the transistors at 100 MHz at slow and fast (`model`). Above 100 MHz the model is no estimate of the transistors (README, Model).
+DC shift of I_OUT against frequency, 50 uA peak on both inputs, typ / slow / fast: lines the model, dots the converged transistor points (extracted, `make model-range`), bars the simulator's floor where the settings disagree, crosses the sign-off's `emi` at 100 MHz (extracted); dashed the specification's 15 % (a row at 100 MHz). Symmetric log scale, linear within 0.001 %.
 
 ![The six drawn cells at one scale (`make layout-png`).](layout_core.png)
 
