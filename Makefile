@@ -6,7 +6,7 @@ CORNER  ?= typ
 AMP     ?= 50u
 FREQ    ?= 100meg
 SEEDS   ?= 40
-VVP     := build/rtl/cb_sar.vvp
+VVP     := build/rtl/cb_logic.vvp
 GDS     := build/gds
 OSDI    := build/model/cushion_bias.osdi
 CELLS   ?=
@@ -20,21 +20,29 @@ DRAW    := t=$$(mktemp -d) && trap 'rm -rf "$$t"' EXIT && TMPDIR=$$t \
 # what every simulation of the IP needs: the logic for d_cosim and every drawn cell's layout
 BUILT   := rtl layout
 
-.PHONY: all rtl sim cal emi emi-paths swing mc review logic test signoff model layout margins layout-png \
+.PHONY: all rtl sim cal taps emi emi-paths swing mc review logic test signoff model layout margins layout-png \
         pex flow datasheet crossings model-range emi-mechanisms clean
 
 all: rtl
 
-# the search logic, compiled for ngspice's d_cosim (Icarus)
+# the logic (cb_sar and cb_cfg), compiled for ngspice's d_cosim (Icarus)
 rtl: $(VVP)
-$(VVP): rtl/cb_sar.sv rtl/cb_sar_cosim.sv
+$(VVP): rtl/cb_logic_cosim.sv rtl/cb_logic.sv rtl/cb_sar.sv rtl/cb_cfg.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/cb_sar_cosim.sv rtl/cb_sar.sv
+	iverilog -g2012 -s cb_logic_cosim -o $@ $^
 
-# the whole circuit at transistor level, calibrating itself: prints the code and I_OUT before
-# and after trim, the cycles to settle and the supply current
-sim cal: $(BUILT)
+# the whole circuit at transistor level, calibrating itself (cal: the code and I_OUT before and
+# after trim, the cycles to settle and the supply current), and then with its taps' codes loaded
+# through the serial pins (taps: every tap at its code, the settling, the supply)
+sim: $(BUILT)
+	signoff sim $(CONFIG) cal taps --corner $(CORNER)
+
+cal: $(BUILT)
 	signoff sim $(CONFIG) cal --corner $(CORNER)
+
+# the fan-out taps' benches: DC ratio and linearity, the output range, pickup on a tap's line
+taps: $(BUILT)
+	signoff sim $(CONFIG) tap_dc tap_swing tap_cross --corner $(CORNER)
 
 # settled DC shift of I_OUT under a continuous wave on both inputs
 emi: $(BUILT)
@@ -53,9 +61,9 @@ mc: $(BUILT)
 
 # block runs of the design review (doc/design_review.rst)
 review: $(BUILT)
-	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z inok_threshold --corner $(CORNER)
+	signoff sim $(CONFIG) split_ratio window refmirror cmp_block input_z inok_threshold tap_block --corner $(CORNER)
 
-# the search logic's self-checking bench and reset test (Icarus), from rtl/cb_sar.sv
+# the logic's self-checking benches and reset test (Icarus), from rtl/cb_logic.sv, cb_sar and cb_cfg
 logic:
 	signoff sim $(CONFIG) logic
 

@@ -3,6 +3,10 @@
 .param p_late=0 n_on=0 pull=0
 .include ../cells/cushion_bias.spice
 .include cal_rig.inc
+* the taps' serial pins held low
+vcfgc cfg_clk_s 0 0
+vcfgd cfg_data_s 0 0
+vcfgl cfg_load_s 0 0
 
 .control
 set num_threads=1

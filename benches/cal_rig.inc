@@ -1,7 +1,7 @@
 * the whole IP in its bench: VDD rises from 0 in 1 us at power-up (t = 0); both inputs 10 uA
-* through 1 GOhm with 1 pF of pin; CLK 1 MHz and EN
-* with 2 ns edges through 1 kOhm; IOUT into a kit PMOS diode from VDD with 1 pF, read by vload;
-* DONE into a kit buffer. Cases by parameter, set by the deck: p_late > 0, IIN_P arrives p_late
+* through 1 GOhm with 1 pF of pin; CLK 1 MHz and EN with 2 ns edges through 1 kOhm; IOUT into
+* a kit PMOS diode from VDD with 1 pF, read by vload; each tap into its consumer; DONE into a
+* kit buffer. Cases by parameter, set by the deck: p_late > 0, IIN_P arrives p_late
 * after EN (1 us edge); n_on = 0, IIN_N absent; pull > 0, a 25 ns pull of that many amperes out
 * of IIN_N at t_pull, 27 us after the nominal DONE (also when IIN_P is late). The deck includes
 * the IP.
@@ -34,7 +34,16 @@ cclk clk 0 5f
 ven en_s 0 pulse(0 {vdd} {t_en} 2n 2n 1 2)
 ren en_s en 1k
 cen en 0 5f
-xdut vdd 0 iin_n iin_p iout clk en done cushion_bias
+* the taps' serial pins, each from the deck's level or wave on cfg_clk_s, cfg_data_s and
+* cfg_load_s through 1 kOhm
+rcfgc cfg_clk_s cfg_clk 1k
+ccfgc cfg_clk 0 5f
+rcfgd cfg_data_s cfg_data 1k
+ccfgd cfg_data 0 5f
+rcfgl cfg_load_s cfg_load 1k
+ccfgl cfg_load 0 5f
+xdut vdd 0 iin_n iin_p iout tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 clk en cfg_clk cfg_data cfg_load done cushion_bias
+.include tap_loads.inc
 * IOUT's next stage
 xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cld ld 0 1p

@@ -23,7 +23,9 @@ vro_n ibn ibnx 0
 xp inp iax vcas vdd 0 cb_psplit
 vro_p iax ia 0
 xb vcas ndump inok vdd 0 cb_bias
-xc ia ibn iout cmpn vcas oe ce t0 t1 t2 t3 t4 vdd 0 cb_corr
+xc ia ibn iout cmpn tap vcas oe ce cal t0 t1 t2 t3 t4 vdd 0 cb_corr
+xtd td td vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vtap td tap 0
 xr copy cmpn vg cal vdd 0 cb_refmirror
 xk cmpn vg rst stb dec cal vdd 0 cb_cmp
 .include done_state.inc

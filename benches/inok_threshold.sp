@@ -17,7 +17,9 @@ xn inn ibn copy ndump 0 cb_nsplit
 xp inp ia vcas vdd 0 cb_psplit
 xb vcas ndump inok vdd 0 cb_bias
 xbi inokb inok vdd 0 sg13g2_buf_1
-xc ia ibn iout cmp vcas vdd 0 0 0 vdd vdd 0 vdd 0 cb_corr
+xc ia ibn iout cmp tap vcas vdd 0 0 0 0 vdd vdd 0 vdd 0 cb_corr
+xtd td td vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vtap td tap 0
 xcl copy copy vdd vdd sg13_lv_pmos w=3u l=10u m=100 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xcm cmp cmp vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u

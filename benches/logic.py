@@ -1,9 +1,11 @@
-"""logic: the search logic's self-checking bench and reset test (Icarus Verilog).
+"""logic: the logic's self-checking benches and reset test (Icarus Verilog).
 
-A command bench of signoff, in $SIGNOFF_DIR: compiles rtl/tb/cb_sar_tb.sv and
-rtl/tb/cb_sar_reset_tb.sv, each with rtl/tb/cb_analog_model.sv and the project's rtl/cb_sar.sv,
-runs both with vvp, and prints failures (the sum), failures_bench, failures_reset and checks.
-Exits non-zero when a compile or a run fails, or when an output has no readable failures line.
+A command bench of signoff, in $SIGNOFF_DIR: compiles rtl/tb/cb_sar_tb.sv (the search),
+rtl/tb/cb_cfg_tb.sv (the taps' serial interface in cb_logic) and rtl/tb/cb_logic_reset_tb.sv,
+each with rtl/tb/cb_analog_model.sv and the project's rtl/cb_logic.sv, rtl/cb_sar.sv and
+rtl/cb_cfg.sv, runs them with vvp, and prints failures (the sum), failures_bench, failures_cfg,
+failures_reset and checks. Exits non-zero when a compile or a run fails, or when an output has
+no readable failures line.
 """
 
 import os
@@ -18,9 +20,14 @@ sys.path.insert(0, str(ROOT))
 from cushion_bias.logic_log import parse  # noqa: E402
 from cushion_bias.report import MeasurementError  # noqa: E402
 
-RTL = ["rtl/tb/cb_analog_model.sv", "rtl/cb_sar.sv"]
-BENCHES = [("bench", "rtl/tb/cb_sar_tb.sv"), ("reset", "rtl/tb/cb_sar_reset_tb.sv")]
-TIMEOUT = 600  # s; both run in about a second
+RTL = ["rtl/tb/cb_analog_model.sv", "rtl/cb_logic.sv", "rtl/cb_sar.sv", "rtl/cb_cfg.sv"]
+# name, file, top module
+BENCHES = [
+    ("bench", "rtl/tb/cb_sar_tb.sv", "cb_sar_tb"),
+    ("cfg", "rtl/tb/cb_cfg_tb.sv", "cb_cfg_tb"),
+    ("reset", "rtl/tb/cb_logic_reset_tb.sv", "cb_logic_reset_tb"),
+]
+TIMEOUT = 600  # s; each runs in about a second
 
 
 def run(args, log, folder):
@@ -41,9 +48,10 @@ def main():
         sys.exit("logic: SIGNOFF_DIR is not set (run through signoff sim)")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     failures, checks = {}, 0
-    for name, bench in BENCHES:
+    for name, bench, top in BENCHES:
         vvp = folder / f"{name}.vvp"
-        run(["iverilog", "-g2012", "-o", str(vvp), bench, *RTL], f"{name}_compile.log", folder)
+        run(["iverilog", "-g2012", "-s", top, "-o", str(vvp), bench, *RTL], f"{name}_compile.log",
+            folder)
         out = run(["vvp", "-n", str(vvp)], f"{name}.log", folder)
         try:
             failures[name], n = parse(out)

@@ -9,7 +9,8 @@ holding the corner's models with mismatch and the sample's seed, and $SIGNOFF_NE
   2. one ngspice run of the comparator (benches/cmp_offset.sp), whose binary search gives the
      current difference at which its decision flips (ios);
   3. cushion_bias.replay replays the 5-bit search on these figures and prints code, iout_na and
-     err_pct (I_OUT after trim against 100 nA).
+     err_pct (I_OUT after trim against 100 nA), and the same for the fan-out taps 0 (sink) and 4
+     (source) at code 1, each into its consumer (tap_sink_err_pct, tap_source_err_pct).
 Both runs write their part of the replay's input table themselves (ngspice's echo), and this
 script joins the two files. Exits non-zero when a run fails.
 The comparator shares no device with the core, so its draw in its own run is independent of the
@@ -39,7 +40,8 @@ def core_deck(header, netlist):
         "iinp inp 0 10u",
         "rinp inp 0 1g",
         "* the trim path from its schematics; the reference mirror on (cal high through 1 kOhm)",
-        "xt vdd 0 inn inp iout cmpc ref vg cal oe ce t0 t1 t2 t3 t4 inok cb_trim",
+        "xt vdd 0 inn inp iout " + " ".join(f"tap{k}" for k in range(8)) + " cmpc ref vg cal oe ce",
+        "+ t0 t1 t2 t3 t4 " + " ".join(f"tg{n}" for n in range(24)) + " inok cb_trim",
         "xbi inokb inok vdd 0 sg13g2_buf_1",
         "vcal cal_s 0 {vdd}",
         "rcal cal_s cal 1k",
@@ -51,14 +53,17 @@ def core_deck(header, netlist):
         "* IOUT's next stage, a kit PMOS diode from VDD, read by vload",
         "xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u",
         "vload ld iout 0",
-        "* digital levels through 1 kOhm (alter sets them)",
+        f'.include "{ROOT / "benches" / "tap_loads.inc"}"',
+        "* digital levels through 1 kOhm (alter sets them); taps 0 (sink) and 4 (source) at code 1",
     ]
+    for n in range(24):
+        lines += [f"vtg{n} tg{n}_s 0 {{vdd * {int(n in (0, 12))}}}", f"rtg{n} tg{n}_s tg{n} 1k"]
     for name in ("oe", "ce", "t0", "t1", "t2", "t3", "t4"):
         lines += [f"v{name} {name}_s 0 0", f"r{name} {name}_s {name} 1k"]
     # every operating point of this core needs gmin stepping: go to it at once
     lines += [".option noopiter", ".control", "set num_threads=1", "op",
               "let iref = i(vref)", 'echo "iref = $&iref" > table.txt',
-              'echo "code icorr iout" >> table.txt']
+              'echo "code icorr iout tap_sink tap_source" >> table.txt']
     for code in CODES:
         bits = [(code >> k) & 1 for k in range(5)]
         lines.append(f"* code {code}")
@@ -68,7 +73,9 @@ def core_deck(header, netlist):
         lines += ["alter voe dc = 0", "alter vce dc = $&vdd_cs", "op", "let icorr = -i(vcor)",
                   'set icorr = "$&icorr"']
         # output configuration: out_en
-        lines += ["alter vce dc = 0", "alter voe dc = $&vdd_cs", "op", "let iout = i(vload)", f'echo "{code} $icorr $&iout" >> table.txt']
+        lines += ["alter vce dc = 0", "alter voe dc = $&vdd_cs", "op", "let iout = i(vload)",
+                  "let tsink = i(vtap0)", "let tsource = i(vtap4)",
+                  f'echo "{code} $icorr $&iout $&tsink $&tsource" >> table.txt']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

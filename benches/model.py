@@ -49,7 +49,7 @@ from cushion_bias.report import MeasurementError, format_figure  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "cushion_bias.osdi"
 # cell files whose subcircuits come from $SIGNOFF_NETLIST; other includes are inlined
-LEAVES = {"cb_nsplit", "cb_psplit", "cb_corr", "cb_bias", "cb_refmirror", "cb_cmp"}
+LEAVES = {"cb_nsplit", "cb_psplit", "cb_corr", "cb_bias", "cb_refmirror", "cb_cmp", "cb_taps"}
 AMP = 50e-6
 F_WAVE = 100e6
 F_LF = 10e6

@@ -22,7 +22,9 @@ xn inn ibn copy ndump 0 cb_nsplit
 xp inp ia vcas vdd 0 cb_psplit
 xb vcas ndump inok vdd 0 cb_bias
 xbi inokb inok vdd 0 sg13g2_buf_1
-xc ia ibn iout cmpc vcas oe ce t0 t1 t2 t3 t4 vdd 0 cb_corr
+xc ia ibn iout cmpc tap vcas oe ce cal t0 t1 t2 t3 t4 vdd 0 cb_corr
+xtd td td vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vtap td tap 0
 xr copy refx vg cal vdd 0 cb_refmirror
 * vref reads I_REF on its way into the comparator node
 vref refx node 0

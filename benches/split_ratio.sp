@@ -21,7 +21,9 @@ xbi inokb inok vdd 0 sg13g2_buf_1
 * 0 V sources read each splitter's output on its way into the correlator
 vrn ibn ibnx 0
 vrp iax ia 0
-xc ia ibn iout cmp vcas oe ce t0 t1 t2 t3 t4 vdd 0 cb_corr
+xc ia ibn iout cmp tap vcas oe ce 0 t0 t1 t2 t3 t4 vdd 0 cb_corr
+xtd td td vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+vtap td tap 0
 xcl copy copy vdd vdd sg13_lv_pmos w=3u l=10u m=100 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xcm cmp cmp vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 voe oe_s 0 {vdd}

@@ -13,8 +13,10 @@ cinn inn 0 1p
 iinp inp 0 10u
 rinp inp 0 1g
 cinp inp 0 1p
-xa vdd 0 inn inp iout oe ce cal rst stb t0 t1 t2 t3 t4 dec inok cb_analog
+xa vdd 0 inn inp iout tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 oe ce cal rst stb t0 t1 t2 t3 t4
++ tg0 tg1 tg2 tg3 tg4 tg5 tg6 tg7 tg8 tg9 tg10 tg11 tg12 tg13 tg14 tg15 tg16 tg17 tg18 tg19 tg20 tg21 tg22 tg23 dec inok cb_analog
 .include done_state.inc
+.include tap_lines.inc
 xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 vload ld iout 0
 .csparam vdd_cs={vdd}

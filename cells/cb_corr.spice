@@ -8,6 +8,8 @@
 * at IOUT, K = (52 + code)/32: 2.000 at code 12, a step 1.56 %. dc is the top of an NMOS diode d
 * under a diode-connected cascode; the output device on d carries two cascodes, that one's
 * twins, with their gates on dc, so the output's drain e sits at d: I_CORR to out or to cmp.
+* A third twin on d, its drain et under its own cascode, copies I_CORR to tap while out_en or
+* cal_en is high; the trim moves it as it moves IOUT, and the comparator never sees it.
 * The core is PMOS because the lv NMOS at 3 nA sits below 4 U_T of V_GS at ff 70 C whatever its
 * width, and NMOS outer diodes left saturation (K_CC 17 % high at fast).
 
@@ -69,7 +71,7 @@ x2 n3 g n2 b cb_corr_nl
 x3 d g n3 b cb_corr_nl
 .ends cb_corr_nst
 
-.subckt cb_corr ia ibn out cmp vcas out_en cmp_en t0 t1 t2 t3 t4 vdd vss
+.subckt cb_corr ia ibn out cmp tap vcas out_en cmp_en cal_en t0 t1 t2 t3 t4 vdd vss
 * I_A turnaround: four stacks a side, 1 uA/sq, V_GS near 0.2 V at fast; 160 um^2, 0.31 mV.
 * The copy's cascode on vcas holds tx near the diode's voltage: with tx at pa it ran 4-7 % high.
 xtd0 ia ia vss vss cb_corr_nst
@@ -129,6 +131,8 @@ xi4 tb4 t4 vdd vss cb_corr_inv
 * output device.
 xmd d d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmo e d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* tap copy, xmo's twin
+xmt et d vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * diode cascode, the output cascodes' twin: e sits 0.2-8 mV above d (vcas held it 40-125 mV
 * above); L 16u for little DIBL against out; dc 0.6 V at slow leaves the switches on
 xmc dc dc d vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -141,14 +145,25 @@ xkp dnc pa vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 * output cascodes, gates from dc; IOUT down to 0.3 V
 xco out go e vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcc cmp gc e vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tap cascode, their twin
+xct tap gt et vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascode gate steering: dc passed, or VSS
 xpo dc out_en go vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xno go out_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpc dc cmp_en gc vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnc gc cmp_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* tap: dc on out_en or cal_en, VSS on neither. Searching and after DONE alike, one pass device
+* and one pull-down are off with dc across, so their leakage from dc (0.15 % of I_CORR at fast)
+* is the same in both and the trim takes it out.
+xpt dc out_en gt vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpl dc cal_en gt vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnt gt out_enb nt vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnl nt cal_enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xion out_enb out_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xiop out_enb out_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xicn cmp_enb cmp_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xicp cmp_enb cmp_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xiln cal_enb cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xilp cal_enb cal_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 .ends cb_corr

@@ -9,10 +9,13 @@ windows of length T agree within 0.1 % of |baseline|. Optionally ``ripple_mv`` i
 of a second column over the last window in mV, and ``ripple_ut`` half of it (the amplitude)
 divided by kT/q. With ``--other FILE2``, the same circuit run under another numerical setting:
 ``shift_other_signed_pct`` is its shift and ``floor_pct`` the two runs' difference, the
-simulator's floor beside the figure.
+simulator's floor beside the figure. ``--victim NAME=COL`` and ``--also NAME=COL`` give the shift
+of further columns as ``NAME_shift_signed_pct``; ``largest_pct`` is the largest magnitude of the
+signal's shift and the victims'.
 
     python3 -m cushion_bias.emi FILE --signal COL --on T_ON --freq F [--periods K]
                                 [--ripple COL2 --temp C] [--other FILE2]
+                                [--victim NAME=COL ...] [--also NAME=COL ...]
 
 ``window_shifts`` gives the shift of every whole window of a given width after T_ON, counted back
 from the end of the run, against the quiet window before it: the tail of a run, to tell a settled
@@ -21,6 +24,7 @@ figure from one still moving.
 
 from __future__ import annotations
 
+import re
 import sys
 from dataclasses import dataclass
 from typing import Sequence
@@ -152,11 +156,19 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     parser.add_argument("--ripple", help="column whose ripple is printed, e.g. v(xdut.in)")
     parser.add_argument("--temp", type=float, help="temperature in C, for ripple_ut")
     parser.add_argument("--other", help="the same run under another numerical setting")
+    parser.add_argument("--victim", action="append", default=[], metavar="NAME=COL",
+                        help="a further column whose shift counts into largest_pct")
+    parser.add_argument("--also", action="append", default=[], metavar="NAME=COL",
+                        help="a further column whose shift is printed")
     args = parser.parse_args(argv)
     if (args.ripple is None) != (args.temp is None):
         raise MeasurementError("--ripple and --temp go together")
+    victims, also = _named(args.victim, "--victim"), _named(args.also, "--also")
+    if len(set(victims) | set(also)) != len(victims) + len(also):
+        raise MeasurementError("a name is given twice")
 
     columns = [args.signal] + ([args.ripple] if args.ripple else [])
+    columns += [c for c in list(victims.values()) + list(also.values()) if c not in columns]
     waves = wavefile.read(args.file, columns)
     t = waves.scale
     result = shift(t, waves[args.signal], args.on, args.freq, args.periods)
@@ -169,7 +181,29 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
         second = shift(other.scale, other[args.signal], args.on, args.freq, args.periods)
         figures += [("shift_other_signed_pct", second.signed_pct),
                     ("floor_pct", abs(result.signed_pct - second.signed_pct))]
+    largest = result.pct
+    for group in (victims, also):
+        for name, column in group.items():
+            other = shift(t, waves[column], args.on, args.freq, args.periods)
+            figures.append((f"{name}_shift_signed_pct", other.signed_pct))
+            if group is victims:
+                largest = max(largest, other.pct)
+    if victims:
+        figures.append(("largest_pct", largest))
     return figures
+
+
+def _named(items: Sequence[str], flag: str) -> dict[str, str]:
+    """NAME=COL pairs, in order; a name is a lower-case identifier, given once"""
+    out: dict[str, str] = {}
+    for item in items:
+        name, eq, column = item.partition("=")
+        if not eq or not re.fullmatch(r"[a-z][a-z0-9_]*", name) or not column:
+            raise MeasurementError(f"{flag} '{item}' is not NAME=COLUMN")
+        if name in out:
+            raise MeasurementError(f"{flag}: '{name}' given twice")
+        out[name] = column
+    return out
 
 
 def main(argv: Sequence[str] | None = None) -> int:

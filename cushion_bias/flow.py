@@ -1,4 +1,4 @@
-"""Figures of the stock OpenROAD flow of cb_sar, from the flow's own reports.
+"""Figures of the stock OpenROAD flow of cb_logic, from the flow's own reports.
 
 Read from the flow's work folder WORK (ORFS's WORK_HOME), under PLATFORM/DESIGN/VARIANT:
 
@@ -173,7 +173,7 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     parser.add_argument("--run", metavar="SCRIPT")
     parser.add_argument("--log", type=Path)
     parser.add_argument("--platform", default="ihp-sg13g2")
-    parser.add_argument("--design", default="cb_sar")
+    parser.add_argument("--design", default="cb_logic")
     parser.add_argument("--variant", default="base")
     args = parser.parse_args(argv)
     if args.run:

@@ -7,15 +7,18 @@ current I_OUT at that code in nA, and ``err_pct`` = 100 (I_OUT - target) / targe
 
 Input: lines ``iref = X`` and ``ios = Y`` (A), then the header ``code icorr iout`` and one row for
 each code 0..31 in any order (A), every line ended by a newline. Blank lines and lines starting
-with '#' are comments.
+with '#' are comments. Further columns after ``iout`` (a name each, such as the fan-out taps'
+``tap_sink``) are other outputs at each code: each one gives ``NAME_na`` and ``NAME_err_pct`` at
+the code kept, against the same target.
 
     python3 -m cushion_bias.replay FILE [--target 100e-9]
 """
 
 from __future__ import annotations
 
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Sequence
 
@@ -33,6 +36,7 @@ class Table:
     ios: float
     icorr: tuple[float, ...]  # by code
     iout: tuple[float, ...]   # by code
+    others: dict[str, tuple[float, ...]] = field(default_factory=dict)  # by column, by code
 
 
 def _number(text: str, where: str) -> float:
@@ -49,6 +53,8 @@ def read_table(path: str | Path) -> Table:
     values: dict[str, float] = {}
     icorr: dict[int, float] = {}
     iout: dict[int, float] = {}
+    columns: tuple[str, ...] = ()
+    rows: dict[int, list[float]] = {}
     in_table = False
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{path}:{number}"
@@ -57,7 +63,9 @@ def read_table(path: str | Path) -> Table:
             continue
         fields = stripped.split()
         if not in_table:
-            if tuple(f.lower() for f in fields) == HEADER:
+            names = tuple(f.lower() for f in fields)
+            if names[:len(HEADER)] == HEADER:
+                columns = _columns(names, where)
                 in_table = True
                 continue
             key, eq, value = stripped.partition("=")
@@ -69,8 +77,9 @@ def read_table(path: str | Path) -> Table:
                 raise MeasurementError(f"{where}: {key} given twice")
             values[key] = _number(value.strip(), where)
             continue
-        if len(fields) != len(HEADER):
-            raise MeasurementError(f"{where}: {len(fields)} fields where the table has 3")
+        if len(fields) != len(columns):
+            raise MeasurementError(f"{where}: {len(fields)} fields where the table has "
+                                   f"{len(columns)}")
         code_value = _number(fields[0], where)
         code = int(code_value)
         if code != code_value or not 0 <= code < CODES:
@@ -79,6 +88,7 @@ def read_table(path: str | Path) -> Table:
             raise MeasurementError(f"{where}: code {code} given twice")
         icorr[code] = _number(fields[1], where)
         iout[code] = _number(fields[2], where)
+        rows[code] = [_number(text, where) for text in fields[len(HEADER):]]
 
     for key in ("iref", "ios"):
         if key not in values:
@@ -88,8 +98,21 @@ def read_table(path: str | Path) -> Table:
     missing = [code for code in range(CODES) if code not in icorr]
     if missing:
         raise MeasurementError(f"{path}: no row for code(s) {', '.join(map(str, missing))}")
+    others = {name: tuple(rows[c][k] for c in range(CODES))
+              for k, name in enumerate(columns[len(HEADER):])}
     return Table(values["iref"], values["ios"],
-                 tuple(icorr[c] for c in range(CODES)), tuple(iout[c] for c in range(CODES)))
+                 tuple(icorr[c] for c in range(CODES)), tuple(iout[c] for c in range(CODES)),
+                 others)
+
+
+def _columns(names: tuple[str, ...], where: str) -> tuple[str, ...]:
+    """the header's columns: the three fixed ones, then other outputs, each a name once"""
+    for name in names[len(HEADER):]:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise MeasurementError(f"{where}: column '{name}' is not a name")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{where}: a column is named twice")
+    return names
 
 
 def search(iref: float, ios: float, icorr: Sequence[float]) -> int:
@@ -114,8 +137,12 @@ def measure(argv: Sequence[str] | None = None) -> Figures:
     table = read_table(args.file)
     code = search(table.iref, table.ios, table.icorr)
     iout = table.iout[code]
-    return [("code", code), ("iout_na", 1e9 * iout),
-            ("err_pct", 100 * (iout - args.target) / args.target)]
+    got = [("code", code), ("iout_na", 1e9 * iout),
+           ("err_pct", 100 * (iout - args.target) / args.target)]
+    for name, by_code in table.others.items():
+        got += [(f"{name}_na", 1e9 * by_code[code]),
+                (f"{name}_err_pct", 100 * (by_code[code] - args.target) / args.target)]
+    return got
 
 
 def main(argv: Sequence[str] | None = None) -> int:

@@ -295,6 +295,29 @@ def plots(models: Config, out: Path) -> list[str]:
     plt.close(fig)
     made.append("iout_code.png")
 
+    # the taps' currents against code, three corners (tap_dc bench)
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
+        head, data = table_file(run_folder(models, "tap_dc", corner) / "tap_code.txt")
+        col = {name: k for k, name in enumerate(head)}
+        for need in ("code", "tap0", "tap4"):
+            if need not in col:
+                raise Missing(f"tap_code.txt at {corner} has no column {need}")
+        codes = [r[col["code"]] for r in data]
+        ax.plot(codes, [r[col["tap0"]] for r in data], marker=".", color=color,
+                label=f"{corner}, sink tap 0")
+        ax.plot(codes, [r[col["tap4"]] for r in data], marker="x", ls="--", color=color,
+                label=f"{corner}, source tap 4")
+    ax.set_xlabel("tap code")
+    ax.set_ylabel("tap current (nA)")
+    ax.set_title("tap current against code, trim code 12 (tap_dc)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out / "tap_code.png")
+    plt.close(fig)
+    made.append("tap_code.png")
+
     # the calibration transient at typ
     head, data = table_file(run_folder(models, "cal", "typ") / "cal.txt")
     col = {name: k for k, name in enumerate(head)}
@@ -585,7 +608,7 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "|---|---|",
         *cell_sizes(gds),
         "",
-        f"The search logic cb_sar through the kit's stock OpenROAD flow (`flow`): "
+        f"The logic cb_logic (cb_sar and cb_cfg) through the kit's stock OpenROAD flow (`flow`): "
         f"{flow['cells']:.0f} cells, {flow['area_um2']:.0f} um² of cells on a "
         f"{flow['die_um2']:.0f} um² die.",
         "",
@@ -595,6 +618,8 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
     captions = {
         "iout_code.png": "I_OUT at every code, as after DONE, typ / slow / fast (`window`).",
         "cal_transient.png": "The calibration at typ: I_OUT, the code and DONE (`cal`).",
+        "tap_code.png": "Sink tap 0 and source tap 4 against their code, each into its consumer, "
+                        "as after DONE at trim code 12, typ / slow / fast (`tap_dc`).",
         "emi_frequency.png": "DC shift of I_OUT against frequency, 50 uA peak on both inputs, "
                              "typ / slow / fast: lines the model, dots the converged transistor "
                              "points (extracted, `make model-range`), bars the simulator's floor "

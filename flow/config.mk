@@ -1,27 +1,29 @@
-# cb_sar: the search logic of cushion-bias through the stock ORFS flow on ihp-sg13g2.
+# cb_logic: the logic of cushion-bias (the search cb_sar and the taps' serial interface cb_cfg)
+# through the stock ORFS flow on ihp-sg13g2.
 # Run by flow/run.sh; paths count from this file's folder.
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME     = cb_sar
-export DESIGN_NICKNAME = cb_sar
+export DESIGN_NAME     = cb_logic
+export DESIGN_NICKNAME = cb_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/cb_sar.sv
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/cb_logic.sv $(FLOW_DIR)/../rtl/cb_sar.sv \
+                            $(FLOW_DIR)/../rtl/cb_cfg.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # the SDC again after the tree (SDC_FILE is unset by then)
-export CB_SAR_SDC         = $(SDC_FILE)
+export CB_LOGIC_SDC       = $(SDC_FILE)
 
 # both extremes in every session; the flow repairs against each
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# core 100.8 x 102.06 um (210 sites, 27 rows) on the row grid, 20.16 and 22.68 um inside the
-# die for the power ring
-export DIE_AREA  = 0 0 141.12 147.42
-export CORE_AREA = 20.16 22.68 120.96 124.74
+# core 131.52 x 132.3 um (274 sites, 35 rows) on the row grid, 20.16 and 22.68 um inside the
+# die for the power ring; cells 6512 um2 after synthesis, 7145 um2 routed (reports of `make flow`)
+export DIE_AREA  = 0 0 171.84 177.66
+export CORE_AREA = 20.16 22.68 151.68 154.98
 export PLACE_DENSITY = 0.50
 
 # tracks on the cells' grid; routing layers at 0.3 adjustment

@@ -2,7 +2,7 @@
 # corner, antenna violations and unrouted signal nets of the final database, into
 # REPORTS_DIR/6_corners.rpt for cushion_bias/flow.py
 set rpt [open $::env(REPORTS_DIR)/6_corners.rpt w]
-puts $rpt "# cb_sar after routing and finishing; slack in ns, from find_timing_paths at each corner"
+puts $rpt "# cb_logic after routing and finishing; slack in ns, from find_timing_paths at each corner"
 foreach corner $::env(CORNERS) {
   set row "corner $corner"
   foreach {check delay} {setup max hold min} {

@@ -1,5 +1,5 @@
 #!/bin/sh
-# cb_sar through the stock ORFS flow, synthesis to routing and finishing, into WORK (the
+# cb_logic through the stock ORFS flow, synthesis to routing and finishing, into WORK (the
 # flow's WORK_HOME). NUM_CORES from the environment, 4 by default.
 #   flow/run.sh WORK
 set -eu

@@ -2,8 +2,9 @@
 of 60 cells (a cell: the pa-gate unit and the ibn-gate unit of one series pair), every kind of
 pair in images through the array's centre, dummy rows and columns, one poly plate a column and
 gate net; below it the NMOS periphery: the steering switches under the bundle of the pairs'
-drain tracks, the trim inverters, the output mirror standing, the cascode gate steering, the
-output cascodes and the I_A turnaround (four stacks of four W 1u L 10u units a side)."""
+drain tracks, the trim inverters, the output mirror standing with the tap copy, the cascode gate
+steering, the output and tap cascodes and the I_A turnaround (four stacks of four W 1u L 10u
+units a side)."""
 
 from common import contact_row, gate_contact, tie, via, via_tower
 
@@ -200,7 +201,7 @@ SW_L = 0.4                          # switch length: gate tunnelling against off
 SW_G = 0.37 + SW_L / 2              # gate centre, from the source contact
 SW_D = 0.51 + SW_L                  # drain Metal1, left edge
 SW_ROWS = [("yh", "out_en"), ("y0", "t0"), ("y1", "t1"), ("y2", "t2"), ("y3", "t3"), ("y4", "t4")]
-MR_X, MR_Y = 16.5, -21.9            # output mirror, devices standing
+MR_X, MR_Y = 12.9, -21.9            # output mirror, devices standing
 DN_X = MR_X - 0.6                   # dump diode: 1.2 um slot to the diode for its own gate
 LG_X, LG_N, LG_P = 48.0, -14.7, -13.2   # gate steering: x, NMOS row, PMOS row
 IV_N, IV_P = -3.1, -4.6             # trim inverters: NMOS row under the core's tie, PMOS row
@@ -212,6 +213,9 @@ CS_M3 = {"e": -11.9, "d": -12.6, "dn": -13.3}  # Metal3 from the mirror
 YDC, YDNC = -10.25, -11.0           # Metal3 lines of dc and dnc toward the stack
 XDC, XDNC = 60.0, 61.0              # and their Metal2 down to it
 TC_X, TC_Y = 43.0, TA_Y + 4.4       # turnaround cascode
+ET_X, ET_Y = 42.9, -10.95           # tap copy's drain: Metal4 over to the tap cascode
+CT_Y = -20.2                        # tap cascode, above the stack
+TS_X, TS_N, TS_P = 33.43, -17.7, -16.2  # tap gate steering: x, NMOS row, PMOS row
 BLK_X1 = CORE_X1                    # right edge of the block
 BLK_Y0 = TA_Y - 1.25                # bottom edge
 
@@ -340,14 +344,15 @@ def corr_inverters(dr, top):
 
 
 def corr_mirror(dr, top):
-    """output mirror standing, W 3u L 10u: dummy, dump diode (dn), diode (d), output (e), dummy;
-    the diode and output share one poly plate, contacted in the slot between them; the dump
-    diode has a plate of its own, contacted alike on its right"""
+    """output mirror standing, W 3u L 10u: dummy, dump diode (dn), diode (d), output (e), tap
+    copy (et), dummy; the diode, output and copy share one poly plate, contacted in the slot
+    right of the diode; the dump diode has a plate of its own, contacted alike on its right"""
     m3 = dr.pcell("nmos", w="3u", l="10u", ng=1)
-    xs = [DN_X - 3.6, DN_X] + [MR_X + 3.6 * i for i in (1, 2, 3)]   # each Activ's left edge
+    xs = [DN_X - 3.6, DN_X] + [MR_X + 3.6 * i for i in (1, 2, 3, 4)]   # each Activ's left edge
     for x in xs:
         dr.place(top, m3, x + 3.0, MR_Y, rot=1)
-    dr.box(top, "GatPoly", xs[2] + 3.0, MR_Y + 0.34, xs[3], MR_Y + 10.34)
+    for x0, x1 in ((xs[2], xs[3]), (xs[3], xs[4])):
+        dr.box(top, "GatPoly", x0 + 3.0, MR_Y + 0.34, x1, MR_Y + 10.34)
     dr.box(top, "GatPoly", xs[1] + 3.0, MR_Y + 0.34, xs[1] + 3.5, MR_Y + 10.34)
     ytop = MR_Y + 10.45
     for x in xs[1:3]:                                # gates onto drains
@@ -357,13 +362,13 @@ def corr_mirror(dr, top):
         dr.box(top, "Metal1", xg - 0.12, MR_Y + 0.5, xg + 0.12, ytop + 0.16)
         dr.box(top, "Metal1", x + 3.0, ytop, xg, ytop + 0.16)
     # dummies' gates, sources and drains on VSS; the sources' bar down to the substrate tie
-    for x, xc in ((xs[0], xs[0] - 0.38), (xs[4], xs[4] + 3.38)):
+    for x, xc in ((xs[0], xs[0] - 0.38), (xs[5], xs[5] + 3.38)):
         dr.box(top, "GatPoly", min(xc - 0.15, x), MR_Y + 0.34, max(xc + 0.15, x + 3.0), MR_Y + 10.34)
         for i in range(10):
             dr.box(top, "Cont", xc - 0.08, MR_Y + 0.8 + i, xc + 0.08, MR_Y + 0.96 + i)
         dr.box(top, "Metal1", xc - 0.12, MR_Y, xc + 0.12, ytop + 0.16)
         dr.box(top, "Metal1", min(xc, x), ytop, max(xc, x + 3.0), ytop + 0.16)
-    dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[4] + 3.5, MR_Y + 0.3)
+    dr.box(top, "Metal1", xs[0] - 0.5, MR_Y - 0.69, xs[5] + 3.5, MR_Y + 0.3)
     # dn, d and e up to Metal3 and over to the stack's Metal4
     for x, net in zip(xs[1:4], ("dn", "d", "e")):
         xc, yc = x + 1.5, ytop + 0.08
@@ -374,6 +379,13 @@ def corr_mirror(dr, top):
         dr.box(top, "Metal3", xc - 0.2, yl - 0.15, xl + 0.2, yl + 0.15)
         via(dr, top, 3, xl, yl)
         dr.label(top, "Metal3", net, xc, yl)
+    # et: up past the others' lines to Metal4, over and down to the tap cascode
+    xc = xs[4] + 1.5
+    dr.box(top, "Metal1", xc - 0.2, ytop - 0.07, xc + 0.2, ET_Y + 0.2)
+    via_tower(dr, top, xc, ET_Y, 1, 4)
+    dr.box(top, "Metal4", xc - 0.2, ET_Y - 0.15, ET_X + 0.15, ET_Y + 0.15)
+    dr.box(top, "Metal4", ET_X - 0.15, CT_Y + 0.3, ET_X + 0.15, ET_Y + 0.15)
+    dr.label(top, "Metal4", "et", ET_X, ET_Y - 2.0)
 
 
 def corr_steering(dr, top):
@@ -433,10 +445,11 @@ def corr_steering(dr, top):
 
 
 def corr_stack(dr, top):
-    """the four long cascodes, W 1u L 16u, lying in a column: the output's two (xco on go, xcc on
+    """the long cascodes, W 1u L 16u, lying in a column: the output's two (xco on go, xcc on
     gc) with their sources on e, the diode's (xmc) on d and the dump's (xdnc) on dn, sources at
     the left end from the mirror's Metal4 lines, gates on pads under each device, dc and dnc
-    down on Metal2 onto their own devices' gates and drains"""
+    down on Metal2 onto their own devices' gates and drains; the tap's (xct, on gt, source et)
+    a row above them"""
     cs = dr.pcell("nmos", w="1u", l="16u", ng=1)
     xl, xr = CS_X + 0.15, CS_X + 16.53                 # source and drain strips
     for y, net in zip(CS_ROWS, ("e", "e", "d", "dn")):
@@ -451,8 +464,17 @@ def corr_stack(dr, top):
     # gates: go, gc, dc (from the steering row), dnc
     for y, xg in zip(CS_ROWS, (LG_X + 2.655, LG_X + 5.2, LG_X + 4.6, XDNC)):
         gate_pad(dr, top, xg, y, -1)
-    # out and cmp: drains to the pins
-    for y, net in zip(CS_ROWS[:2], ("out", "cmp")):
+    # the tap cascode, a row of its own above: source from et's Metal4, gate from gt
+    dr.place(top, cs, CS_X, CT_Y)
+    yc = CT_Y + 0.5
+    via_tower(dr, top, ET_X, yc, 2, 4)
+    dr.box(top, "Metal2", ET_X - 0.2, yc - 0.15, xl + 0.2, yc + 0.15)
+    dr.box(top, "Metal1", xl - 0.15, yc - 0.15, xl + 0.15, yc + 0.15)
+    via(dr, top, 1, xl, yc)
+    yg = gate_pad(dr, top, CS_X + 0.9, CT_Y, -1)
+    via(dr, top, 1, CS_X + 0.9, yg)
+    # out, cmp and tap: drains to the pins
+    for y, net in zip(CS_ROWS[:2] + [CT_Y], ("out", "cmp", "tap")):
         yc = y + 0.5
         dr.box(top, "Metal1", xr - 0.15, yc - 0.15, xr + 0.15, yc + 0.15)
         via_tower(dr, top, xr, yc, 1, 3)
@@ -482,6 +504,79 @@ def corr_keeper(dr, top):
     dr.box(top, "Metal3", xd - 0.15, yd - 0.2, xd + 0.15, YDNC + 0.15)
 
 
+def corr_tap_steering(dr, top, xoe, xob, yoe):
+    """the tap cascode's gate steering in rows of their own, below and left of the keeper, drawn
+    as the cascode gate steering is: NMOS xpl, xpt (dc to gt), xnt, xnl (gt to VSS in series)
+    and the cal_en inverter's NMOS, its PMOS above in the steering row's well; gates contacted
+    between the rows, cal_en on Metal3 from the right edge, out_en and out_enb on Metal3 lines
+    from their Metal4 drops at the steering row; gt down to the tap cascode's gate"""
+    nm = dr.pcell("nmos", w="0.3u", l="0.13u", ng=1)
+    pm = dr.pcell("pmos", w="0.6u", l="0.13u", ng=1)
+    xs = [TS_X + 1.5 * i for i in range(5)]        # xpl xpt xnt xnl xiln
+    for x in xs:
+        dr.place(top, nm, x, TS_N)
+    xi = xs[4]
+    dr.place(top, pm, xi, TS_P)
+    dr.box(top, "GatPoly", xi + 0.34, TS_N + 0.48, xi + 0.47, TS_P - 0.18)
+    ym = (TS_N + 0.3 + TS_P) / 2
+    # inverter input on its right; the others' gates on pads between the rows
+    xin = xi + 1.26
+    dr.box(top, "GatPoly", xi + 0.34, ym - 0.07, xi + 1.41, ym + 0.07)
+    dr.box(top, "GatPoly", xin - 0.15, ym - 0.15, xin + 0.15, ym + 0.15)
+    dr.box(top, "Cont", xin - 0.08, ym - 0.08, xin + 0.08, ym + 0.08)
+    dr.box(top, "Metal1", xin - 0.15, ym - 0.15, xin + 0.15, ym + 0.15)
+    pads = []
+    for x in xs[:4]:
+        xc = x + 0.405
+        dr.box(top, "GatPoly", xc - 0.065, TS_N + 0.48, xc + 0.065, ym - 0.15)
+        dr.box(top, "GatPoly", xc - 0.15, ym - 0.15, xc + 0.15, ym + 0.15)
+        dr.box(top, "Cont", xc - 0.08, ym - 0.08, xc + 0.08, ym + 0.08)
+        dr.box(top, "Metal1", xc - 0.15, ym - 0.15, xc + 0.15, ym + 0.15)
+        pads.append(xc)
+    # cal_enb: the inverter's drains, over to xnl's gate
+    xd = xi + 0.07
+    dr.box(top, "Metal1", xd, TS_N, xd + 0.16, TS_P + 0.6)
+    dr.box(top, "Metal1", pads[3] - 0.15, ym - 0.15, xd + 0.16, ym + 0.15)
+    # dc, gt, nt: jumpers; dc's track down onto its own, gt under the row to xpl's end
+    for x in xs[:3]:
+        dr.box(top, "Metal1", x + 0.58, TS_N, x + 1.73, TS_N + 0.3)
+    td = core_track_x(1, "dc")
+    dr.box(top, "Metal2", td - 0.15, TS_N + 0.005, td + 0.15, YDC)
+    via(dr, top, 1, td, TS_N + 0.15)
+    xg = xs[1] + 1.16
+    dr.box(top, "Metal1", xs[0] + 0.07, TS_N - 0.36, xs[0] + 0.23, TS_N)
+    dr.box(top, "Metal1", xs[0] + 0.07, TS_N - 0.36, xg + 0.15, TS_N - 0.2)
+    dr.box(top, "Metal1", xg - 0.15, TS_N - 0.36, xg + 0.15, TS_N)
+    via(dr, top, 1, xg, TS_N + 0.15)
+    yg = CT_Y - 0.43
+    dr.box(top, "Metal2", xg - 0.15, yg - 0.15, xg + 0.15, TS_N + 0.295)
+    dr.box(top, "Metal2", xg - 0.15, yg - 0.15, CS_X + 1.1, yg + 0.15)
+    dr.label(top, "Metal2", "gt", xg, yg)
+    # VSS down to a substrate tie, and that down to the one under the mirror; VDD up to the
+    # keeper's source
+    yt = TS_N - 1.5
+    for xv in (xs[3] + 0.58, xs[4] + 0.58):
+        dr.box(top, "Metal1", xv, yt + 0.5, xv + 0.16, TS_N)
+    tie(dr, top, "ptap1", TS_X - 0.53, xi + 1.9, yt, 0.78)
+    dr.box(top, "Metal1", TS_X - 0.32, MR_Y - 0.7, TS_X - 0.02, yt + 0.3)
+    dr.box(top, "Metal1", xi + 0.58, TS_P + 0.6, xi + 0.74, LG_P + 0.9)
+    dr.box(top, "Metal1", xi + 0.58, LG_P + 0.6, 42.18, LG_P + 0.9)
+    dr.box(top, "NWell", xi - 0.31, TS_P - 0.31, 41.9, LG_P + 2.44)
+    # cal_en: Metal3 from the right edge to xpl's gate and the inverter's input
+    for xv in (pads[0], xin):
+        via_tower(dr, top, xv, ym, 1, 3)
+    dr.box(top, "Metal3", pads[0] - 0.2, ym - 0.15, BLK_X1, ym + 0.15)
+    dr.pin(top, "Metal3", "cal_en", BLK_X1 - 0.6, ym - 0.15, BLK_X1, ym + 0.15)
+    # out_en to xpt, out_enb to xnt: Metal4 down from the steering row, Metal3 lines over
+    for xp, xm, yl, ytop in ((pads[1], xoe, -15.0, yoe), (pads[2], xob, -15.6, LG_P + 0.3)):
+        via(dr, top, 1, xp, ym)
+        dr.box(top, "Metal2", xp - 0.15, ym - 0.145, xp + 0.15, yl + 0.145)
+        via(dr, top, 2, xp, yl)
+        dr.box(top, "Metal3", xp - 0.2, yl - 0.15, xm + 0.2, yl + 0.15)
+        via(dr, top, 3, xm, yl)
+        dr.box(top, "Metal4", xm - 0.15, yl - 0.2, xm + 0.15, ytop)
+
+
 def draw(dr):
     top = dr.ly.create_cell("cb_corr")
     corr_core(dr, top)
@@ -491,6 +586,7 @@ def draw(dr):
     xoe, xce, ym = corr_steering(dr, top)
     corr_stack(dr, top)
     corr_keeper(dr, top)
+    corr_tap_steering(dr, top, xoe, LG_X + 0.66, ym)
     yvc = corr_turnaround(dr, top)
     dr.pin(top, "Metal3", "vcas", BLK_X1 - 0.6, yvc - 0.15, BLK_X1, yvc + 0.15)
     # out_en up to the row of its switch; cmp_en out to the right edge

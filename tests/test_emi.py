@@ -152,6 +152,30 @@ def test_cli_prints_the_floor_of_another_setting(tmp_path):
     assert got["floor_pct"] == pytest.approx(0.5, abs=1e-4)
 
 
+def test_cli_victims_and_aggressor(tmp_path):
+    t, y = run(100 * NS, 100.4 * NS)        # the signal: +0.4 %
+    _, v1 = run(100 * NS, 99.2 * NS)        # a victim: -0.8 %
+    _, v2 = run(-100 * NS, -100.1 * NS)     # a source victim: +0.1 %
+    _, a = run(100 * NS, 130 * NS)          # the aggressor: +30 %, printed only
+    path = write_wrdata(tmp_path / "emi.txt", ["time", "i(vload)", "i(vtap1)", "i(vtap4)",
+                                               "i(vtap0)"], [t, y, v1, v2, a])
+    got = figures(run_cli("emi", path, "--signal", "i(vload)", "--on", ON, "--freq", FREQ,
+                          "--victim", "tap1=i(vtap1)", "--victim", "tap4=i(vtap4)",
+                          "--also", "tap0=i(vtap0)"))
+    assert list(got) == ["shift_signed_pct", "shift_pct", "tap1_shift_signed_pct",
+                         "tap4_shift_signed_pct", "tap0_shift_signed_pct", "largest_pct"]
+    assert got["tap1_shift_signed_pct"] == pytest.approx(-0.8, abs=1e-4)
+    assert got["tap4_shift_signed_pct"] == pytest.approx(0.1, abs=1e-4)
+    assert got["tap0_shift_signed_pct"] == pytest.approx(30.0, abs=1e-3)
+    assert got["largest_pct"] == pytest.approx(0.8, abs=1e-4)
+    base = [path, "--signal", "i(vload)", "--on", ON, "--freq", FREQ]
+    assert_fails(run_cli("emi", *base, "--victim", "tap1"), "is not NAME=COLUMN")
+    assert_fails(run_cli("emi", *base, "--victim", "Tap1=i(vtap1)"), "is not NAME=COLUMN")
+    assert_fails(run_cli("emi", *base, "--victim", "t=i(vtap1)", "--also", "t=i(vtap0)"),
+                 "given twice")
+    assert_fails(run_cli("emi", *base, "--victim", "t=i(vtap9)"), "no column 'i(vtap9)'")
+
+
 def test_cli_failures(tmp_path):
     t, y = run(100 * NS, 107 * NS)
     path = write_wrdata(tmp_path / "emi.txt", ["time", "i(vload)"], [t, y])

@@ -10,7 +10,7 @@ from cushion_bias.report import MeasurementError
 from wavegen import ROOT, assert_fails, figures, run_cli
 
 CASES = ROOT / "tests" / "cases"
-SUB = ("ihp-sg13g2", "cb_sar", "base")
+SUB = ("ihp-sg13g2", "cb_logic", "base")
 
 
 def work_tree(root, corners="flow_corners.rpt", route="flow_route.json", final="flow_final.json"):

@@ -14,7 +14,7 @@ import pytest
 
 from wavegen import ROOT
 
-VVP = "build/rtl/cb_sar.vvp"          # cells/cb_logic.spice's d_cosim sim_args
+VVP = "build/rtl/cb_logic.vvp"        # cells/cb_logic.spice's d_cosim sim_args
 OSDI = "build/model/cushion_bias.osdi"  # benches/model.py's pre_osdi
 
 # target: the configurations whose layouts its runs need, and whether it runs the logic
@@ -22,6 +22,7 @@ OSDI = "build/model/cushion_bias.osdi"  # benches/model.py's pre_osdi
 TARGETS = {
     "sim": (["cushion_bias"], True, False),
     "cal": (["cushion_bias"], True, False),
+    "taps": (["cushion_bias"], False, False),
     "emi": (["cushion_bias"], False, False),
     "emi-paths": (["cushion_bias"], False, False),
     "swing": (["cushion_bias"], False, False),

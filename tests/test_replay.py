@@ -28,6 +28,16 @@ def test_known_code(name, code, iout_na):
     assert got["err_pct"] == pytest.approx(iout_na - 100.0, abs=1e-4)
 
 
+def test_other_outputs_at_the_code_kept():
+    got = figures(run_cli("replay", CASES / "replay_taps.txt"))
+    assert list(got) == ["code", "iout_na", "err_pct", "tap_sink_na", "tap_sink_err_pct",
+                         "tap_source_na", "tap_source_err_pct"]
+    assert got["code"] == 18
+    assert got["tap_sink_na"] == pytest.approx(101.49, rel=1e-6)
+    assert got["tap_sink_err_pct"] == pytest.approx(1.49, abs=1e-4)
+    assert got["tap_source_err_pct"] == pytest.approx(-3.485, abs=1e-4)
+
+
 def test_target_changes_error_not_code():
     got = figures(run_cli("replay", CASES / "replay_linear_ios0.txt", "--target", "90e-9"))
     assert got["code"] == 18
@@ -54,6 +64,8 @@ def test_search_directly():
     ("bad_truncated_row.txt", "2 fields"),
     ("bad_iref_word.txt", "'none' is not a number"),
     ("bad_no_header.txt", "expected"),
+    ("bad_tap_row.txt", "3 fields where the table has 5"),
+    ("bad_tap_column.txt", "named twice"),
     ("no_such_file.txt", "no such file"),
 ])
 def test_garbled_input_fails(name, reason):

@@ -21,17 +21,19 @@ def number(x: float, exact: bool = False) -> str:
 
 
 def table(iref, ios, icorr, iout, order=range(32), note="", drop=(), extra_rows=(),
-          head=None, exact=False) -> str:
+          head=None, exact=False, others=None) -> str:
     lines = [FIRST_LINE]
     if note:
         lines.append(f"# {note}")
     if head is None:
         head = [f"iref = {number(iref, exact)}", f"ios = {number(ios, exact)}"]
     lines += head
-    lines.append("code icorr iout")
+    others = others or {}
+    lines.append(" ".join(["code icorr iout", *others]))
     for code in order:
         if code not in drop:
-            lines.append(f"{code} {number(icorr[code], exact)} {number(iout[code])}")
+            lines.append(" ".join([f"{code} {number(icorr[code], exact)} {number(iout[code])}",
+                                   *(number(values[code]) for values in others.values())]))
     lines += list(extra_rows)
     return "\n".join(lines) + "\n"
 
@@ -81,6 +83,12 @@ def cases() -> dict[str, str]:
         100 * NA, 0.0, bumpy, bumpy_out, order,
         "trials 16, 12, 11 fail: code 10, I_OUT 101 nA")
 
+    # Other outputs at each code (the fan-out taps): read at the code kept, 18.
+    taps = {"tap_sink": [1.02 * x for x in iout], "tap_source": [0.97 * x for x in iout]}
+    out["replay_taps.txt"] = table(
+        108.2 * NA, 0.0, icorr, iout, order,
+        "code 18: I_OUT 99.5 nA, tap_sink 101.49 nA, tap_source 96.515 nA", others=taps)
+
     # Garbled tables, each must fail.
     iref = 108.2 * NA
     out["bad_missing_code.txt"] = table(iref, 0.0, icorr, iout, drop=(13,), note="no code 13")
@@ -100,6 +108,11 @@ def cases() -> dict[str, str]:
                                          note="row 9 cut short")
     out["bad_iref_word.txt"] = table(iref, 0.0, icorr, iout, head=["iref = none", "ios = 0.0"],
                                      note="a word for iref")
+    out["bad_tap_row.txt"] = table(iref, 0.0, icorr, iout, drop=(4,), others=taps,
+                                   extra_rows=[f"4 {number(icorr[4])} {number(iout[4])}"],
+                                   note="row 4 without its tap columns")
+    out["bad_tap_column.txt"] = table(iref, 0.0, icorr, iout, others={"iout": iout},
+                                      note="iout named twice")
     out["bad_no_header.txt"] = table(iref, 0.0, icorr, iout, note="no table header").replace(
         "code icorr iout\n", "")
     return out

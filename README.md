@@ -27,9 +27,17 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
                     ▼                               CMP node ◄── cmp cascode ────┘
                  cb_bias ── vcas, inok               │ I_REF − I_CORR integrated, reset to vg
                                                      ▼
-                                           cb_cmp: StrongARM + SR latch ── dec ──► cb_logic (cb_sar in d_cosim)
+                                           cb_cmp: StrongARM + SR latch ── dec ──► cb_logic (cb_sar and cb_cfg in d_cosim)
  CLK (1 MHz), EN ─ kit buffers ──────────────────────────────────────────────────► ── trim[4:0], out_en, cmp_en,
-                                                                                     cal_en, rst, strobe, DONE
+ CFG_CLK, CFG_DATA, CFG_LOAD ─ kit buffers ──────────────────────────────────────►    cal_en, rst, strobe, DONE,
+                                                                                     tg[23:0] (zero until DONE)
+ cb_corr: tap copy on the output mirror's diode (IOUT's output device's twin, cascoded, on from EN)
+    │ I_CORR, trimmed as IOUT
+    ▼
+ cb_taps: P master (wide-swing cascoded diode) ─► source taps 4-7: groups of 1, 2, 4 units ─► TAP4..TAP7
+    │ four P units, 400 nA                        (each group's cascode gate from tg, or at VDD)
+    ▼
+          N master (four wide-swing stacks) ────► sink taps 0-3: groups of 1, 2, 4 units ───► TAP0..TAP3
 ```
 
 ## Pins and conditions of use
@@ -43,6 +51,11 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 | CLK | digital in | 1 MHz, through a kit buffer |
 | EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |
 | DONE | digital out | high once the trim is set (kit buffer sg13g2_buf_2) |
+| TAP0..TAP3 | current in | sink taps: each sinks its code × 100 nA (code 0-7) from its consumer's PMOS diode, the line at 0.3 to 0.8 V |
+| TAP4..TAP7 | current out | source taps: each sources its code × 100 nA into its consumer's NMOS diode, the line at 0.3 V to VDD − 0.4 V |
+| CFG_CLK | digital in | the taps' serial clock, up to 10 MHz, asynchronous to CLK, through a kit buffer |
+| CFG_DATA | digital in | serial data, taken at CFG_CLK's rising edge, through a kit buffer |
+| CFG_LOAD | digital in | high at a rising CFG_CLK edge: the taps take the shifted code, through a kit buffer |
 
 - Both input currents must be present, within 1 % of their final values and free of start-up
   transients, before EN rises: the trim is found once, against the currents present then.
@@ -58,10 +71,36 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
   put the logic in a hold state (preset code, DONE low, IOUT off); the first high sample
   restarts the preset window. After DONE only EN clears the code.
 - The design has no feedback amplifier and no self-biased loop: vcas, the only bias, is made of
-  the P input's dump current in a diode, so no stability or start-up row applies. Every `cal`
+  the P input's dump current in a diode (the taps' cascode biases vcp and vcn are mirrored from
+  it, and their masters are fed by the tap copy), so no stability or start-up row applies. Every `cal`
   run powers up from VDD = 0 and prints `vcas_rise_us`, the time from the P input's arrival to
   vcas at 99 % of its final value: 0.38-0.58 us from power-up at the three corners, and
   1.41 us after IIN_P's 1 us edge when IIN_P arrives 20 us after EN (typ).
+
+## The fan-out taps
+
+Eight taps carry copies of the trimmed I_CORR across the die as currents, each to its consumer's
+own diode, so that IR drop between the IP and the consumer does not move them: taps 0-3 sink
+(NMOS outputs), taps 4-7 source (PMOS outputs), each its code × 100 nA, code 0 to 7. cb_corr's
+tap copy, the twin of IOUT's output device on the output mirror's diode, feeds the P master of
+`cells/cb_taps.spice`; four P units feed the N master; each tap is three binary groups (1, 2 and
+4 units) of its master's unit under cascodes, a group off with its cascode gate at its rail (no
+current, and the masters carry the same gates at every code). The codes come serially
+(`rtl/cb_cfg.sv`, beside cb_sar in `rtl/cb_logic.sv`):
+
+| item | what |
+|---|---|
+| bit order | 24 bits, MSB first: tap 7 bit 2 first, tap 0 bit 0 last; bit 3k+b of the register is tap k's bit b |
+| shift | each rising CFG_CLK edge with CFG_LOAD low: the shift register moves up one place and takes CFG_DATA into bit 0 |
+| load | a rising CFG_CLK edge with CFG_LOAD high: the tap register takes the shift register; the shift register holds and CFG_DATA is ignored (CFG_LOAD held high loads the same code again) |
+| timing | CFG_CLK up to 10 MHz, asynchronous to CLK, free to stop between loads; CFG_DATA and CFG_LOAD change 5 to 70 ns after a rising CFG_CLK edge (the flow's constraints) |
+| EN | low clears both registers at once; the first CFG_CLK edge that counts comes 10 ns or more after EN's rise |
+| DONE | the groups follow the tap register while DONE is high and are all off while it is low: a code loaded before DONE takes effect at DONE, one loaded after it at its own load edge; keep load edges off the CLK edge at which DONE rises |
+
+Sequence: EN low clears the codes and turns the tap copy off. From the first cycles after EN
+(out_en or cal_en high) the copy runs and the masters follow I_CORR through the search, every
+group off, so no tap current flows and none reaches the comparator node. At DONE the groups of
+the loaded codes turn on.
 
 ## Blocks
 
@@ -69,15 +108,17 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 |---|---|---|
 | cb_nsplit | `cells/cb_nsplit.spice` | N splitter, N = 10, all gates common; two diode-connected cascodes stacked on the input bias cascodes on every drain; the 1:1 copy for the reference twice cascoded, so its drain follows the diode's within 1 mV |
 | cb_psplit | `cells/cb_psplit.spice` | P splitter, N = 10; stage-2 cascodes on VSS; its dump makes vcas |
-| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs steered to the common drain dc or to a dump; dc is an NMOS diode under a diode-connected cascode, whose twins on the output device steer I_CORR to IOUT or to the comparator with its drain at the diode's voltage; the dump the same stack, held up by a 12 nA keeper |
+| cb_corr | `cells/cb_corr.spice` | PMOS translinear correlator (236 units W 0.3u L 10u), trim pairs and half pairs steered to the common drain dc or to a dump; dc is an NMOS diode under a diode-connected cascode, whose twins on the output device steer I_CORR to IOUT or to the comparator with its drain at the diode's voltage; the dump the same stack, held up by a 12 nA keeper; a third twin on the diode, under its own cascode on while out_en or cal_en is high, is the tap copy |
 | cb_bias | `cells/cb_bias.spice` | vcas from the P dump; inok from both dumps, two current-compare nodes and two kit gates |
 | cb_refmirror | `cells/cb_refmirror.spice` | 100:1 PMOS mirror, L 10 um, on only while calibrating |
 | cb_cmp | `cells/cb_cmp.spice` | integrating node reset to the mirror's gate, StrongARM, SR latch; dec held low after calibration |
-
-Every analog block is drawn (below) and every bench of the IP simulates the six from their
-extracted layouts, the kit's buffers from the kit's own layouts, extracted.
-| cb_logic | `cells/cb_logic.spice`, `rtl/cb_sar.sv` | the search and its sequence in SystemVerilog, simulated in ngspice through d_cosim (Icarus) with bridges and kit buffers |
+| cb_taps | `cells/cb_taps.spice` | the fan-out taps: wide-swing cascoded P and N masters, eight taps of binary groups under cascodes, a group off with its cascode gate at its rail; cascode biases vcp and vcn mirrored from vcas; not drawn yet (estimated wire loads) |
+| cb_logic | `cells/cb_logic.spice`, `rtl/cb_logic.sv` (`rtl/cb_sar.sv`, `rtl/cb_cfg.sv`) | the search and its sequence, and the taps' serial interface, in SystemVerilog, simulated in ngspice through d_cosim (Icarus) with bridges and kit buffers |
 | cb_analog, cushion_bias | `cells/cb_analog.spice`, `cells/cushion_bias.spice` | the analog blocks wired; the whole IP with its logic |
+
+Six analog blocks are drawn (below) and every bench of the IP simulates them from their
+extracted layouts, the kit's buffers from the kit's own layouts, extracted; cb_taps is simulated
+from its schematic.
 
 The search's sequence (every step a whole number of 1 MHz cycles):
 

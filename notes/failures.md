@@ -304,3 +304,28 @@ Each entry is a failure met in a simulation of this project, with the run that s
   3 MHz the pins swing by 15-22 U_T and the correlator's product and the pins' stacks carry the
   shift; which of the model's terms is wrong there is not taken apart.
 - Open: in signoff/pending with its figures; the model is stated for 10 MHz to 1 GHz at 50 uA.
+
+## cb_logic: the whole IP hung with the taps' 35-bit output vector
+- Seen: `signoff sim signoff/cushion_bias.toml cal --corner typ --schematic` with the logic's
+  first d_cosim wrapper (one output port of 35 bits) had not finished after 30 minutes; 20 ns
+  of cb_logic alone did not finish in 5 minutes, where the 11-bit wrapper ran it in 0.37 s.
+- Cause: ngspice's Icarus shim keeps one 32-bit word a port, and its output loop does not end
+  once a bit at 32 or above changes.
+- Fix: the wrapper's output in two ports, tg[23:0] and the search's 11 bits; the shim lists the
+  ports in their declared order, each from its MSB, so d_cosim's node list is unchanged. The
+  same `cal` run then took 5.4 min.
+
+## cb_taps: one-unit N master, 26.6 us to settle after a group's turn-on
+- Seen: the block's transient at slow (a sink tap stepped 0 to 7, a second 0 to 1): 26.6 us to
+  1 %, and another sink tap kicked by 68 % at its peak.
+- Cause: a unit turning on from V_DS = 0 takes its channel's charge from the master's gate bus;
+  the kick is a fixed fraction of the bus's charge whatever the unit's size, and the N bus
+  (28 units of W 1u L 35u and the master) recovered with one unit's g_m at 100 nA.
+- Fix: four P units feed an N master of four unit stacks at 400 nA (+300 nA of supply): 10.6 us
+  to 1 % at slow, the other sink tap's peak 37 %.
+
+## cb_taps: vcas left the N units 3.9 U_T at fast
+- Seen: the block's DC run with the N cascodes on vcas: the N units' drains 115 mV above VSS at
+  ff 70 C.
+- Fix: the N cascodes on their own bias vcn, a long NMOS diode fed from vcp's twin (100 nA):
+  the units' drains at 168-188 mV (6-7 U_T) at the three corners.
