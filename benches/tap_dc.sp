@@ -24,8 +24,8 @@ xa vdd 0 inn inp iout tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 oe ce cal rst stb 
 xld ld ld vdd vdd sg13_lv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 vload ld iout 0
 .csparam vdd_cs={vdd}
-* every operating point of this core needs gmin stepping: go to it at once
-.option noopiter
+* each operating point from the one before it: with noopiter (gmin stepping from scratch at
+* every point) one code's point at slow found no solution
 
 .control
 set num_threads=1

@@ -2,8 +2,9 @@ cushion-bias: the design review
 ===============================
 
 One table of every case raised against the design: the first review of the plan (R1-R9), the
-second (S1-S2), and the cases met while closing the corners and drawing the blocks (C1-C13) and
-while taking the model across the frequency sweep (C14-C15).
+second (S1-S2), and the cases met while closing the corners and drawing the blocks (C1-C13),
+while taking the model across the frequency sweep (C14-C15), and in the review of the fan-out
+taps' plan (T1-T5).
 Each row gives the failing case, its severity (high: a binding row missed or the IP wrong in use;
 medium: a budget term lost; low: a margin or a figure's clarity), the fix or the reason for
 none, and the run that covers it. Figures are from ``signoff run signoff/cushion_bias.toml``
@@ -217,3 +218,49 @@ named; corners typ / slow / fast.
        tolerance of every converged point from 10 MHz to 1 GHz at the three corners (0.01-0.85 of
        it); missed at 3 MHz (1.59 / 2.12 / 27), at 1 MHz at fast (2.24) and at large amplitudes
        (``signoff/pending``).
+   * - T1
+     - The plan's tap copy had nothing to copy (its cb_corr row still described NMOS outer diodes
+       and no output mirror); a copy from one middle pair would not follow the trim.
+     - high
+     - The tap copy is the twin of IOUT's output device on the output mirror's diode d, under its
+       own cascode, a twin of the output cascodes, its gate on dc while out_en or cal_en is high:
+       it carries the trimmed I_CORR, and its drain is its own.
+     - ``corr_kcc`` (signoff/cb_corr.toml, extracted): the copy against the output @CORRCOPY@;
+       ``tap_dc`` tap_ratio, every tap at code 1 against I_OUT at trim codes 6, 12 and 14:
+       @RATIO@.
+   * - T2
+     - Off groups steered to a dump kept conducting: 5.6 uA at every code, idd over its 25 uA, and
+       a dump on the master's node would move every other tap.
+     - high
+     - A group is off with its cascode gate at its rail; its unit's gate stays on the master. The
+       N cascodes are thick oxide: a thin-oxide cascode at V_GS = 0 ran 0.35 nA of channel
+       current a unit at fast, a code-1 sink tap 2.7 % high (``notes/failures.md``).
+     - ``cal`` idd with every tap at code 0: @IDD@ (at most 25 uA); ``tap_dc`` off_na, a tap at
+       code 0: @OFF@; ``taps`` tap_step, one tap stepped 0 to 7: @STEP@; tap_idd, every tap at
+       7: @TAPIDD@.
+   * - T3
+     - Plain diode masters against cascoded units: the units' drains far from the diodes' and
+       the swing lost.
+     - high
+     - Wide-swing cascoded masters: each master's unit and every tap unit at one small drain
+       voltage, set by the cascode biases vcp and vcn (vcas left the N units 3.9 U_T at fast).
+     - ``tap_swing`` at codes 1 and 7: @SWING@ (row at slow, < 2 %); ``tap_dc`` tap_ratio at
+       every corner (T1).
+   * - T4
+     - With the copy off until DONE the masters would slew about 8 pF by 0.3 V at 100 nA.
+     - medium
+     - The copy runs from the first cycles after EN; at DONE only the groups turn on. A group's
+       turn-on kicks its master's gate bus (the unit's channel forms from V_DS = 0): the N master
+       is four unit stacks at 400 nA, so the N bus recovers in a quarter of the time.
+     - ``taps`` tap_settle, DONE and a load edge to every tap within 1 %: @SETTLE@ (at most
+       20 us); the block's transient at slow, a sink tap 0 to 7: 26.6 us with a one-unit N
+       master, 7.5 us now (``notes/failures.md``).
+   * - T5
+     - The 40-seed budget left out I_OUT's own error after trim.
+     - medium
+     - I_OUT's sigma counted: the P master a quad, the P-to-N path and the N master four units
+       each (each near 0.5 % from the units' 0.84-0.89 %); the block's mismatch run (200 seeds at
+       typ, outside CI) gave a code-1 tap against an ideal copy 1.13-1.24 % (sink) and 1.01 %
+       (source); the copy's own term (its W 3u L 10u against IOUT's) comes on top.
+     - ``mc`` over 40 seeds, taps 0 and 4 at code 1 at the code each seed keeps: tap_mc_sink
+       @MCSINK@, tap_mc_source @MCSOURCE@ (3 sigma, within 8 %).

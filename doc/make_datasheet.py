@@ -48,6 +48,7 @@ class Config:
     layouts: set[str]
     kit_cells: set[str] = field(default_factory=set)
     all_drawn: bool = False
+    undrawn: set[str] = field(default_factory=set)
     report: dict = field(default_factory=dict)
     values: list[dict] = field(default_factory=list)
     table: dict[str, str] = field(default_factory=dict)
@@ -83,7 +84,8 @@ def load_config(path: Path, runs: Path) -> Config:
     config = Config(name=data.get("name", path.stem), path=path, kind=data.get("kind", ""),
                     specs=data.get("spec", []),
                     benches={b["name"]: b for b in data.get("bench", [])}, layouts=layouts,
-                    kit_cells=kit, all_drawn=bool(library) and library <= layouts)
+                    kit_cells=kit, all_drawn=bool(library) and library <= layouts,
+                    undrawn=library - layouts)
     out = runs / config.name
     report = out / "report.json"
     values = out / "spec" / "values.csv"
@@ -168,7 +170,7 @@ def source(config: Config, bench: str) -> str:
         return "extracted block"
     entry = config.benches.get(bench, {})
     if bench == "model":
-        return "model; transistors extracted"
+        return "model; transistors " + extracted(config)
     if bench == "logic":
         return "RTL in Icarus"
     if bench == "flow":
@@ -179,7 +181,14 @@ def source(config: Config, bench: str) -> str:
         return "extracted"
     if cells is not None:
         return "schematic"
-    return "extracted" if config.all_drawn else "extracted core"
+    return extracted(config) if config.layouts else "extracted core"
+
+
+def extracted(config: Config) -> str:
+    """the drawn blocks extracted, and the library's blocks not drawn yet named"""
+    if config.all_drawn:
+        return "extracted"
+    return f"extracted, {', '.join(sorted(config.undrawn))} schematic"
 
 
 def fmt(value: float) -> str:
@@ -547,7 +556,9 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "The status column is signoff's own, as its table of each configuration prints it; the "
         "column *from* is the project's finer mark: *extracted* means every analog block of the "
         "bench simulated from its extracted layout (capacitance) and the kit's buffers from the "
-        "kit's layouts, extracted; *extracted block* a drawn block alone in its own "
+        "kit's layouts, extracted (*extracted, cb_taps schematic*: so, but for the blocks "
+        "named, not drawn yet, simulated from their schematics with estimated wire loads); "
+        "*extracted block* a drawn block alone in its own "
         "configuration; *schematic* the blocks from their schematics (the mismatch row, as the "
         "specification states it); *model* the Verilog-A model with parameters from block runs "
         "at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.",
@@ -561,7 +572,10 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "I_OUT = K_CC·I_A·I_B/(I_A+I_B), so that DC offsets that pickup leaves on the two paths "
         "with opposite signs cancel to first order. At power-up a 5-bit successive-approximation "
         "search trims K_CC (1.56 % steps) against a 100:1 reference mirror of the N input, then "
-        "powers the comparator and the mirror down. No feedback amplifier, no self-biased loop.",
+        "powers the comparator and the mirror down. No feedback amplifier, no self-biased loop. "
+        "Eight fan-out taps, four sinking and four sourcing, each carry 0 to 7 times the trimmed "
+        "100 nA to a consumer's diode on a 3-bit code loaded serially; every tap is a copy of "
+        "the trimmed current, off until DONE.",
         "",
         "## Pins",
         "",
@@ -576,6 +590,13 @@ def sheet(configs: list[Config], gds: Path, made: list[str]) -> str:
         "| CLK | digital in | 1 MHz |",
         "| EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |",
         "| DONE | digital out | high once the trim is set |",
+        "| TAP0..TAP3 | current in | sink taps: code x 100 nA from a consumer's PMOS diode, "
+        "the line at 0.3 to 0.8 V |",
+        "| TAP4..TAP7 | current out | source taps: code x 100 nA into a consumer's NMOS diode, "
+        "the line at 0.3 V to VDD - 0.4 V |",
+        "| CFG_CLK, CFG_DATA, CFG_LOAD | digital in | the taps' serial interface: 24 bits MSB "
+        "first (tap 7 bit 2 first) on CFG_CLK's rising edge, up to 10 MHz; a rising edge with "
+        "CFG_LOAD high loads the codes, which act while DONE is high |",
         "",
         "## Conditions of use",
         "",

@@ -72,8 +72,8 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
   restarts the preset window. After DONE only EN clears the code.
 - The design has no feedback amplifier and no self-biased loop: vcas, the only bias, is made of
   the P input's dump current in a diode (the taps' cascode biases vcp and vcn are mirrored from
-  it, and their masters are fed by the tap copy), so no stability or start-up row applies. Every `cal`
-  run powers up from VDD = 0 and prints `vcas_rise_us`, the time from the P input's arrival to
+  it, and their masters are fed by the tap copy), so no stability or start-up row applies. Every
+  `cal` run powers up from VDD = 0 and prints `vcas_rise_us`, the time from the P input's arrival to
   vcas at 99 % of its final value: 0.38-0.58 us from power-up at the three corners, and
   1.41 us after IIN_P's 1 us edge when IIN_P arrives 20 us after EN (typ).
 
@@ -124,11 +124,11 @@ The search's sequence (every step a whole number of 1 MHz cycles):
 
 | phase | cycles | outputs |
 |---|---|---|
-| EN low | - | asynchronous reset: code 12, every other output 0, IOUT off |
+| EN low | - | asynchronous reset: code 12, every other output 0, IOUT off; the taps' codes cleared, the tap copy off |
 | release | 2 | two-flop synchroniser of EN |
-| preset | 10 | code 12, cal_en, out_en, rst; the mirror, copy and comparator settle; the pre-trim I_OUT is read at the end |
+| preset | 10 | code 12, cal_en, out_en, rst; the mirror, copy and comparator settle; the pre-trim I_OUT is read at the end; the tap copy on from here, every tap group off |
 | search, each bit from bit 4 | 1 + 4 + 1 | trial bit set with rst (cmp_en, out_en low); integrate I_REF − I_CORR; strobe; the bit is kept if dec on the next edge |
-| done | - | kept code, out_en, DONE; holds until EN falls |
+| done | - | kept code, out_en, DONE; the taps' groups at the loaded codes; holds until EN falls |
 | hold | - | inok lost before DONE: code 12, DONE low, IOUT off, until inok returns |
 
 ## The logic's bench and reset test
@@ -149,10 +149,25 @@ EN high, or high and unknown, with dec and inok at random 0, 1 or x), then six r
 with dec and inok at random levels, x among them, and EN high with random inok; once a copy's
 EN has been low, an x or z on any output, sampled every 50 ns and at each change, counts.
 
-`make logic` (`signoff sim signoff/cushion_bias.toml logic`, `benches/logic.py`) compiles both
-from `rtl/cb_sar.sv` with Icarus and runs them: failures = 0 (bench 0, reset 0) in 43953 checks,
-about 2 s of CPU. The planted fault `tests/faults/sar_dec_polarity.patch` (the trial bit kept on
-the wrong polarity of dec), applied to a copy of the tree, gave failures = 6218. EN held at 0 by
+`rtl/tb/cb_cfg_tb.sv` runs cb_logic (cb_sar and cb_cfg) around the same model and compares tg
+with a reference of cb_cfg stepped on the same CFG_CLK edges and gated by a reference DONE (the
+43rd clk edge after EN), sampled every 10 ns and 1 ns after each event; every change of tg away
+from a CFG_CLK rise, DONE's rise or EN's fall counts. Cases at CFG_CLK 10 MHz unless stated:
+17 pattern pairs, the first loaded before DONE (tg zero until DONE, then the code), the second
+after it (taking effect at its own load edge); several loads in a row; CFG_LOAD held high over 2
+and 5 edges; EN dropped during a load (four ways), at nine points of the search and during a
+shift; 30-bit shifts from 10 ns after EN's rise; load edges from 500 ns before to 500 ns after
+DONE's edge; CFG_CLK at 1 MHz and stopped for 10 us; a HOLD case. `rtl/tb/cb_logic_reset_tb.sv`
+is the reset test of the whole logic: four copies start with every flop unknown, EN and the
+inputs (the serial pins among them) at random levels, x among them; once a copy's EN has been
+low, an x or z on any output, tg included, counts.
+
+`make logic` (`signoff sim signoff/cushion_bias.toml logic`, `benches/logic.py`) compiles the
+three with Icarus and runs them: failures = 0 (bench 0, cfg 0, reset 0) in 593335 checks
+(16588, 548422 and 28325), about 2 s of CPU. The planted faults, each applied to a copy of the
+tree: `tests/faults/sar_dec_polarity.patch` (the trial bit kept on the wrong polarity of dec)
+gave failures = 6218; `tests/faults/cfg_tap_falling_edge.patch` (the tap register loaded on
+CFG_CLK's falling edge) gave failures = 226, all in the cfg bench. EN held at 0 by
 a declaration alone, with no change from x, leaves the outputs unknown until the first rising
 clock edge (a run outside the bench): the clear is written edge-triggered, as a flop's is, so
 the reset test drives EN to 0 at time zero.
@@ -174,9 +189,11 @@ the margins of two kit rules (`layout/rule_margins.py`), `make pex` the extracte
   pairs about it, Ma2 in four pairs, Mb1 in two halves; the stage-2 cascodes in a row below.
 - cb_corr: the PMOS core in two mirrored columns of 60 cells, every kind of pair in images
   through the array's centre, dummy rows and columns; below it the steering switches, the trim
-  inverters, the output mirror standing (dummy, dump diode, diode, output, dummy), the four long
-  cascodes (W 1u L 16u: the output's two, the diode's and the dump's) lying in a column, the
-  dump's keeper in the steering row's well, and the I_A turnaround of four stacks a side.
+  inverters, the output mirror standing (dummy, dump diode, diode, output, tap copy, dummy), the
+  four long cascodes (W 1u L 16u: the output's two, the diode's and the dump's) lying in a
+  column with the tap copy's cascode in a row above them, the dump's keeper in the steering
+  row's well, the tap copy's steering and its cal_en inverter in a row of their own beside it,
+  and the I_A turnaround of four stacks a side.
 - cb_refmirror: 101 PMOS units W 3u L 10u standing in seven rows of 23, the output unit at the
   centre and the 100 diode units about it, a ring of 60 dummies; well ties in every source gap;
   the copy switch, the gate pull-up and the cal inverter in a band below.
@@ -199,7 +216,7 @@ impedances.
 |---|---|---|---|---|---|---|---|
 | cb_nsplit | 140.3 × 63.8 | nsplit_ratio, 98-102 | 99.84 | 101.94 | 98.70 | 15.2 um | 0.66 / 0.34 / 0.80 |
 | cb_psplit | 95.5 × 40.8 | psplit_ratio, 98-102 | 100.73 | 101.35 | 99.92 | no N+ outside the well | 0.33 / 0.58 / 0.58 |
-| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %); corr_kcc_2pct, 1.96-2.04, printed | 2.016 | 1.999 | 2.036 | 10.3 um | 0.57 / none beside / 3.8 |
+| cb_corr | 66.3 × 109.5 | corr_kcc, 1.58-2.42 (the trim window less 2 %); corr_kcc_2pct, 1.96-2.04, printed; corr_copy_err, the tap copy against IOUT, ±1 % | 2.016; +0.00004 % | 1.999; −0.000001 % | 2.033; +0.011 % | 10.3 um | 0.45 / none beside / 3.8 |
 | cb_refmirror | 84.2 × 98.5 | ref_ratio, I_REF / I_IN against 1/100, ±0.5 % | +0.0004 % | +0.0004 % | −0.0036 % | 0.82 um | 0.31 / 4.0 / none beside |
 | cb_cmp | 18.6 × 16.4 | cmp_offset, input-referred offset of I_REF − I_CORR, ±0.3 nA | 0.012 nA | 0.010 nA | 0.012 nA | 7.4 um | 0.335 / none beside / none beside (M5 0.85) |
 | cb_bias | 75.3 × 20.0 | inok_margin, each of inok's four thresholds 25-200 % from equal dumps | 72-142 % | 67-152 % | 72-104 % | 2.8 um | 0.52 / none beside / none beside |
@@ -316,16 +333,20 @@ crossings of the ranges in `doc/crossings.md` (`make crossings`); design failure
 
 ## The search logic's flow
 
-`flow/run.sh WORK` takes `rtl/cb_sar.sv` through the stock OpenROAD-flow-scripts flow on
+`flow/run.sh WORK` takes `rtl/cb_logic.sv` (cb_sar and cb_cfg) through the stock OpenROAD-flow-scripts flow on
 ihp-sg13g2 (`flow/config.mk`, `flow/constraint.sdc`), synthesis to routing and finishing, into
 WORK (the flow's WORK_HOME); `make flow` runs it as the command bench `flow` into
 `$SIGNOFF_DIR/orfs` and reads the flow's reports (`cushion_bias/flow.py`). The flow loads both
 kit corners in every step and repairs against both: slow (`sg13g2_stdcell_slow_1p08V_125C`) and
 fast (`sg13g2_stdcell_fast_1p32V_m40C`), 5 % derate early and late on cells and nets, RCX
-parasitics of the routed layout. Clock 1 MHz on clk; en, dec and inok are asynchronous, each
-bounded at 10 ns into its first register with no hold check; outputs 200 ns before the next
-edge into a kit buffer's load (5 fF); inputs driven by sg13g2_buf_1. Die 141.1 × 147.4 um, core
-100.8 × 102.1 um (27 rows).
+parasitics of the routed layout. Clocks 1 MHz on clk and 10 MHz on cfg_clk, asynchronous to
+each other (no flop of one samples the other; they meet only in tg's AND gates); en, dec and
+inok are asynchronous, each bounded at 10 ns into its first register with no hold check (en
+clears cb_cfg's registers too, launched by both clocks); cfg_data and cfg_load change 5 to 70 ns
+after a rising cfg_clk edge; cb_sar's outputs and tg 20 % of the period before the next edge of
+each clock into a kit buffer's load (5 fF); inputs driven by sg13g2_buf_1. Die 171.8 × 177.7 um,
+core 131.5 × 132.3 um. Each of the 24 tg outputs in the routed netlist is one and2 of a tap flop
+and the buffered done flop.
 
 | figure | value | what it is |
 |---|---|---|
@@ -457,15 +478,19 @@ which the project needs and does not contain. `signoff run` prints a last line; 
 **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that failed is listed in
 `signoff/pending`).
 
-    make sim CORNER=typ      # the whole circuit at transistor level, calibrating itself
+    make sim CORNER=typ      # the whole circuit at transistor level, calibrating itself, then its taps
     make test                # the project's tests (pytest)
 
-On a fresh clone `make sim` first builds what its run needs: the search logic for d_cosim
-(Icarus) and the six drawn cells' layouts; signoff extracts them. Every target that simulates
+`make sim` runs the benches `cal` (the calibration: the code and I_OUT before and after trim,
+the cycles, the supply) and `taps` (the calibration again, then the taps' codes loaded through
+the serial pins and every tap read at its code), side by side. On a fresh clone it first builds
+what its runs need: the logic for d_cosim (Icarus) and the six drawn cells' layouts; signoff
+extracts them. Every target that simulates
 does the same, `model-range` and `signoff` also compile the model (`tests/test_make.py` runs
 `make -n` of each in a fresh clone and fails where a needed build step is missing).
 
-Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make emi AMP=50u
+Other targets: `make cal CORNER=slow` (code and I_OUT before and after trim), `make taps` (the
+taps' DC runs, their output range and pickup on a tap's line), `make emi AMP=50u
 FREQ=100meg`, `make emi-paths`, `make swing`, `make mc SEEDS=40`, `make review` (the design
 review's block runs), `make logic` (the logic's bench and reset test), `make flow` (the search
 logic through the stock OpenROAD flow, NUM_CORES=4 unless set), `make model` (the Verilog-A

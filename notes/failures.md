@@ -329,3 +329,24 @@ Each entry is a failure met in a simulation of this project, with the run that s
   ff 70 C.
 - Fix: the N cascodes on their own bias vcn, a long NMOS diode fed from vcp's twin (100 nA):
   the units' drains at 168-188 mV (6-7 U_T) at the three corners.
+
+## cb_taps: off sink groups leaked 0.45 nA a unit at fast
+- Seen: `tap_dc` at fast with thin-oxide N cascodes (W 0.4u L 30u): a sink tap at code 1
+  against I_OUT +3.02 % (limit ±3 %), INL -1.5 %, a tap at code 0 2.7 nA.
+- Cause: the off cascode's channel current at V_GS = 0, V_DS the line's (a DC run at fast read
+  0.33-0.38 nA into its drain and out of its source; its gate current 1.4 pA at most); a longer
+  thin-oxide device (L 60u) still ran 0.25 nA.
+- Fix: thick-oxide N cascodes (sg13_hv_nmos W 4u L 1u, 2 pA off) on a diode of the same device,
+  passed by a PMOS (vcn at 0.78 V at slow is beyond an NMOS pass), thick-oxide pull-downs; a
+  minimum thin-oxide gate on each sink line holds an off line by its tunnelling current. `tap_dc`
+  at fast: -1.39 % (sink), INL 0.63 %, code 0 0.22 nA.
+
+## benches: no operating point at slow with the taps' lines held by their consumers alone
+- Seen: `tap_cross` at slow (gear, reltol 1e-5) and an `emi`-like deck at slow (trapezoidal,
+  reltol 1e-6): gmin and source stepping failed, with every tap at code 0 into its consumer's
+  diode; both converged at reltol 1e-4 and with the tap lines removed.
+- Cause: a tap at code 0 leaves its line to its consumer's diode at picoamperes; the tighter
+  tolerances do not converge on such a node.
+- Fix: the benches that hold every tap at code 0 (`emi`, `swing`, `window`, `input_z`) hold the
+  lines at fixed voltages (`benches/tap_lines.inc`); `tap_cross` holds its code-0 taps' lines
+  the same way and loads its code-1 taps with their consumers.
