@@ -225,9 +225,10 @@ named; corners typ / slow / fast.
      - The tap copy is the twin of IOUT's output device on the output mirror's diode d, under its
        own cascode, a twin of the output cascodes, its gate on dc while out_en or cal_en is high:
        it carries the trimmed I_CORR, and its drain is its own.
-     - ``corr_kcc`` (signoff/cb_corr.toml, extracted): the copy against the output @CORRCOPY@;
-       ``tap_dc`` tap_ratio, every tap at code 1 against I_OUT at trim codes 6, 12 and 14:
-       @RATIO@.
+     - ``corr_kcc`` (signoff/cb_corr.toml, extracted): the copy against the output +0.00004 /
+       −0.000001 / +0.011 % (corr_copy_err, ±1 %); ``tap_dc`` tap_ratio, every tap at code 1
+       against I_OUT at trim codes 6, 12 and 14: −0.69 / −0.46 / −1.39 % (±3 %; CI run of
+       commit 427f471, as every T row's figures).
    * - T2
      - Off groups steered to a dump kept conducting: 5.6 uA at every code, idd over its 25 uA, and
        a dump on the master's node would move every other tap.
@@ -235,16 +236,16 @@ named; corners typ / slow / fast.
      - A group is off with its cascode gate at its rail; its unit's gate stays on the master. The
        N cascodes are thick oxide: a thin-oxide cascode at V_GS = 0 ran 0.35 nA of channel
        current a unit at fast, a code-1 sink tap 2.7 % high (``notes/failures.md``).
-     - ``cal`` idd with every tap at code 0: @IDD@ (at most 25 uA); ``tap_dc`` off_na, a tap at
-       code 0: @OFF@; ``taps`` tap_step, one tap stepped 0 to 7: @STEP@; tap_idd, every tap at
-       7: @TAPIDD@.
+     - ``cal`` idd with every tap at code 0: 23.21 uA at typ (at most 25 uA); ``tap_dc`` off_na, a tap at
+       code 0: 0.011 / 0.0013 / 0.22 nA; ``taps`` tap_step, one tap stepped 0 to 7: −0.017 / −0.035 / +0.053 % (±0.5 %); tap_idd, every tap at
+       7: 28.83 uA at typ.
    * - T3
      - Plain diode masters against cascoded units: the units' drains far from the diodes' and
        the swing lost.
      - high
      - Wide-swing cascoded masters: each master's unit and every tap unit at one small drain
        voltage, set by the cascode biases vcp and vcn (vcas left the N units 3.9 U_T at fast).
-     - ``tap_swing`` at codes 1 and 7: @SWING@ (row at slow, < 2 %); ``tap_dc`` tap_ratio at
+     - ``tap_swing`` at codes 1 and 7: 0.56 % at slow (row at slow, < 2 %); ``tap_dc`` tap_ratio at
        every corner (T1).
    * - T4
      - With the copy off until DONE the masters would slew about 8 pF by 0.3 V at 100 nA.
@@ -252,7 +253,7 @@ named; corners typ / slow / fast.
      - The copy runs from the first cycles after EN; at DONE only the groups turn on. A group's
        turn-on kicks its master's gate bus (the unit's channel forms from V_DS = 0): the N master
        is four unit stacks at 400 nA, so the N bus recovers in a quarter of the time.
-     - ``taps`` tap_settle, DONE and a load edge to every tap within 1 %: @SETTLE@ (at most
+     - ``taps`` tap_settle, DONE and a load edge to every tap within 1 %: 14.5 / 14.1 / 15.3 us (at most
        20 us); the block's transient at slow, a sink tap 0 to 7: 26.6 us with a one-unit N
        master, 7.5 us now (``notes/failures.md``).
    * - T5
@@ -263,4 +264,4 @@ named; corners typ / slow / fast.
        typ, outside CI) gave a code-1 tap against an ideal copy 1.13-1.24 % (sink) and 1.01 %
        (source); the copy's own term (its W 3u L 10u against IOUT's) comes on top.
      - ``mc`` over 40 seeds, taps 0 and 4 at code 1 at the code each seed keeps: tap_mc_sink
-       @MCSINK@, tap_mc_source @MCSOURCE@ (3 sigma, within 8 %).
+       −7.44 to +5.96 %, tap_mc_source −6.90 to +5.42 % (3 sigma, within 8 %).

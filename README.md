@@ -59,8 +59,10 @@ output after "A Very-High Impedance Current Mirror with High Output Accuracy" (S
 
 - Both input currents must be present, within 1 % of their final values and free of start-up
   transients, before EN rises: the trim is found once, against the currents present then.
-- IOUT is valid 3.1 us after DONE rises (2.94-3.04 us at the three corners, `cal` valid_us,
-  1 pF and a kit PMOS diode on IOUT, the time until I_OUT stays within 1 % of its final value).
+- IOUT is valid 3.4 us after DONE rises (3.22 / 3.32 / 3.35 us at typ / slow / fast, `cal`
+  valid_us in the CI run of commit 427f471, 1 pF and a kit PMOS diode on IOUT, the time until
+  I_OUT stays within 1 % of its final value; 2.94-3.04 us before the tap copy's gate was added
+  on the output mirror's diode).
   DONE rises 42.5 cycles after EN.
 - A missing input: `inok` (in cb_bias) is high while the two input currents are within a factor
   of about 2 of each other (IIN_P from 4.0-5.0 uA up to 18.4-19.8 uA with IIN_N at 10 uA; IIN_N
@@ -238,37 +240,40 @@ below and from `make margins` on commit 2b785d4.
 ## Results
 
 Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
-522d0a8 (`spec/values.csv` of `build/signoff/cushion_bias`; the prints of each run's folder);
-`doc/datasheet.md` holds the same run's figures, written by `make datasheet` in that run. Every
-analog block is simulated from its **extracted layout** (capacitance), the kit's buffers from the
-kit's layouts, extracted: signoff's own table (`spec/table.md`) reads "met" on every row but the
-mismatch row, which reads "met on the schematic": its bench simulates the trim path `cb_trim`
+427f471, with the fan-out taps (`doc/datasheet.md`, written by `make datasheet` in that run, and
+the prints of each run's folder). The six drawn blocks are simulated from their **extracted
+layouts** (capacitance), the kit's buffers from the kit's layouts, extracted, and cb_taps, not
+drawn yet, from its schematic with estimated wire loads: signoff's own table reads "met on the
+schematic" on the rows whose benches hold cb_taps, and notes "cb_taps: simulated from the SPICE
+netlist, with no layout extracted"; the mismatch rows' bench simulates the trim path `cb_trim`
 from schematics, as the specification states it. Corners: typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row is met; the run ended SIGNOFF PASS on
-all seven configurations. Against the earlier run of commit 201a944 only the EMI and model
-rows moved (the core's runs now trapezoidal at reltol 1e-6, the model rebuilt); every other
-figure of `spec/values.csv` is the same.
+1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row was met (spec: 33 of 33 items) and
+the six block configurations ended SIGNOFF PASS; the whole IP's configuration ended SIGNOFF FAIL
+on its faults check alone: the tap fault's `tap_dc` run at slow found no operating point at code
+7 (`notes/failures.md`), fixed in commit fbf359b, whose `tap_dc` figures are the same to four
+places (`signoff sim ... tap_dc --corner typ,slow,fast`).
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.77 nA | - | - | `cal` |
-| iout_cal: I_OUT after trim | 94-106 nA | 100.77 nA | 100.11 nA | 100.00 nA | `cal` |
-| iout_pretrim: I_OUT at the preset code 12 | printed | 100.84 nA | 98.62 nA | 103.23 nA | `cal` |
+| iout_cal_typ: I_OUT after trim | 98-102 nA | 100.76 nA | - | - | `cal` |
+| iout_cal: I_OUT after trim | 94-106 nA | 100.76 nA | 100.10 nA | 99.84 nA | `cal` |
+| iout_pretrim: I_OUT at the preset code 12 | printed | 100.81 nA | 98.60 nA | 103.16 nA | `cal` |
 | code kept by the search | printed | 12 | 13 | 10 | `cal` |
 | cal_cycles: EN to I_OUT within 1 % | ≤ 64 | 46 | 46 | 46 | `cal` (cushion_bias.settle) |
-| idd: VDD incl. the input branch, 20-25 us after DONE | ≤ 25 uA | 22.44 uA | (22.40) | (22.63) | `cal` |
-| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs (signed; resolution below) | ≤ 15 % (stretch ≤ 5 %) | −0.00014 % | +0.00046 % | +0.0043 % | `emi` (cushion_bias.emi) |
+| idd: VDD incl. the input branch, 20-25 us after DONE, every tap at code 0 | ≤ 25 uA | 23.21 uA | - | - | `cal` |
+| emi_100m: DC shift, 50 uA peak at 100 MHz on both inputs (signed; resolution below) | ≤ 15 % (stretch ≤ 5 %) | −0.0004 % | +0.0001 % | +0.0059 % | `emi` (cushion_bias.emi) |
 | swing: I_OUT change, IOUT 0.3 to 0.8 V | < 2 % | - | 0.97 % | - | `swing` |
-| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −2.88 % to +3.19 % (mean +0.16 %, σ 1.01 %, codes 8-15) | - | - | `mc` |
-| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 0.00051 % | 0.00085 % | 0.0025 % | `model` (see Model) |
-| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0086 | 0.0112 | 0.0154 | `model` (see Model) |
-| logic_bench: failures of the logic's bench and reset test | 0 | 0 | - | - | `logic` |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 8.742 ns, 0.0729 ns, 0 | | | `flow` (its own slow and fast corners; see below) |
+| mc_trim: error after trim, 3σ over 40 seeds | ±8 % | −3.17 % to +2.89 % (3σ about the mean) | - | - | `mc` |
+| emi_1g_model: DC shift at 1 GHz, model (stretch) | ≤ 15 % | 0.00051 % | 0.00086 % | 0.0025 % | `model` (see Model) |
+| model_agree: model against transistors at 100 MHz | ≤ 3 % of I_OUT | 0.0078 | 0.0103 | 0.0144 | `model` (see Model) |
+| logic_bench: failures of the logic's benches and reset test, cb_cfg included | 0 | 0 | - | - | `logic` |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 8.58 ns, 0.0726 ns, 0 | | | `flow` (its own slow and fast corners; see below) |
 
 emi_100m's resolution: the same point under the numerical settings of `make model-range`
-(`doc/model_range.md`) agrees within 0.005 % of I_OUT at typ and slow (trapezoidal −0.0013 /
-+0.0001 %, gear −0.0044 / −0.0037 %), and spans −0.0013 to +0.0038 % at fast; `emi` averages
-other windows than those runs, hence its own figures. At 100 MHz the shift is zero within
+(`doc/model_range.md`, on the tree of commit 5f88779, before the taps) agrees within 0.005 % of
+I_OUT at typ and slow (trapezoidal −0.0013 / +0.0001 %, gear −0.0044 / −0.0037 %), and spans
+−0.0013 to +0.0038 % at fast; `emi` averages other windows than those runs, hence its own
+figures. At 100 MHz the shift is zero within
 0.005 % of I_OUT at every corner.
 
 The project's own rows (`signoff/cushion_bias.toml`, same run):
@@ -276,19 +281,52 @@ The project's own rows (`signoff/cushion_bias.toml`, same run):
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
 | ref_ratio: I_REF / I_IN against 1/100 | ±0.5 % | +0.002 % | −0.051 % | +0.048 % | `refmirror` |
-| trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 15 % | 22.3 % | 21.4 % | 19.9 % | `window` |
+| trim_headroom: further pre-trim error of either sign that a code still corrects | ≥ 15 % | 22.3 % | 21.4 % | 20.0 % | `window` |
 | window_low, window_high: the pre-trim errors that codes 31 and 0 correct | printed | −22.9 %, +23.0 % | −22.9 %, +23.0 % | −22.8 %, +23.1 % | `window` |
 | trim_step_max: cb_corr's largest trim step, in nominal steps | ≤ 1.5 | 1.00 | 1.00 | 1.03 | `model`, core_mhz = 0 |
-| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.007 | 0.003 | 0.111 | `model`, core_mhz = 0 |
-| model_lf: model against transistors at 10 MHz, over max(0.05 % of I_OUT, 25 % of the transistors' shift) | ≤ 1 | 0.012 | 0.113 | 0.849 | `model`, core_mhz = 10 |
-| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.77 nA | 100.11 nA | 100.00 nA | `cal`, p_late = 20u, pull = 50u |
-| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.29 us | 1.29 us | 1.36 us | `cal`, p_late = 20u, pull = 50u |
+| trim_dnl: cb_corr's worst step error, in nominal steps | ≤ 0.5 | 0.007 | 0.003 | 0.110 | `model`, core_mhz = 0 |
+| model_lf: model against transistors at 10 MHz, over max(0.05 % of I_OUT, 25 % of the transistors' shift) | ≤ 1 | 0.019 | 0.093 | 0.875 | `model`, core_mhz = 10 |
+| late_p_iout: IIN_P arriving 20 us after EN, I_OUT after DONE | 94-106 nA | 100.76 nA | 100.10 nA | 99.84 nA | `cal`, p_late = 20u, pull = 50u |
+| late_p_inok: IIN_P's edge to inok high | ≤ 10 us | 1.29 us | 1.30 us | 1.37 us | `cal`, p_late = 20u, pull = 50u |
 | no_n_done: IIN_N absent, DONE from EN on | ≤ 0.1 V | 64 nV | 3.3 nV | 2.7 uV | `cal_no_n` |
-| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.062 nA | 0.0069 nA | 0.84 nA | `cal_no_n` |
+| no_n_iout: IIN_N absent, I_OUT 50-60 us (IOUT off in the hold state) | printed | 0.063 nA | 0.0069 nA | 0.84 nA | `cal_no_n` |
 | pull_code: 50 uA for 25 ns out of IIN_N after DONE, code moves | 0 | 0 | 0 | 0 | `cal`, p_late = 20u, pull = 50u |
 | pull_done: least level of DONE after the pull | ≥ 0.95 V | 1.20 V | 1.08 V | 1.32 V | `cal`, p_late = 20u, pull = 50u |
-| pull_back: I_OUT 5-10 us after the pull against the 5 us before it | ±1 % | +0.0020 % | +0.0016 % | +0.0007 % | `cal`, p_late = 20u, pull = 50u |
-| pull_settle: the pull to I_OUT within 1 % | printed | 2.27 us | 2.21 us | 2.44 us | `cal`, p_late = 20u, pull = 50u |
+| pull_back: I_OUT 5-10 us after the pull against the 5 us before it | ±1 % | +0.0009 % | +0.0006 % | −0.0024 % | `cal`, p_late = 20u, pull = 50u |
+| pull_settle: the pull to I_OUT within 1 % | printed | 2.44 us | 2.37 us | 2.61 us | `cal`, p_late = 20u, pull = 50u |
+
+The fan-out taps' rows (the project's own, same run; `tap_dc`, `tap_swing` and `tap_cross` hold
+cb_analog as after DONE with the groups' enables as levels through 1 kOhm, `taps` runs the whole
+IP and loads its codes through the serial pins, `mc` reads taps 0 and 4 at code 1 at the code
+each seed keeps):
+
+| row | limit | typ | slow | fast | bench |
+|---|---|---|---|---|---|
+| tap_ratio: every tap at code 1 against I_OUT, trim codes 6, 12 and 14 | ±3 % | −0.69 % | −0.46 % | −1.39 % | `tap_dc` |
+| tap_inl: every tap at codes 1 to 7 against code × its code-1 current | ±2 % | +0.17 % | +0.08 % | +0.63 % | `tap_dc` |
+| tap_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | `tap_dc` |
+| tap_off: a tap at code 0 | printed | 0.011 nA | 0.0013 nA | 0.22 nA | `tap_dc` |
+| tap_swing: change over the line's range, codes 1 and 7 | < 2 % | - | 0.56 % | - | `tap_swing` |
+| tap_mc_sink, tap_mc_source: tap 0, tap 4 at code 1 after trim against 100 nA, 3σ over 40 seeds | ±8 % | −7.44 % to +5.96 %; −6.90 % to +5.42 % | - | - | `mc` |
+| tap_off_search: codes loaded during the search, the largest tap current before DONE | ≤ 1 nA | 0.079 nA | 0.053 nA | 0.25 nA | `taps` |
+| tap_settle: DONE, and a load edge, to every tap within 1 % | ≤ 20 us | 14.5 us | 14.1 us | 15.3 us | `taps` |
+| tap_pattern: every tap at its loaded code against code × I_OUT | printed | −0.61 % | −0.40 % | −1.09 % | `taps` |
+| tap_step: one tap 0 to 7, the larger change of I_OUT and the other taps | ±0.5 % | −0.017 % | −0.035 % | +0.053 % | `taps` |
+| tap_idd: supply, every tap at code 7 | printed | 28.83 uA | - | - | `taps` |
+| tap_cross: 50 uA at 100 MHz on tap 0's line, the largest shift of I_OUT, tap 1 and tap 4 | ≤ 1 % | 0.00019 % | 0.00041 % | 0.00045 % | `tap_cross` |
+| tap_cross_aggressor: tap 0's own shift | printed | +1.91 % | −4.04 % | −9.18 % | `tap_cross` |
+
+The taps bench loads pattern A (taps 0-7: 1, 4, 6, 3, 7, 0, 2, 5) at 20 us, during the search,
+B (5, 0, 3, 6, 1, 7, 4, 2) at 85 us, C (B with tap 1 at 7) at 110 us and D (every tap at 7) at
+135 us, each as 24 bits at 10 MHz and a load edge (`benches/taps.vec`, written by
+`benches/taps_vectors.py`). The settling is read at the consumers (the current into each
+consumer's diode), for the taps of non-zero code: a tap turned to 0 is off at once, and its
+consumer's diode then discharges its 1 pF as C n U_T / t. tap_mc holds within 8 % with little
+margin at the sink. Its terms were not taken apart in this run: the taps' own devices gave
+1.13-1.24 % σ (sink) and 1.01 % (source) at code 1 against an ideal copy in the block's
+mismatch run (`benches/tap_block.sp`'s circuit, 200 seeds at typ, outside CI); the rest is
+I_OUT's error after trim and the copy's mismatch against IOUT's output device (W 3u L 10u
+each).
 
 The late input and the pull share one run a corner: IIN_P arrives 20 us after EN, the search
 runs once inok is high, and 70 us after the input's arrival 50 uA is drawn from IIN_N for 25 ns;
@@ -303,7 +341,8 @@ At DONE the output cascode's gate steps from VSS to the core's drain dc, W 1u L 
 charged from the node that carries I_CORR: dc and the mirror's diode dip, and I_OUT falls by
 41 / 46 / 33 % (typ / slow / fast) about 0.2 us after DONE and is back within 1 % by 2.9-3.0 us (`cal` valid_us 2.94 /
 3.04 / 3.02 us at typ / slow / fast; the dip read outside CI from the CI run's `cal.txt` at
-each corner). With the cascodes' gates on vcas (L 2u) the dip had been 13 % and IOUT valid after
+each corner; both in the run of commit 522d0a8, before the taps: with the tap copy's gate on
+the diode, valid_us is 3.22 / 3.32 / 3.35 us, the dip not read again). With the cascodes' gates on vcas (L 2u) the dip had been 13 % and IOUT valid after
 2.3-2.5 us; the copy branch switching off with cal_en still adds its own dip, as before (g of
 cb_nsplit dips as the copy's cascodes lose their gate charge). The gate's step also couples a
 reverse spike into IOUT, under 100 ns: −2.34 / −1.87 / −2.48 fC (`done_rev_fc`), 2.5 mV on the
@@ -350,16 +389,16 @@ and the buffered done flop.
 
 | figure | value | what it is |
 |---|---|---|
-| setup_slack_ns | 8.742 ns (slow; fast 9.509) | least over both corners; the 10 ns bound on dec sets it, the clock's own paths keep about 798 ns |
-| hold_slack_ns | 0.0729 ns (fast; slow 0.241) | least over both corners |
+| setup_slack_ns | 8.58 ns (slow; fast 9.45) | least over both corners; the 10 ns bound on the asynchronous inputs sets it |
+| hold_slack_ns | 0.0726 ns (fast; slow 0.241) | least over both corners |
 | violations | 0 | detailed-routing DRC violations + antenna-violating nets + unrouted signal nets |
-| cells | 228 | standard cells, fill not counted (the platform has no tap cells): 30 flops (yosys made the phase one-hot), 9 clock buffers, 2 clock inverters |
-| area_um2 | 3395 um² | the standard cells' area in the core (10288 um², 33 %) |
-| die_um2 | 20804 um² | the die |
+| cells | 384 | standard cells, fill not counted (the platform has no tap cells) |
+| area_um2 | 7145 um² | the standard cells' area in the core (17400 um², 41 %) |
+| die_um2 | 30529 um² | the die |
 
-From `signoff sim signoff/cushion_bias.toml flow` (no corners; equal figures with NUM_CORES=2 and
-4): 2 min 0 s wall (2 min 27 s CPU) with NUM_CORES=2, 1 min 53 s with NUM_CORES=4 (the default),
-on a shared machine.
+The figures of the CI run of commit 427f471 (`flow` row values; the corners' split from
+`signoff sim signoff/cushion_bias.toml flow` with NUM_CORES=2, run twice with the same
+figures). Before cb_cfg (cb_sar alone): 228 cells, 3395 um² on a 20804 um² die.
 
 ## Model
 
@@ -504,10 +543,12 @@ another) and `make datasheet` (`doc/datasheet.md` and its plots from the last si
 CI is `.ci/run`: it installs what it uses, builds the logic, the six layouts and the model, runs
 `make test`, then `signoff run` on every configuration (the six drawn blocks' own beside the
 whole IP's, side by side), then `make datasheet`, and prints `signoff/pending`. The run of
-commit 522d0a8 on a clean clone, with only the lock beside it and an empty HOME, took 3004 s
-(50 min) wall on 8 cores, a `make sim CORNER=typ` of another fresh clone running beside it
-for its first 15 min: the whole IP's rows 2850 s, its faults 89 s, the six block
-configurations beside it; no bench was shortened for it. The longest runs are the model
+commit 427f471 on a clean clone, with only the lock beside it and an empty HOME, took 4583 s
+(76 min) wall on 8 cores, a `make sim CORNER=typ` of another fresh clone (36 min) and, for its
+first 12 min, two single-corner runs beside it: the whole IP's rows 4267 s, its faults 261 s,
+the six block configurations beside it; no bench was shortened for it. The taps add the whole
+IP's `taps` run (160 us, about 25 min a corner beside the rest) and `tap_cross` (about 12 min a
+corner); the run of commit 522d0a8, before the taps, took 3004 s. The longest runs are the model
 bench's and `emi`'s transistor cores at trapezoidal, reltol 1e-6 (at 10 and 100 MHz, each
 corner; `emi` about 16 min a corner alone); the run of commit 201a944, before they took that
 setting, took 1137 s.

@@ -3,11 +3,11 @@
 
 # cushion-bias datasheet
 
-Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 522d0a8 (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted; *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
+Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 427f471 (each source that the run read has the hash that report.json records): `cushion_bias` FAIL, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted (*extracted, cb_taps schematic*: so, but for the blocks named, not drawn yet, simulated from their schematics with estimated wire loads); *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
 
 ## What it is
 
-A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv devices, one supply of 1.08 to 1.32 V, 0 to 70 C). It takes a 10 uA source input and a 10 uA sink input that may carry RF pickup, divides each by 100 in a sub-threshold current splitter (one N-type, one P-type) and combines the two in a current correlator, I_OUT = K_CC·I_A·I_B/(I_A+I_B), so that DC offsets that pickup leaves on the two paths with opposite signs cancel to first order. At power-up a 5-bit successive-approximation search trims K_CC (1.56 % steps) against a 100:1 reference mirror of the N input, then powers the comparator and the mirror down. No feedback amplifier, no self-biased loop.
+A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv devices, one supply of 1.08 to 1.32 V, 0 to 70 C). It takes a 10 uA source input and a 10 uA sink input that may carry RF pickup, divides each by 100 in a sub-threshold current splitter (one N-type, one P-type) and combines the two in a current correlator, I_OUT = K_CC·I_A·I_B/(I_A+I_B), so that DC offsets that pickup leaves on the two paths with opposite signs cancel to first order. At power-up a 5-bit successive-approximation search trims K_CC (1.56 % steps) against a 100:1 reference mirror of the N input, then powers the comparator and the mirror down. No feedback amplifier, no self-biased loop. Eight fan-out taps, four sinking and four sourcing, each carry 0 to 7 times the trimmed 100 nA to a consumer's diode on a 3-bit code loaded serially; every tap is a copy of the trimmed current, off until DONE.
 
 ## Pins
 
@@ -20,50 +20,67 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 | CLK | digital in | 1 MHz |
 | EN | digital in | high starts the calibration; low resets the logic and turns IOUT off |
 | DONE | digital out | high once the trim is set |
+| TAP0..TAP3 | current in | sink taps: code x 100 nA from a consumer's PMOS diode, the line at 0.3 to 0.8 V |
+| TAP4..TAP7 | current out | source taps: code x 100 nA into a consumer's NMOS diode, the line at 0.3 V to VDD - 0.4 V |
+| CFG_CLK, CFG_DATA, CFG_LOAD | digital in | the taps' serial interface: 24 bits MSB first (tap 7 bit 2 first) on CFG_CLK's rising edge, up to 10 MHz; a rising edge with CFG_LOAD high loads the codes, which act while DONE is high |
 
 ## Conditions of use
 
 - Both input currents present, within 1 % of their final values, before EN rises: the trim is found once, against the currents present then.
-- DONE rises 42.5 clock cycles after EN (`cal`, t_done_us at typ, slow, fast). IOUT is valid 3.04 us after DONE (2.94 / 3.04 / 3.02 us at typ / slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, 1 pF and a kit PMOS diode on IOUT).
+- DONE rises 42.5 clock cycles after EN (`cal`, t_done_us at typ, slow, fast). IOUT is valid 3.35 us after DONE (3.22 / 3.32 / 3.35 us at typ / slow / fast, `cal` valid_us: the time until I_OUT stays within 1 % of its final value, 1 pF and a kit PMOS diode on IOUT).
 - A missing input: before DONE, four consecutive low samples of `inok` (both input currents present) hold the logic at the preset code with DONE low and IOUT off; the search starts again when inok returns. After DONE only EN clears the code. The rows late_p_* and no_n_* below are these cases.
 - IOUT's load: 0.3 to 0.8 V (row swing).
 
 ## Results
 
-### `signoff/cushion_bias.toml` (models), verdict PASS
+### `signoff/cushion_bias.toml` (models), verdict FAIL
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| iout_cal_typ | I_OUT after calibration at typical, extracted core | 98 to 102 | nA | 100.77 | - | - | extracted | met |
-| iout_cal | I_OUT after calibration at every corner | 94 to 106 | nA | 100.77 | 100.11 | 100 | extracted | met |
-| iout_pretrim | I_OUT before calibration, at the preset code (printed) | printed | nA | 100.84 | 98.62 | 103.23 | extracted | measured (stretch) |
-| cal_cycles | calibration settles within 64 clock cycles | ≤ 64 | cycles | 46 | 46 | 46 | extracted | met |
-| idd | supply current after calibration: VDD plus the source input branch | ≤ 25 | uA | 22.44 | - | - | extracted | met |
-| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00014 | 0.00046 | 0.00429 | extracted | met |
-| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00014 | 0.00046 | 0.00429 | extracted | met (stretch) |
-| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 0.00051 | 0.00085 | 0.00254 | model; transistors extracted | met (stretch) |
-| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00856 | 0.0112 | 0.0154 | model; transistors extracted | met |
-| swing | I_OUT change, output swept 0.3 to 0.8 V | ≤ 2 | % | - | 0.969 | - | extracted | met |
-| mc_trim | I_OUT error after trim, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -2.88 to 3.19 | - | - | schematic | met on the schematic |
+| iout_cal_typ | I_OUT after calibration at typical, extracted core | 98 to 102 | nA | 100.76 | - | - | extracted, cb_taps schematic | met on the schematic |
+| iout_cal | I_OUT after calibration at every corner | 94 to 106 | nA | 100.76 | 100.1 | 99.84 | extracted, cb_taps schematic | met on the schematic |
+| iout_pretrim | I_OUT before calibration, at the preset code (printed) | printed | nA | 100.81 | 98.6 | 103.16 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| cal_cycles | calibration settles within 64 clock cycles | ≤ 64 | cycles | 46 | 46 | 46 | extracted, cb_taps schematic | met on the schematic |
+| idd | supply current after calibration: VDD plus the source input branch | ≤ 25 | uA | 23.21 | - | - | extracted, cb_taps schematic | met on the schematic |
+| emi_100m | DC shift of I_OUT, 50 uA peak at 100 MHz, extracted core | ≤ 15 | % | 0.00038 | 0.00015 | 0.00591 | extracted, cb_taps schematic | met on the schematic |
+| emi_100m_stretch | DC shift of I_OUT, 50 uA peak at 100 MHz (stretch) | ≤ 5 | % | 0.00038 | 0.00015 | 0.00591 | extracted, cb_taps schematic | met on the schematic (stretch) |
+| emi_1g_model | DC shift of I_OUT, 50 uA peak at 1 GHz, model (stretch) | ≤ 15 | % | 0.00051 | 0.00086 | 0.00254 | model; transistors extracted, cb_taps schematic | met on the schematic (stretch) |
+| model_agree | model against transistors: DC shift at 100 MHz, 50 uA peak | ≤ 3 | % of I_OUT | 0.00776 | 0.0103 | 0.0144 | model; transistors extracted, cb_taps schematic | met on the schematic |
+| swing | I_OUT change, output swept 0.3 to 0.8 V | ≤ 2 | % | - | 0.969 | - | extracted, cb_taps schematic | met on the schematic |
+| mc_trim | I_OUT error after trim, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -3.17 to 2.89 | - | - | schematic | met on the schematic |
 | logic_bench | self-checking bench and reset test of the search logic: failures | ≤ 0 | failures | 0 | - | - | RTL in Icarus | met |
-| flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 8.74 | - | - | routed layout (OpenROAD) | met |
-| flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.0729 | - | - | routed layout (OpenROAD) | met |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 8.58 | - | - | routed layout (OpenROAD) | met |
+| flow_hold | worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.0726 | - | - | routed layout (OpenROAD) | met |
 | flow_violations | routing and DRC violations after the stock flow | ≤ 0 | violations | 0 | - | - | routed layout (OpenROAD) | met |
-| late_p_iout | IIN_P arriving 20 us after EN: I_OUT after DONE (p_late=20u, pull=50u) | 94 to 106 | nA | 100.77 | 100.11 | 100 | extracted | met |
-| late_p_inok | IIN_P arriving 20 us after EN: its edge to inok high, within the preset window (p_late=20u, pull=50u) | ≤ 10 | us | 1.29 | 1.29 | 1.36 | extracted | met |
-| no_n_done | IIN_N absent: DONE stays low | ≤ 0.1 | V | 6.4e-08 | 3.3e-09 | 2.7e-06 | extracted | met |
-| no_n_iout | IIN_N absent: I_OUT over 50-60 us (printed) | printed | nA | 0.0621 | 0.00692 | 0.838 | extracted | measured (stretch) |
-| pull_code | 50 uA for 25 ns out of IIN_N after DONE: the code moves by (p_late=20u, pull=50u) | ≤ 0 | codes | 0 | 0 | 0 | extracted | met |
-| pull_done | 50 uA for 25 ns out of IIN_N after DONE: least level of DONE after the pull (p_late=20u, pull=50u) | ≥ 0.95 | V | 1.20 | 1.08 | 1.32 | extracted | met |
-| pull_back | 50 uA for 25 ns out of IIN_N after DONE: I_OUT at the end against before the pull (p_late=20u, pull=50u) | -1 to 1 | % | 0.00198 | 0.0016 | 0.00066 | extracted | met |
-| pull_settle | 50 uA for 25 ns out of IIN_N after DONE: time until I_OUT stays within 1 % (p_late=20u, pull=50u) | printed | us | 2.27 | 2.21 | 2.44 | extracted | measured (stretch) |
-| ref_ratio | reference I_REF / I_IN against 1/100, cal high, comparator node held at vg | -0.5 to 0.5 | % | 0.00236 | -0.0512 | 0.0484 | extracted | met |
-| trim_headroom | trim window: least further pre-trim error of either sign that a code still corrects | ≥ 15 | % | 22.27 | 21.42 | 19.85 | extracted | met |
-| window_low | trim window: lowest pre-trim error that a code corrects, 100 (I(12) / I(31) - 1) | printed | % | -22.85 | -22.85 | -22.82 | extracted | measured (stretch) |
-| window_high | trim window: highest pre-trim error that a code corrects, 100 (I(12) / I(0) - 1) | printed | % | 23.03 | 23.03 | 23.05 | extracted | measured (stretch) |
-| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 1.5 | steps | 1.00 | 0.999 | 1.03 | model; transistors extracted | met |
-| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 0.5 | steps | 0.00676 | 0.00298 | 0.111 | model; transistors extracted | met |
-| model_lf | model against transistors at 10 MHz, 50 uA peak: \|difference\| over max(0.05 % of I_OUT, 25 % of the transistors' shift) (core_mhz=10) | ≤ 1 | of its tolerance | 0.0117 | 0.113 | 0.849 | model; transistors extracted | met |
+| late_p_iout | IIN_P arriving 20 us after EN: I_OUT after DONE (p_late=20u, pull=50u) | 94 to 106 | nA | 100.76 | 100.1 | 99.84 | extracted, cb_taps schematic | met on the schematic |
+| late_p_inok | IIN_P arriving 20 us after EN: its edge to inok high, within the preset window (p_late=20u, pull=50u) | ≤ 10 | us | 1.29 | 1.30 | 1.37 | extracted, cb_taps schematic | met on the schematic |
+| no_n_done | IIN_N absent: DONE stays low | ≤ 0.1 | V | 6.4e-08 | 3.3e-09 | 2.7e-06 | extracted, cb_taps schematic | met on the schematic |
+| no_n_iout | IIN_N absent: I_OUT over 50-60 us (printed) | printed | nA | 0.063 | 0.00693 | 0.837 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| pull_code | 50 uA for 25 ns out of IIN_N after DONE: the code moves by (p_late=20u, pull=50u) | ≤ 0 | codes | 0 | 0 | 0 | extracted, cb_taps schematic | met on the schematic |
+| pull_done | 50 uA for 25 ns out of IIN_N after DONE: least level of DONE after the pull (p_late=20u, pull=50u) | ≥ 0.95 | V | 1.20 | 1.08 | 1.32 | extracted, cb_taps schematic | met on the schematic |
+| pull_back | 50 uA for 25 ns out of IIN_N after DONE: I_OUT at the end against before the pull (p_late=20u, pull=50u) | -1 to 1 | % | 0.00089 | 0.0006 | -0.00243 | extracted, cb_taps schematic | met on the schematic |
+| pull_settle | 50 uA for 25 ns out of IIN_N after DONE: time until I_OUT stays within 1 % (p_late=20u, pull=50u) | printed | us | 2.44 | 2.37 | 2.61 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| ref_ratio | reference I_REF / I_IN against 1/100, cal high, comparator node held at vg | -0.5 to 0.5 | % | 0.0023 | -0.0513 | 0.0469 | extracted, cb_taps schematic | met |
+| trim_headroom | trim window: least further pre-trim error of either sign that a code still corrects | ≥ 15 | % | 22.28 | 21.42 | 20.04 | extracted, cb_taps schematic | met on the schematic |
+| window_low | trim window: lowest pre-trim error that a code corrects, 100 (I(12) / I(31) - 1) | printed | % | -22.85 | -22.85 | -22.84 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| window_high | trim window: highest pre-trim error that a code corrects, 100 (I(12) / I(0) - 1) | printed | % | 23.04 | 23.03 | 23.08 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| trim_step_max | cb_corr's trim, model block run: largest step of K_CC(code) in nominal steps (1/64 of K_CC(12)); core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 1.5 | steps | 1.00 | 0.999 | 1.03 | model; transistors extracted, cb_taps schematic | met on the schematic |
+| trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 0.5 | steps | 0.00668 | 0.00296 | 0.11 | model; transistors extracted, cb_taps schematic | met on the schematic |
+| model_lf | model against transistors at 10 MHz, 50 uA peak: \|difference\| over max(0.05 % of I_OUT, 25 % of the transistors' shift) (core_mhz=10) | ≤ 1 | of its tolerance | 0.0192 | 0.0925 | 0.875 | model; transistors extracted, cb_taps schematic | met on the schematic |
+| tap_ratio | a tap at code 1 against I_OUT, every tap, trim codes 6, 12 and 14: the largest error | -3 to 3 | % | -0.693 | -0.456 | -1.39 | extracted, cb_taps schematic | met on the schematic |
+| tap_inl | every tap at codes 1 to 7 against code times its code-1 current: the largest error | -2 to 2 | % | 0.175 | 0.0771 | 0.629 | extracted, cb_taps schematic | met on the schematic |
+| tap_monotonic | every tap at codes 1 to 7: steps of its current that do not rise | ≤ 0 | steps | 0 | 0 | 0 | extracted, cb_taps schematic | met on the schematic |
+| tap_off | every tap at code 0: the largest tap current (printed) | printed | nA | 0.0108 | 0.00127 | 0.216 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| tap_swing | a tap's change over its line's range at codes 1 and 7: sink 0.3 to 0.8 V, source 0.3 V to VDD - 0.4 V | ≤ 2 | % | - | 0.564 | - | extracted, cb_taps schematic | met on the schematic |
+| tap_mc_sink | sink tap 0 at code 1 after trim against 100 nA, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -7.44 to 5.96 | - | - | schematic | met on the schematic |
+| tap_mc_source | source tap 4 at code 1 after trim against 100 nA, 3 sigma over 40 seeds, schematic (3sigma of 40 samples) | -8 to 8 | % | -6.90 to 5.42 | - | - | schematic | met on the schematic |
+| tap_off_search | codes loaded during the search: the largest tap current before DONE | ≤ 1 | nA | 0.0786 | 0.0528 | 0.248 | extracted, cb_taps schematic | met on the schematic |
+| tap_settle | DONE, and a CFG_CLK edge with CFG_LOAD, to every tap within 1 % of its value | ≤ 20 | us | 14.53 | 14.13 | 15.32 | extracted, cb_taps schematic | met on the schematic |
+| tap_pattern | every tap at its loaded code after DONE against code times I_OUT: the largest error (printed) | printed | % | -0.605 | -0.396 | -1.09 | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| tap_step | one tap stepped from 0 to 7 after DONE: the larger change of I_OUT and of the other taps | -0.5 to 0.5 | % | -0.017 | -0.0348 | 0.0531 | extracted, cb_taps schematic | met on the schematic |
+| tap_idd | supply current after calibration, every tap at code 7: VDD plus the source input branch (printed) | printed | uA | 28.83 | - | - | extracted, cb_taps schematic | measured on the schematic (stretch) |
+| tap_cross | 50 uA peak at 100 MHz on tap 0's line: the largest DC shift of I_OUT, tap 1 and tap 4 | ≤ 1 | % | 0.00019 | 0.00041 | 0.00045 | extracted, cb_taps schematic | met on the schematic |
+| tap_cross_aggressor | 50 uA peak at 100 MHz on tap 0's line: tap 0's own DC shift (printed) | printed | % | 1.91 | -4.04 | -9.18 | extracted, cb_taps schematic | measured on the schematic (stretch) |
 
 ### `signoff/cb_bias.toml` (analog), verdict PASS
 
@@ -86,8 +103,9 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
-| corr_kcc | K_CC of the correlator at code 12 with out_en, inside the trim window less 2 % | 1.58 to 2.42 |  | 2.02 | 2.00 | 2.04 | extracted block | met |
-| corr_kcc_2pct | K_CC at code 12 within 2 % of 2.00 (printed) | 1.96 to 2.04 |  | 2.02 | 2.00 | 2.04 | extracted block | met (stretch) |
+| corr_kcc | K_CC of the correlator at code 12 with out_en, inside the trim window less 2 % | 1.58 to 2.42 |  | 2.02 | 2.00 | 2.03 | extracted block | met |
+| corr_kcc_2pct | K_CC at code 12 within 2 % of 2.00 (printed) | 1.96 to 2.04 |  | 2.02 | 2.00 | 2.03 | extracted block | met (stretch) |
+| corr_copy_err | the tap copy against IOUT at code 12 with out_en, cal_en low, tap into a PMOS diode | -1 to 1 | % | 4.4e-05 | -8.3e-07 | 0.0106 | extracted block | met |
 
 ### `signoff/cb_nsplit.toml` (analog), verdict PASS
 
@@ -114,7 +132,7 @@ DC shift of I_OUT under 50 uA peak on both inputs. *extracted*: the transistor c
 
 | figure | from | typ | slow | fast |
 |---|---|---|---|---|
-| `emi` at 100 MHz (sign-off run) | extracted | -0.0001 % | +0.0005 % | +0.0043 % |
+| `emi` at 100 MHz (sign-off run) | extracted | -0.0004 % | +0.0001 % | +0.0059 % |
 | 100 MHz, converged (`make model-range`) | extracted | -0.0013 % (resolved) | +0.0001 % (resolved) | floor -0.0013 to +0.0038 % |
 | 100 MHz | model | -0.0099 % | -0.0111 % | +0.0192 % |
 | 10 MHz, converged (`make model-range`) | extracted | -0.0493 % (resolved) | -0.0654 % (resolved) | +0.1933 % (resolved) |
@@ -135,13 +153,17 @@ The model at 1 GHz is the row emi_1g_model's figure; the converged transistors' 
 | cb_psplit | 95.5 × 40.8 |
 | cb_refmirror | 84.2 × 98.5 |
 
-The search logic cb_sar through the kit's stock OpenROAD flow (`flow`): 228 cells, 3395 um² of cells on a 20804 um² die.
+The logic cb_logic (cb_sar and cb_cfg) through the kit's stock OpenROAD flow (`flow`): 384 cells, 7145 um² of cells on a 30529 um² die.
 
 ## Plots
 
 ![I_OUT at every code, as after DONE, typ / slow / fast (`window`).](iout_code.png)
 
 I_OUT at every code, as after DONE, typ / slow / fast (`window`).
+
+![Sink tap 0 and source tap 4 against their code, each into its consumer, as after DONE at trim code 12, typ / slow / fast (`tap_dc`).](tap_code.png)
+
+Sink tap 0 and source tap 4 against their code, each into its consumer, as after DONE at trim code 12, typ / slow / fast (`tap_dc`).
 
 ![The calibration at typ: I_OUT, the code and DONE (`cal`).](cal_transient.png)
 
