@@ -240,8 +240,8 @@ below and from `make margins` on commit 2b785d4.
 ## Results
 
 Figures from `signoff run signoff/cushion_bias.toml` in `.ci/run` on a clean clone of commit
-427f471, with the fan-out taps (`doc/datasheet.md`, written by `make datasheet` in that run, and
-the prints of each run's folder). The six drawn blocks are simulated from their **extracted
+427f471, with the fan-out taps (the prints of each run's folder, and a datasheet written from
+that run). The six drawn blocks are simulated from their **extracted
 layouts** (capacitance), the kit's buffers from the kit's layouts, extracted, and cb_taps, not
 drawn yet, from its schematic with estimated wire loads: signoff's own table reads "met on the
 schematic" on the rows whose benches hold cb_taps, and notes "cb_taps: simulated from the SPICE
@@ -250,8 +250,10 @@ from schematics, as the specification states it. Corners: typ (tt, 1.2 V, 27 C),
 1.08 V, 0 C, wcs), fast (ff, 1.32 V, 70 C, bcs). Every row was met (spec: 33 of 33 items) and
 the six block configurations ended SIGNOFF PASS; the whole IP's configuration ended SIGNOFF FAIL
 on its faults check alone: the tap fault's `tap_dc` run at slow found no operating point at code
-7 (`notes/failures.md`), fixed in commit fbf359b, whose `tap_dc` figures are the same to four
-places (`signoff sim ... tap_dc --corner typ,slow,fast`).
+7 (`notes/failures.md`). With that fixed, `.ci/run` on a clean clone of commit fbf359b ended
+SIGNOFF PASS on all seven configurations (3530 s, exit 0; faults 5 of 5); its figures are these
+but tap_inl at slow and fast, 0.078 and 0.63 % (each operating point now from the one before),
+and `doc/datasheet.md` is that run's.
 
 | row (lock) | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 
 # cushion-bias datasheet
 
-Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit 427f471 (each source that the run read has the hash that report.json records): `cushion_bias` FAIL, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted (*extracted, cb_taps schematic*: so, but for the blocks named, not drawn yet, simulated from their schematics with estimated wire loads); *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
+Figures from `signoff run` on each configuration in `signoff/`, of the sources of commit fbf359b (each source that the run read has the hash that report.json records): `cushion_bias` PASS, `cb_bias` PASS, `cb_cmp` PASS, `cb_corr` PASS, `cb_nsplit` PASS, `cb_psplit` PASS, `cb_refmirror` PASS. The status column is signoff's own, as its table of each configuration prints it; the column *from* is the project's finer mark: *extracted* means every analog block of the bench simulated from its extracted layout (capacitance) and the kit's buffers from the kit's layouts, extracted (*extracted, cb_taps schematic*: so, but for the blocks named, not drawn yet, simulated from their schematics with estimated wire loads); *extracted block* a drawn block alone in its own configuration; *schematic* the blocks from their schematics (the mismatch row, as the specification states it); *model* the Verilog-A model with parameters from block runs at the same corner; *RTL in Icarus* and *routed layout* the logic's bench and flow.
 
 ## What it is
 
@@ -33,7 +33,7 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 
 ## Results
 
-### `signoff/cushion_bias.toml` (models), verdict FAIL
+### `signoff/cushion_bias.toml` (models), verdict PASS
 
 | row | what | limit | unit | typ | slow | fast | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ A 100 nA sinking bias current for an always-on domain on IHP SG13G2 (sg13_lv dev
 | trim_dnl | cb_corr's trim, model block run: worst step of K_CC(code) against the nominal step; core_mhz = 0 runs cb_corr's DC runs alone (core_mhz=0) | ≤ 0.5 | steps | 0.00668 | 0.00296 | 0.11 | model; transistors extracted, cb_taps schematic | met on the schematic |
 | model_lf | model against transistors at 10 MHz, 50 uA peak: \|difference\| over max(0.05 % of I_OUT, 25 % of the transistors' shift) (core_mhz=10) | ≤ 1 | of its tolerance | 0.0192 | 0.0925 | 0.875 | model; transistors extracted, cb_taps schematic | met on the schematic |
 | tap_ratio | a tap at code 1 against I_OUT, every tap, trim codes 6, 12 and 14: the largest error | -3 to 3 | % | -0.693 | -0.456 | -1.39 | extracted, cb_taps schematic | met on the schematic |
-| tap_inl | every tap at codes 1 to 7 against code times its code-1 current: the largest error | -2 to 2 | % | 0.175 | 0.0771 | 0.629 | extracted, cb_taps schematic | met on the schematic |
+| tap_inl | every tap at codes 1 to 7 against code times its code-1 current: the largest error | -2 to 2 | % | 0.175 | 0.0778 | 0.63 | extracted, cb_taps schematic | met on the schematic |
 | tap_monotonic | every tap at codes 1 to 7: steps of its current that do not rise | ≤ 0 | steps | 0 | 0 | 0 | extracted, cb_taps schematic | met on the schematic |
 | tap_off | every tap at code 0: the largest tap current (printed) | printed | nA | 0.0108 | 0.00127 | 0.216 | extracted, cb_taps schematic | measured on the schematic (stretch) |
 | tap_swing | a tap's change over its line's range at codes 1 and 7: sink 0.3 to 0.8 V, source 0.3 V to VDD - 0.4 V | ≤ 2 | % | - | 0.564 | - | extracted, cb_taps schematic | met on the schematic |
