@@ -323,7 +323,11 @@ B (5, 0, 3, 6, 1, 7, 4, 2) at 85 us, C (B with tap 1 at 7) at 110 us and D (ever
 135 us, each as 24 bits at 10 MHz and a load edge (`benches/taps.vec`, written by
 `benches/taps_vectors.py`). The settling is read at the consumers (the current into each
 consumer's diode), for the taps of non-zero code: a tap turned to 0 is off at once, and its
-consumer's diode then discharges its 1 pF as C n U_T / t. tap_mc holds within 8 % with little
+consumer's diode then discharges its 1 pF as C n U_T / t. tap_step holds the settled change
+only: while a group turns on, its unit's channel charge kicks its master's bus, and the other
+taps of that side swing for a few microseconds (tap 1 stepped 0 to 7 at typ: sink tap 3 at code
+6 dips from 602 to 436 nA, −28 %, and is back within 1 % inside the 25 us window; read from the
+`taps.txt` of the CI run of fbf359b). No row holds that peak. tap_mc holds within 8 % with little
 margin at the sink. Its terms were not taken apart in this run: the taps' own devices gave
 1.13-1.24 % σ (sink) and 1.01 % (source) at code 1 against an ideal copy in the block's
 mismatch run (`benches/tap_block.sp`'s circuit, 200 seeds at typ, outside CI); the rest is
